@@ -12,6 +12,8 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all netlists cosim test signoff check demo clean
 
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 all: netlists cosim
 
 # ---- leaf netlists ----------------------------------------------------------
@@ -25,6 +27,32 @@ build/xschem/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
+
+# ---- sequencer cosimulation view --------------------------------------------
+
+cosim: build/cosim/seq.vvp
+
+build/cosim/seq.vvp: rtl/seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# ---- tests and sign-off -----------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists cosim
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "== pending (signoff/pending)"; grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'; \
+	exit $$status
+
+check: test signoff
+
+demo: netlists cosim
+	signoff sim signoff/nitid_throw.toml frontend --corner tt
 
 clean:
 	rm -rf build
