@@ -1,0 +1,71 @@
+* frontend: whole circuit walked through every mode code with gated tones
+* ----------------------------------------------------------------------------
+* Each code is held for one mode period. The throws switch with every tone
+* off, then TX, BT and ANT each carry a short gated tone in turn, and the
+* post-processing takes every path gain from the last whole cycles of its
+* window. Source and load impedances are 50 ohm; pins are driven through
+* 100 ohm with 2 ns edges.
+
+.param freq    = 2.45e9
+.param emf     = 20m
+.param tmode   = 1.1u
+.param tsettle = 1.0u
+.param twin    = 10n
+.param tgap    = 2n
+.param tedge   = 2n
+
+.include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/sp3t.spice
+.include $ROOT/spice/rx_chain.spice
+.include $ROOT/spice/selftest.spice
+.include $ROOT/spice/seq.spice
+.include $ROOT/spice/nitid_core.spice
+.include $ROOT/spice/nitid_throw.spice
+
+* ---- supplies ----
+vsup   vdd_s  0   {vdd}
+rsup   vdd_s  vdd 0.2
+vsupd  vddd_s 0   {vddd}
+rsupd  vddd_s vddd 0.5
+
+* ---- mode pins: codes 000 to 111 in turn ----
+vm0  m0_s 0 pulse(0 {vdd} {tmode}   {tedge} {tedge} {tmode-tedge}   {2*tmode})
+vm1  m1_s 0 pulse(0 {vdd} {2*tmode} {tedge} {tedge} {2*tmode-tedge} {4*tmode})
+vm2  m2_s 0 pulse(0 {vdd} {4*tmode} {tedge} {tedge} {4*tmode-tedge} {8*tmode})
+rm0  m0_s m0 100
+rm1  m1_s m1 100
+rm2  m2_s m2 100
+
+* ---- self-test pins idle ----
+vtest  test_s  0 0
+vclk   clk_s   0 0
+vrst   rst_s   0 pwl(0 0 50n 0 52n {vddd})
+rtest  test_s  test  100
+rclk   clk_s   clk   100
+rrst   rst_s   rst_n 100
+rsdo   sdo 0 1meg
+
+* ---- gated tester tones ----
+vg_tx  g_tx  0 pulse(0 1 {tsettle}                 0.5n 0.5n {twin} {tmode})
+vg_bt  g_bt  0 pulse(0 1 {tsettle+twin+tgap}       0.5n 0.5n {twin} {tmode})
+vg_ant g_ant 0 pulse(0 1 {tsettle+2*(twin+tgap)}   0.5n 0.5n {twin} {tmode})
+btx   e_tx  0 v = {emf} * v(g_tx)  * sin(2*pi*{freq}*time)
+bbt   e_bt  0 v = {emf} * v(g_bt)  * sin(2*pi*{freq}*time)
+bant  e_ant 0 v = {emf} * v(g_ant) * sin(2*pi*{freq}*time)
+rtx   e_tx  tx  50
+rbt   e_bt  bt  50
+rant  e_ant ant 50
+rrxo  rxo   0   50
+
+xdut ant tx bt rxo vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+
+.save v(e_tx) v(e_bt) v(e_ant) v(g_tx) v(g_bt) v(g_ant) v(m2) v(m1) v(m0)
++     v(ant) v(tx) v(bt) v(rxo)
+
+.control
+* eight mode periods
+tran 0.2n 8.8u
+wrdata frontend.dat v(e_tx) v(e_bt) v(e_ant) v(g_tx) v(g_bt) v(g_ant) v(m2) v(m1) v(m0) v(ant) v(tx) v(bt) v(rxo)
+rusage time
+.endc
+.end

@@ -1,0 +1,114 @@
+=====================================
+nitid-throw design review findings
+=====================================
+
+1. Plan review
+==============
+
+The plan was reviewed against the specification before design work began.
+Each finding below keeps its failing case, its severity, the fix taken and
+the testbench or run that covers it. Where a finding belongs to later work,
+the part of the project that will cover it is named and the item is on the
+pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A P1dB sweep from 6 dBm to 27 dBm holds no 1 dB point when the
+       floating-body stack clamps near 23 dBm to 25 dBm, so the figure had no
+       value or was extrapolated.
+     - blocks tx_p1db
+     - Eight steps from 10 dBm to 31 dBm, 3 dB apart. A sweep with no crossing
+       reports its top step as a lower bound and says so.
+     - ``tx_p1db`` at every corner; ``tests/test_rf.py``
+       (``test_lower_bound_when_no_crossing``, ``test_command_reports_lower_bound``)
+   * - DR-2
+     - At ff_hot and 19 dBm a detector gate at ANT sees 5 V to 7 V, and an
+       unreset hold node lifts the 1.2 V comparator input to about 1.9 V.
+     - breaks function (oxide)
+     - Detector A is fed through an rsil tap at ANT; both hold nodes are reset
+       to vss while the detectors are off.
+     - ``tx_p1db`` prints the largest switch, detector and comparator-input
+       voltages at the 19 dBm and 22 dBm steps
+   * - DR-3
+     - A pad of 4.3 kOhm or more with 50 fF to 70 fF of detector input has its
+       pole near 2.5 GHz, costing 2 dB to 3 dB and moving 1.2 dB to 1.5 dB with
+       corner and temperature.
+     - blocks selftest_verdict
+     - Detector A's input network is a replica of B's (same source resistance,
+       dummy always-on switch, same detector), and each pad is set by its
+       2.45 GHz transfer.
+     - ``pads_ac`` (AC run of tap and pads at 2.45 GHz); ``selftest`` prints
+       ``det_diff_mv``
+   * - DR-4
+     - With 27 dB from an off port to ANT and 15 dB of LNA gain, TX to RXO sits
+       near -12 dB in RX high gain, above the -15 dB leakage rule.
+     - blocks frontend rows
+     - In RX high gain, TX to RXO and BT to RXO must sit 20 dB below ANT to
+       RXO; the -15 dB rule stays for paths that do not pass the LNA.
+     - ``frontend`` prints every path with its bound;
+       ``tests/test_frontend.py``
+   * - DR-5
+     - With vddd at 0 V a cross-coupled shifter's outputs rise with vdd and
+       settle by mismatch, so tm can hold the TX throw on while the pins ask
+       for RX.
+     - breaks function
+     - The decoder forces tm to 0 unless a vddd-good signal made on the 3.3 V
+       side is asserted; the sequencer's reset is asynchronous.
+     - ``truth`` with vddd absent through the vdd ramp and vddd 10 us late
+   * - DR-6
+     - Start-up time taken against the run's own final current passes a loop
+       stuck at zero.
+     - breaks function
+     - The start-up time is taken against the designed tt current, and no
+       figure is printed below half of it.
+     - ``startup`` at every corner; a planted start-up fault is pending
+   * - DR-7
+     - A CW tone held through six 1 us switch intervals is about 15 000
+       carrier cycles, 6 to 13 minutes a run.
+     - breaks the CI time
+     - Tester tones are gated: throws switch with the tone off, and the tone
+       is on only for each step's settling and decision window.
+     - CPU time logged by ``frontend``, ``selftest`` and ``tx_p1db``
+   * - DR-8
+     - Ld ties the cascode drain to vdd, so an output DC block of 4.3 pF gives
+       only 17.5 dB of supply rejection at 100 MHz.
+     - blocks supply_rejection_100mhz
+     - The output series capacitor stays at or below 2 pF, or Ld is fed
+       through an RC filter.
+     - ``rx_psrr`` at every corner, also printing 50 MHz and 200 MHz
+   * - DR-9
+     - The on arm's own bias resistor ends and wells cost 1.2 dB with 20 kOhm
+       resistors, and the TX loss reaches 2.3 dB at ss_hot.
+     - risks tx_insertion_loss
+     - A budget line of 0.3 dB for the bias network and wells, bias resistors
+       of 8 kOhm to 12 kOhm, drain-source resistors across each device.
+     - ``tx_sp`` with the on-arm bias network in place; the extracted throw
+       is pending
+   * - DR-10
+     - A matched 3 dB attenuator between tap and port sees the port's own
+       impedance, so V(ANT)/V(tap) drops 3.7 dB to 4.9 dB.
+     - blocks selftest_verdict
+     - The testbench sets its lossy element per corner to a drop of
+       3.0 dB +- 0.1 dB, prints ``emulated_loss_db``, and fails outside it.
+     - ``selftest`` at every corner
+   * - DR-11
+     - In bypass and test modes a 10 dBm tone drives the floating LNA gate to
+       0.8 V to 0.95 V peak, above threshold.
+     - risks the RX self-test margin
+     - An hv switch clamps the LNA gate to vss whenever the LNA is off.
+     - ``frontend`` prints the LNA gate peak in a 10 dBm bypass window
+   * - DR-12
+     - One bias enable served the LNA and the detectors, which need bias in
+       test mode with the LNA off.
+     - breaks the self-test
+     - bias_cgm runs in RX high gain and in test mode, with vb and vcas gated
+       by lna_en and the detector bias by det_en.
+     - ``selftest``; ``truth`` checks both enables

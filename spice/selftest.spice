@@ -1,0 +1,19 @@
+* ----------------------------------------------------------------------------
+* selftest.spice     reference pads, peak detectors and verdict comparator
+* ----------------------------------------------------------------------------
+
+.subckt selftest ant txs bts rxos ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss
+
+* pads and tap
+xpads ant txs bts rxos ps0 ps1 ps2 det_en vdd vss outa outb refpads
+
+* detectors
+xdeta outa peaka det_en ibias vdd vss pkdet
+xdetb outb peakb det_en ibias vdd vss pkdet
+cwire_a peaka vss 10f
+cwire_b peakb vss 10f
+
+* verdict
+xcmp peaka peakb strobe cmp vddd vss cmp_sa
+
+.ends selftest
