@@ -17,7 +17,7 @@ from rf.waveform import WaveformError, read_vectors
 # wrdata column order of benches/frontend.sp
 SOURCES = ("tx", "bt", "ant")
 PORTS = ("ant", "tx", "bt", "rxo")
-COLUMNS = ("e_tx", "e_bt", "e_ant", "g_tx", "g_bt", "g_ant", "m2", "m1", "m0") + PORTS
+COLUMNS = ("e_tx", "e_bt", "e_ant", "g_tx", "g_bt", "g_ant", "m2", "m1", "m0") + PORTS + ("g_big", "lna_gate")
 
 MODE_NAMES = {0: "standby", 1: "tx", 2: "bt", 3: "rx_high_gain", 4: "rx_bypass",
               5: "illegal_101", 6: "illegal_110", 7: "illegal_111"}
@@ -102,6 +102,19 @@ def path_gains(time, columns, frequency, settle):
     return gains
 
 
+def clamp_peak(time, columns, settle):
+    """Largest |V| of the LNA gate during the strong bypass tone, and its mode."""
+    stretches = windows(time, columns["g_big"], settle)
+    if len(stretches) != 1:
+        raise FrontendError(f"{len(stretches)} strong-tone windows, one expected")
+    start, stop = stretches[0]
+    mode = mode_at(columns, time, 0.5 * (start + stop))
+    if mode != 4:
+        raise FrontendError(f"the strong tone falls in mode {mode:03b}, not in RX bypass")
+    inside = (time >= start) & (time <= stop)
+    return float(np.max(np.abs(columns["lna_gate"][inside])))
+
+
 def judge(gains):
     paths = []
     for (mode, source), ports in sorted(gains.items()):
@@ -130,13 +143,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="path gains of the frontend mode walk")
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "frontend.dat"))
     parser.add_argument("--freq", type=float, default=2.45e9)
-    parser.add_argument("--settle", type=float, default=4e-9)
+    parser.add_argument("--settle", type=float, default=3e-9)
     args = parser.parse_args(argv)
 
     try:
         time, vectors = read_vectors(Path(args.file), len(COLUMNS))
         columns = dict(zip(COLUMNS, vectors))
         gains = path_gains(time, columns, args.freq, args.settle)
+        gate_peak = clamp_peak(time, columns, args.settle)
     except (WaveformError, WindowError, FrontendError, OSError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         return 1
@@ -158,6 +172,7 @@ def main(argv=None):
     print(f"bypass_gain_db = {gains[(4, 'ant')]['rxo']:.3f}")
     print(f"rx_leak_margin_db = {rx_through - leak:.3f}")
     print(f"worst_off_path_db = {off:.3f}")
+    print(f"lna_gate_peak_v = {gate_peak:.4f}")
     return 0
 
 

@@ -10,7 +10,7 @@ from rf import frontend
 FREQ = 2.45e9
 EMF = 0.2
 WINDOW = 12e-9
-MODE_TIME = 60e-9
+MODE_TIME = 80e-9
 
 
 def nominal():
@@ -27,7 +27,7 @@ def nominal():
     return table
 
 
-def write_walk(path, table, skip=None, pin_level=None):
+def write_walk(path, table, skip=None, pin_level=None, gate_peak=0.1, big_mode=4):
     step = 1.0 / FREQ / 40
     time = np.arange(0.0, 8 * MODE_TIME, step)
     columns = {name: np.zeros_like(time) for name in frontend.COLUMNS}
@@ -47,6 +47,10 @@ def write_walk(path, table, skip=None, pin_level=None):
             columns[source] += 0.5 * tone
             for port, gain in table[(mode, source)].items():
                 columns[port] += 0.5 * EMF * 10 ** (gain / 20) * np.sin(2 * np.pi * FREQ * time + 0.3 * index + 1.0) * gate
+    start = big_mode * MODE_TIME + 10e-9 + 3 * (WINDOW + 2e-9)
+    big = np.clip(np.minimum((time - start) / 0.5e-9, (start + WINDOW - time) / 0.5e-9), 0, 1)
+    columns["g_big"] = big
+    columns["lna_gate"] = gate_peak * np.sin(2 * np.pi * FREQ * time) * big
     if pin_level is not None:
         columns["m1"][(time > 3 * MODE_TIME) & (time < 4 * MODE_TIME)] = pin_level
     table = np.column_stack([array for name in frontend.COLUMNS for array in (time, columns[name])])
@@ -73,6 +77,18 @@ def test_nominal_walk(tmp_path, capsys):
     assert float(printed["rx_gain_db"]) == pytest.approx(15.0, abs=0.05)
     assert float(printed["bypass_gain_db"]) == pytest.approx(-7.0, abs=0.05)
     assert float(printed["rx_leak_margin_db"]) == pytest.approx(27.0, abs=0.05)
+    assert float(printed["lna_gate_peak_v"]) == pytest.approx(0.1, abs=0.003)
+
+
+def test_gate_peak_of_negative_swing(tmp_path, capsys):
+    status, printed, _ = run(tmp_path, capsys, nominal(), gate_peak=-0.25)
+    assert float(printed["lna_gate_peak_v"]) == pytest.approx(0.25, abs=0.005)
+
+
+def test_strong_tone_outside_bypass_fails(tmp_path, capsys):
+    status, _, captured = run(tmp_path, capsys, nominal(), big_mode=3)
+    assert status == 1
+    assert "not in RX bypass" in captured.err
 
 
 @pytest.mark.parametrize("tx_leak,bt_leak", [(-3.0, -14.0), (-14.0, -3.0)])
