@@ -1,35 +1,52 @@
-* rx_nf: RX chain noise figure at 2.45 GHz, high-gain mode
+rx_nf: RX chain noise figure through the whole circuit, high-gain mode
 * ------------------------------------------------------------------------------
-* rx_nf.sp           RX chain noise figure from .noise
+* rx_nf.sp           RX noise figure at 2.45 GHz from .noise
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/sp3t.spice
 .include $ROOT/spice/rx_chain.spice
-.option sparse
+.include $ROOT/spice/selftest.spice
+.include $ROOT/spice/seq.spice
+.include $ROOT/spice/nitid_core.spice
+.include $ROOT/spice/nitid_throw.spice
 
-* ---- supply and controls ----
-Vsupply  vdd    0 {vdd}
-Vrx_en   rx_en  0 {vdd}
-Vrx_enb  rx_enb 0 0
-Vlna_en  lna_en 0 {vdd}
-Vbyp     byp    0 0
-Vbypb    bypb   0 {vdd}
-Vdet_en  det_en 0 0
+* ---- supplies ----------------------------------------------------------------
+Vsupply         vdd_source  0    {vdd}
+Rsupply         vdd_source  vdd  0.2
+Vsupply_digital vddd_source 0    {vddd}
+Rsupply_digital vddd_source vddd 0.5
 
-* ---- circuit ----
-Xchain   ant rxo rx_en rx_enb lna_en byp bypb vb vcas vdd 0 rx_chain
-Xbias    lna_en det_en vdd 0 vb vcas ibias bias_cgm
-Xmirror1 mirror1 ibias 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-Xmirror2 mirror2 ibias 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-Rmirror1 vdd mirror1 100k
-Rmirror2 vdd mirror2 100k
+* ---- mode pins at RX high gain (011) -----------------------------------------
+Vm2  m2_source 0 0
+Vm1  m1_source 0 {vdd}
+Vm0  m0_source 0 {vdd}
+Rm2  m2_source m2 100
+Rm1  m1_source m1 100
+Rm0  m0_source m0 100
 
-* ---- source and load ----
+* ---- self-test pins idle -----------------------------------------------------
+Vtest  test_source  0 0
+Vclock clock_source 0 0
+Vreset reset_source 0 {vddd}
+Rtest  test_source  test  100
+Rclock clock_source clk   100
+Rreset reset_source rst_n 100
+Rsdo   sdo 0 1meg
+
+* ---- whole circuit, idle throws terminated -----------------------------------
+Xdut ant tx bt rxo vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+Rtx  tx 0 50
+Rbt  bt 0 50
+
+* ---- source and load ---------------------------------------------------------
 * ngspice-45 takes a resistor's temp= as an offset, so temp=16.85 makes 317 K of
 * noise. The source is made noiseless and its 290 K noise is added below instead.
-Vsource  source 0 dc 0 ac 1
-Rsource  source ant 50 noisy=0
-Rload    rxo 0 50 noisy=0
+Vsource source 0 dc 0 ac 1
+Rsource source ant 50 noisy=0
+Rload   rxo 0 50 noisy=0
+
+.option sparse
 
 .control
 noise v(rxo) Vsource lin 1 2.45e9 2.45e9

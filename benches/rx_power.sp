@@ -1,39 +1,59 @@
-* rx_power: RX high-gain supply power from a transient
+rx_power: RX high-gain supply power through the whole circuit, tone off
 * ------------------------------------------------------------------------------
-* rx_power.sp        supply power in RX high-gain mode, tone off
+* rx_power.sp        supply power in RX high-gain mode from a transient
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/sp3t.spice
 .include $ROOT/spice/rx_chain.spice
+.include $ROOT/spice/selftest.spice
+.include $ROOT/spice/seq.spice
+.include $ROOT/spice/nitid_core.spice
+.include $ROOT/spice/nitid_throw.spice
 
-* ---- supply and controls ----
-Vsupply  vdd    0 {vdd}
-Vrx_en   rx_en  0 {vdd}
-Vrx_enb  rx_enb 0 0
-Vlna_en  lna_en 0 {vdd}
-Vbyp     byp    0 0
-Vbypb    bypb   0 {vdd}
-Vdet_en  det_en 0 0
+* ---- supplies ----------------------------------------------------------------
+Vsupply         vdd_source  0    {vdd}
+Rsupply         vdd_source  vdd  0.2
+Vsupply_digital vddd_source 0    {vddd}
+Rsupply_digital vddd_source vddd 0.5
 
-* ---- circuit ----
-Xchain   ant rxo rx_en rx_enb lna_en byp bypb vb vcas vdd 0 rx_chain
-Xbias    lna_en det_en vdd 0 vb vcas ibias bias_cgm
-Xmirror1 mirror1 ibias 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-Xmirror2 mirror2 ibias 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-Rmirror1 vdd mirror1 100k
-Rmirror2 vdd mirror2 100k
+* ---- mode pins at RX high gain (011) -----------------------------------------
+Vm2  m2_source 0 0
+Vm1  m1_source 0 {vdd}
+Vm0  m0_source 0 {vdd}
+Rm2  m2_source m2 100
+Rm1  m1_source m1 100
+Rm0  m0_source m0 100
 
-* ---- terminations, tone off ----
-Rant     ant 0 50
-Rrxo     rxo 0 50
+* ---- self-test pins idle -----------------------------------------------------
+Vtest  test_source  0 0
+Vclock clock_source 0 0
+Vreset reset_source 0 pwl(0 0 50n 0 52n {vddd})
+Rtest  test_source  test  100
+Rclock clock_source clk   100
+Rreset reset_source rst_n 100
+Rsdo   sdo 0 1meg
+
+* ---- whole circuit, every RF port terminated ---------------------------------
+Xdut ant tx bt rxo vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+Rtx  tx 0 50
+Rbt  bt 0 50
+Rant ant 0 50
+Rrxo rxo 0 50
 
 .control
-save vdd rx_en lna_en bypb i(Vsupply) i(Vrx_en) i(Vlna_en) i(Vbypb) i(Vrx_enb) i(Vbyp) i(Vdet_en)
-tran 2n 3u
-let supply = -(v(vdd)*i(Vsupply) + v(rx_en)*i(Vrx_en) + v(lna_en)*i(Vlna_en) + v(bypb)*i(Vbypb))
-meas tran power_w avg supply from=2u to=3u
-let power_mw = power_w*1e3
+save vdd vddd vdd_source vddd_source i(Vsupply) i(Vsupply_digital)
+tran 1n 2u
+let analog  = -v(vdd_source)*i(Vsupply)
+let digital = -v(vddd_source)*i(Vsupply_digital)
+meas tran analog_w  avg analog  from=1u to=2u
+meas tran digital_w avg digital from=1u to=2u
+let power_mw = (analog_w + digital_w)*1e3
+let vdd_mw   = analog_w*1e3
+let vddd_mw  = digital_w*1e3
 echo "power_mw = $&power_mw"
+echo "vdd_mw = $&vdd_mw"
+echo "vddd_mw = $&vddd_mw"
 rusage time
 .endc
 

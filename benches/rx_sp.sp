@@ -1,41 +1,63 @@
-* rx_sp: RX chain S-parameters, high-gain mode
+rx_sp: RX chain S-parameters through the whole circuit, high-gain mode
 * ------------------------------------------------------------------------------
-* rx_sp.sp           RX chain gain and stability, 0.1 to 10 GHz
+* rx_sp.sp           RX gain and stability, 0.1 to 10 GHz
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/sp3t.spice
 .include $ROOT/spice/rx_chain.spice
+.include $ROOT/spice/selftest.spice
+.include $ROOT/spice/seq.spice
+.include $ROOT/spice/nitid_core.spice
+.include $ROOT/spice/nitid_throw.spice
 
-* ---- supply and controls ----
-Vsupply  vdd    0 {vdd}
-Vrx_en   rx_en  0 {vdd}
-Vrx_enb  rx_enb 0 0
-Vlna_en  lna_en 0 {vdd}
-Vbyp     byp    0 0
-Vbypb    bypb   0 {vdd}
-Vdet_en  det_en 0 0
+* ---- supplies ----------------------------------------------------------------
+Vsupply         vdd_source  0    {vdd}
+Rsupply         vdd_source  vdd  0.2
+Vsupply_digital vddd_source 0    {vddd}
+Rsupply_digital vddd_source vddd 0.5
 
-* ---- circuit ----
-Xchain   ant rxo rx_en rx_enb lna_en byp bypb vb vcas vdd 0 rx_chain
-Xbias    lna_en det_en vdd 0 vb vcas ibias bias_cgm
-Xmirror1 mirror1 ibias 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-Xmirror2 mirror2 ibias 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-Rmirror1 vdd mirror1 100k
-Rmirror2 vdd mirror2 100k
+* ---- mode pins at RX high gain (011) -----------------------------------------
+Vm2  m2_source 0 0
+Vm1  m1_source 0 {vdd}
+Vm0  m0_source 0 {vdd}
+Rm2  m2_source m2 100
+Rm1  m1_source m1 100
+Rm0  m0_source m0 100
 
-* ---- ports ----
-Vant     ant 0 dc 0 ac 1 portnum 1 z0 50
-Vrxo     rxo 0 dc 0 ac 1 portnum 2 z0 50
+* ---- self-test pins idle -----------------------------------------------------
+Vtest  test_source  0 0
+Vclock clock_source 0 0
+Vreset reset_source 0 {vddd}
+Rtest  test_source  test  100
+Rclock clock_source clk   100
+Rreset reset_source rst_n 100
+Rsdo   sdo 0 1meg
+
+* ---- whole circuit, idle throws terminated -----------------------------------
+Xdut ant tx bt rxo vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+Rtx  tx 0 50
+Rbt  bt 0 50
+
+* ---- ports -------------------------------------------------------------------
+Vport1 ant 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rxo 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 sp dec 100 0.1e9 10e9
-let s21   = db(s_2_1)
-let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
+let s21     = db(s_2_1)
+let s11     = db(s_1_1)
+let s22     = db(s_2_2)
+let delta   = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
 let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2)/(2*mag(s_1_2*s_2_1))
 meas sp gain_db   find s21 at=2.45e9
+meas sp s11_db    find s11 at=2.45e9
+meas sp s22_db    find s22 at=2.45e9
 meas sp k_min     min rollett
 meas sp delta_max max delta
 echo "gain_db = $&gain_db"
+echo "s11_db = $&s11_db"
+echo "s22_db = $&s22_db"
 echo "k_min = $&k_min"
 echo "delta_max = $&delta_max"
 .endc

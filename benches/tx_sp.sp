@@ -1,23 +1,43 @@
 TX throw S-parameters at 2.45 GHz
 * ----------------------------------------------------------------------------
-* tx_sp.sp          TX throw S-parameters at 2.45 GHz
+* tx_sp.sp          TX mode S-parameters through the whole circuit
 * ----------------------------------------------------------------------------
 
+.include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/sp3t.spice
+.include $ROOT/spice/rx_chain.spice
+.include $ROOT/spice/selftest.spice
+.include $ROOT/spice/seq.spice
+.include $ROOT/spice/nitid_core.spice
+.include $ROOT/spice/nitid_throw.spice
 
 * ---- supplies ----------------------------------------------------------------
-Vdd    vdd    0 {vdd}
-Vss    vss    0 0
+Vsupply         vdd_source  0    {vdd}
+Rsupply         vdd_source  vdd  0.2
+Vsupply_digital vddd_source 0    {vddd}
+Rsupply_digital vddd_source vddd 0.5
 
-* ---- TX mode controls ----------------------------------------------------------
-Vtx_en  tx_en  0 {vdd}
-Vtx_enb tx_enb 0 0
-Vbt_en  bt_en  0 0
-Vbt_enb bt_enb 0 {vdd}
+* ---- mode pins at TX (001) -----------------------------------------------------
+Vm2  m2_source 0 0
+Vm1  m1_source 0 0
+Vm0  m0_source 0 {vdd}
+Rm2  m2_source m2 100
+Rm1  m1_source m1 100
+Rm0  m0_source m0 100
 
-* ---- switch and loads --------------------------------------------------------
-Xdut ant tx bt tx_en tx_enb bt_en bt_enb vdd vss sp3t
-Crx_off ant vss 150f
+* ---- self-test pins idle -------------------------------------------------------
+* The analysis runs at the operating point, where the pwl reset is still low.
+Vtest  test_source  0 0
+Vclock clock_source 0 0
+Vreset reset_source 0 pwl(0 0 50n 0 52n {vddd})
+Rtest  test_source  test  100
+Rclock clock_source clk   100
+Rreset reset_source rst_n 100
+Rsdo   sdo 0 1meg
+
+* ---- whole circuit -------------------------------------------------------------
+Xdut ant tx bt rxo vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+Rrxo rxo 0 50
 
 * ---- ports -------------------------------------------------------------------
 Vport1 tx  0 dc 0 ac 1 portnum 1 z0 50
@@ -29,9 +49,11 @@ sp lin 1 2.45e9 2.45e9
 let il  = -db(s_2_1)
 let iso = -db(s_3_1)
 let rl  = -db(s_1_1)
+let rl_ant = -db(s_2_2)
 echo "il_db = $&il"
 echo "iso_bt_db = $&iso"
 echo "rl_db = $&rl"
+echo "rl_ant_db = $&rl_ant"
 .endc
 
 .end

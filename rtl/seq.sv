@@ -17,6 +17,9 @@ module seq (
 );
 
     // step timing, in clocks from the edge that sets ts
+    // The strobe pulses in the high halves of clocks STROBE_AT and STROBE_AT + 1.
+    // The first pulse, with the tone still off, auto-zeroes the comparator. The
+    // tester's tone fills the low half between them, and the second decides.
     localparam logic [3:0] STROBE_AT  = 4'd13;
     localparam logic [3:0] CAPTURE_AT = 4'd15;
     localparam logic [3:0] LAST_CLOCK = 4'd15;
@@ -30,9 +33,20 @@ module seq (
     logic [3:0] count;
     logic [2:0] verdict;
     logic [1:0] sent;
+    logic       strobe_en;
 
     assign ts1 = step[1] | ~tm;
     assign ts0 = step[0] | ~tm;
+
+    // strobe clock gate, enable changed while clk is low
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            strobe_en <= 1'b0;
+        else
+            strobe_en <= (state == RUN) && (count == STROBE_AT - 4'd1 || count == STROBE_AT);
+    end
+
+    assign strobe = strobe_en & clk;
 
     // test synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -54,7 +68,6 @@ module seq (
             tm      <= 1'b0;
             step    <= 2'd0;
             count   <= 4'd0;
-            strobe  <= 1'b0;
             verdict <= 3'b000;
             sent    <= 2'd0;
             sdo     <= 1'b0;
@@ -73,7 +86,6 @@ module seq (
 
                 RUN: begin
                     count  <= count + 4'd1;
-                    strobe <= (count == STROBE_AT - 4'd1);
                     if (count == CAPTURE_AT - 4'd1)
                         verdict[step] <= cmp;
                     if (count == LAST_CLOCK) begin

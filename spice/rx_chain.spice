@@ -16,7 +16,7 @@ Xwell5  body_shunt2  nbl_shunt2  vss isolbox l=16u w=16u
 Xwell6  body_shunt3  nbl_shunt3  vss isolbox l=16u w=16u
 
 * ---- input match ----
-Xgate   rxn gate   ind_q10 l=9n
+Xgate   rxn gate   ind_q10 l=8n
 Xsource source vss ind_q10 l=0.5n
 
 * ---- amplifier ----

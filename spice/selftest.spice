@@ -4,16 +4,17 @@
 
 .subckt selftest ant txs bts rxos ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss
 
-* pads and tap
-xpads ant txs bts rxos ps0 ps1 ps2 det_en vdd vss outa outb refpads
+* ---- pads and tap ----
+xpads ant txs bts rxos ps0 ps1 ps2 det_en bias vdd vss outa outb refpads
 
-* detectors
-xdeta outa peaka det_en ibias vdd vss pkdet
-xdetb outb peakb det_en ibias vdd vss pkdet
+* ---- detectors ----
+* Both replicas drive one bias node, so their mismatch moves A and B together.
+xdeta outa peaka bias det_en ibias vdd vss pkdet
+xdetb outb peakb bias det_en ibias vdd vss pkdet
 cwire_a peaka vss 10f
 cwire_b peakb vss 10f
 
-* verdict
+* ---- verdict ----
 xcmp peaka peakb strobe cmp vddd vss cmp_sa
 
 .ends selftest

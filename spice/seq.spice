@@ -6,7 +6,8 @@
 
 * input bridges
 ain [test clk rst_n cmp] [test_d clk_d rst_n_d cmp_d] seq_in
-.model seq_in adc_bridge in_low=0.45 in_high=0.65 rise_delay=1e-12 fall_delay=1e-12
+* equal thresholds leave no unknown band, because Icarus counts 0 to X and X to 1 as two clock edges
+.model seq_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12
 
 * logic
 acore [test_d clk_d rst_n_d cmp_d] [tm_d ts1_d ts0_d strobe_d sdo_d] seq_core
