@@ -71,10 +71,9 @@ Rant ant 0 50
 Rbt  bt  0 50
 Rrxo rxo 0 50
 
-* The kit's isolbox diodes stall Gear integration at the 28 dBm ramp with
-* "timestep too small" on the on arm's well, so this deck alone runs the
-* trapezoidal method at reltol=1e-3. A finer step or a 30-cycle ramp with
-* Gear were slower or stalled.
+* The kit's isolbox diodes stall the timestep on the on arm's well at the
+* 28 dBm ramp. Trapezoidal integration at reltol=1e-3 takes the throw alone
+* through every step, so this deck alone runs with it.
 .option reltol=1e-3 method=trap
 
 .control

@@ -6,3 +6,171 @@ Each design failure met while building the circuit is kept here with its
 cause and its fix. A limit still missed after three recorded attempts stays
 on the pending list with its best figure.
 
+1. Switch throws
+================
+
+1.1 TX insertion loss of the first throw
+----------------------------------------
+
+The first TX throw, with 10 kOhm rsil everywhere, a 240 um shunt arm and
+12 pF DC blocks, lost 2.13 dB with 7.7 dB of return loss (``tx_sp``, tt).
+The rsil end capacitance cost 0.73 dB and the isolated wells 0.46 dB; the
+drain-source resistors of the on arm alone cost 0.31 dB, because a longer
+bar carries more capacitance. The drain-source resistors were cut to 2 kOhm,
+the shunt arm halved and the blocks enlarged, which gave 1.74 dB.
+
+1.2 Isolated wells larger than planned
+--------------------------------------
+
+The kit's isolbox gives about 560 fF from a series device's p-well to its
+nBuLay, and about 80 fF from nBuLay to substrate. The plan's 60 fF to 85 fF
+covers only the second part, so the on arm's wells cost 0.35 dB because the
+well does not fully follow the channel. This stays in the loss budget of the
+on-arm bias network.
+
+1.3 TX mismatch at ANT
+----------------------
+
+With 10 dB of return loss most of the remaining TX loss was mismatch against
+the capacitance of the off throws, taps and pads at ANT. A shunt inductor at
+ANT (6 nH lumped, Q of 10) resonates it out and brought the whole-circuit TX
+path to -1.85 dB (``frontend``, tt).
+
+1.4 Compression steps abort
+---------------------------
+
+The 28 dBm and 31 dBm steps of ``tx_p1db`` stopped with "timestep too small"
+in the first cut. The kit's isolbox diode fails to converge as soon as an
+nBuLay node reaches -0.255 V against the substrate, which was reproduced on a
+lone isolbox driven by a sine. The off stacks also shared the ANT swing
+unevenly (the top shunt device took 2.5 V of 2.8 V at 19 dBm).
+
+1.5 Uneven voltage sharing of the off stacks
+--------------------------------------------
+
+The top device of the off TX shunt stack took 93 % of the swing, 5.35 V of
+|Vgd| at 19 dBm. Every rsil's spread capacitance and the isolated wells load
+the middle nodes of the stack; past about 250 um an rsil bar looks like about
+3 kOhm at -45 degrees at 2.45 GHz whatever its length, so a longer gate
+resistor cannot raise the gate impedance. An nBuLay per device, an ideal
+1 GOhm gate feed and drain-source compensation alone (4.91 V) were tried.
+The kept fix is gate balance capacitors on devices 1 and 2 of each stack,
+chained gate feeds (en feeds gate 3, gate 3 feeds gate 2 and so on) and the
+drain-source resistors drawn over their device's own well: 3.98 V at 19 dBm,
+for 0.1 dB of extra insertion loss. A total of 3.6 V is out of reach with
+three devices, because an off device already sits at 3.3 V of DC bias; the
+datasheet gives 0.68 V of swing beyond that bias at 19 dBm as the oxide
+operating limit.
+
+1.6 One cosimulation a deck
+---------------------------
+
+A second analysis in a deck that holds the sequencer stops with "This VVP
+simulation has already run and can not be reused". Every whole-circuit deck
+now runs one analysis: ``tx_sp`` drops its separate operating point, and
+``tx_p1db`` runs its eight steps in one transient with a stepped envelope.
+
+2. RX chain and bias
+====================
+
+2.1 Bypass loss outside its window
+----------------------------------
+
+The first bypass lost 16 dB, outside the -12 dB to 0 dB window of the
+frontend rule. With the LNA off, its output capacitor in series with the
+drain tank resonated at 2.45 GHz and nearly shorted RXO. A switch in the LNA
+core now shorts the drain tank while the LNA is off, and the bypass came back
+to -8.9 dB. Its off capacitance cost about 2 dB of LNA gain, partly won back
+by dropping Ld from 7 nH to 6 nH.
+
+2.2 LNA gate clamp too small
+----------------------------
+
+A 40 um clamp (about 35 Ohm) let the LNA gate reach 0.275 V peak with a
+10 dBm tone in RX bypass. At 100 um it peaks at 0.12 V.
+
+2.3 LNA current above the mirror ratio
+--------------------------------------
+
+Supply power in RX high gain was first 26.1 mW. The vb replica ran at a lower
+drain voltage than the LNA input device, so channel-length modulation made the
+LNA draw more than the mirror ratio. Widening the replica from 3.7 um to
+4.2 um brought it to 21.9 mW.
+
+2.4 RX turn-on took 2 us
+------------------------
+
+On the whole circuit, RX high gain reached its LNA current only 2 us after
+the pins changed, against the 1 us mode-switching budget, so ``frontend`` read
+14.0 dB of RX gain where ``rx_sp`` read 17.3 dB. Three causes stacked up. The
+start-up device of the bias fed its current into the node that released it,
+so start-up held itself near 0.5 uA for 0.7 us. The RX throw's 3.3 V channel
+step coupled through its 8.5 pF DC block and kicked the LNA gate to -0.54 V,
+dragging vb with it. The gate then recovered through its 10 kOhm feed with a
+time constant of 130 ns to 200 ns. The start-up device now pulls the mirror
+gate directly and is released by a mirror of the core, and a switch ties the
+gate to vb while the LNA is off and for a 0.6 us RC window after lna_en
+rises. At 1 us the LNA current is within 0.07 % of its settled value at tt
+and 0.4 % at ss_hot. A first window of 0.39 us closed while rx_enb was still
+settling and left a 4 mV step on the gate.
+
+2.5 Bias start-up row at ss_hot
+-------------------------------
+
+The start-up row takes its time to 90 % of the designed tt current (10 uA).
+At ss_hot the bias settles at 7.64 uA, so no time is printed and the row
+fails there. A constant-gm current goes as 1/R^2, and rsil is 14 % high at
+the wcs corner and rises 3100 ppm/K, so R is about 35 % high at ss_hot.
+Four attempts, with the current at tt, ss_cold, ss_hot and ff_hot:
+
+- strong inversion, rsil alone (kept): 10.52, 10.55, 7.64, 11.96 uA;
+- weak inversion, K of 8, rsil 10 kOhm: 9.53, 8.82, 7.41, 11.1 uA;
+- rsil 8.5 kOhm in series with rppd: 10.13, 8.92, 8.31, 12.35 uA;
+- rsil and rppd mixes, 59 % to 25 % rsil: the 40 % mix gives 10.44, 8.75,
+  9.03, 13.12 uA, and the 25 % mix passes every corner only because its tt
+  current rose to 11.3 uA, which would make the bench's designed current
+  untrue.
+
+Any mix that balances hot against cold leaves both slow corners near 0.85 of
+tt, because both resistors rise together at wcs. The row stays on the pending
+list with 7.64 uA at ss_hot as its best figure; a reference whose current
+does not follow a resistor, or a trim, is the way out.
+
+3. Control and self-test
+========================
+
+3.1 Two throws on while codes change
+------------------------------------
+
+In the first decoder the throw enables crossed through their 10 kOhm and
+300 fF loads, so two gates sat above mid-supply for a few nanoseconds when a
+code changed. Each throw enable now turns off at once and turns on about
+100 ns later (``truth`` counts no overlap).
+
+3.2 Comparator stuck on its last verdict
+----------------------------------------
+
+The NAND latch loaded the two StrongARM outputs unequally depending on its
+state, which gave over 20 mV of hysteresis. Equal inverters now buffer both
+outputs into a NOR latch.
+
+3.3 Detector offset
+-------------------
+
+The first detectors had about 10 mV of offset sigma from small replica and
+level devices. The follower and its replica were enlarged to 20/1 um and the
+level device made an 8/2 um hv diode, which gave about 3.5 mV.
+
+3.4 Idle detector output too low for the comparator
+---------------------------------------------------
+
+At 0.37 V the nMOS StrongARM misjudged. The hv level diode raised the idle
+output to 0.87 V.
+
+3.5 Sequencer steps one clock short
+-----------------------------------
+
+Steps came out 14 to 15 clocks long in the cosimulation. The input bridge's
+band from 0.45 V to 0.65 V produced unknown values, and Icarus counted 0 to X
+and X to 1 as two rising clock edges. The bridge now has one threshold of
+0.6 V.
