@@ -11,8 +11,8 @@ selftest: sequencer, detectors and verdict on the whole circuit
 .param emf    = 2
 .param tedge  = 2n
 .param tstep  = 1.6u
-.param tone   = 1.352u
-.param twin   = 53n
+.param tone   = 1365n
+.param twin   = 40n
 .param seq1   = 501n
 .param seq2   = 5901n
 
@@ -74,15 +74,15 @@ rant ant  0    50
 * corner. They were found by bisection on a 2.45 GHz AC run of this circuit
 * in test mode at each corner, with the tap driven from 50 ohm.
 *   corner     vdd   temp    TX      BT      RX
-*   tt         3.3    27    19.38   19.38   45.0
-*   ss_cold    3.0   -40    19.01   19.01   41.7
-*   ss_hot     3.0    85    20.33   20.33   47.1
-*   ff_hot     3.6    85    19.56   19.56   47.6
-vlossy1 lossy1 0 pwl(0 0 100n 0 110n 1 5600n 1 5610n 0)
-vlossy2 lossy2 0 pwl(0 0 5600n 0 5610n 1)
-bloss_tx txs  tx  i = v(txs,tx)  / (0.01 + v(lossy1) * ({vdd} > 3.45 ? 19.56 : ({vdd} < 3.15 ? (temper < 0 ? 19.01 : 20.33) : 19.38)))
-bloss_bt bts  bt  i = v(bts,bt)  / (0.01 + v(lossy2) * ({vdd} > 3.45 ? 19.56 : ({vdd} < 3.15 ? (temper < 0 ? 19.01 : 20.33) : 19.38)))
-bloss_rx rxos rxo i = v(rxos,rxo) / (0.01 + v(lossy2) * ({vdd} > 3.45 ? 47.6 : ({vdd} < 3.15 ? (temper < 0 ? 41.7 : 47.1) : 45.0)))
+*   tt         3.3    27    19.34   19.34   44.96
+*   ss_cold    3.0   -40    19.01   19.01   41.68
+*   ss_hot     3.0    85    20.25   20.25   47.12
+*   ff_hot     3.6    85    19.56   19.56   47.59
+vlossy1 lossy1 0 pwl(0 0 100n 0 110n 1 5620n 1 5630n 0)
+vlossy2 lossy2 0 pwl(0 0 5620n 0 5630n 1)
+bloss_tx txs  tx  i = v(txs,tx)  / (0.01 + v(lossy1) * ({vdd} > 3.45 ? 19.56 : ({vdd} < 3.15 ? (temper < 0 ? 19.01 : 20.25) : 19.34)))
+bloss_bt bts  bt  i = v(bts,bt)  / (0.01 + v(lossy2) * ({vdd} > 3.45 ? 19.56 : ({vdd} < 3.15 ? (temper < 0 ? 19.01 : 20.25) : 19.34)))
+bloss_rx rxos rxo i = v(rxos,rxo) / (0.01 + v(lossy2) * ({vdd} > 3.45 ? 47.59 : ({vdd} < 3.15 ? (temper < 0 ? 41.68 : 47.12) : 44.96)))
 
 xdut ant tx bt rxo txs bts rxos vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_core
 
@@ -90,12 +90,12 @@ xdut ant tx bt rxo txs bts rxos vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_cor
 +     v(xdut.xst.peaka) v(xdut.xst.peakb) v(xdut.xst.xcmp.gp) v(xdut.xst.xcmp.gn)
 
 * The verdicts need a few mV at the comparator and the losses 0.02 dB, not
-* the 1e-4 that sign-off gives every deck. At 1e-3 the run takes about half
-* the CPU time.
+* the 1e-4 that sign-off gives every deck, so this deck runs at 1e-3 to save
+* CPU time.
 .option reltol=1e-3
 
 .control
-tran 5n 11u
+tran 5n 11.05u
 rusage all
 
 * ---- per step: tone amplitudes and detector difference ----
@@ -157,7 +157,7 @@ set expect  = ( 0 1 1 1 0 0 )
 let k = 1
 foreach sample $samples
   meas tran bit find v(sdo) at=$sample
-  let got = bit > 0.6
+  let got = bit gt 0.6
   let wrong = abs(got - $expect[$&k])
   if wrong > 0
     echo "error: verdict bit $&k is $&got, expected $expect[$&k]"

@@ -112,3 +112,52 @@ pending list (``signoff/pending``).
      - bias_cgm runs in RX high gain and in test mode, with vb and vcas gated
        by lna_en and the detector bias by det_en.
      - ``selftest``; ``truth`` checks both enables
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification raised three more cases.
+They are kept here in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - A TX shunt arm that leaks 60 Ohm to ground at the port lowers V(ANT)
+       and V(port) by the same 3 dB, so V(ANT)/V(port) is unchanged and the
+       throw passes although its transducer loss rose by 3 dB. The
+       selftest's lossy element sits between tap and port, so it cannot show
+       this.
+     - blocks selftest_verdict (coverage)
+     - Not fixed yet. Detector B must see the tester's source rather than
+       the port, for example a test-reference pin driven with an isolated
+       copy of the tone, with the pads set by insertion loss and a 60 Ohm
+       shunt case at each port in the selftest.
+     - pending (``selftest_shunt_leak``)
+   * - R2-2
+     - The verdict's bit order and the step timing were undefined. With the
+       lossy cases 010 and 101, which read the same reversed, a verdict
+       shifted out in the wrong order passes the selftest, and a tester
+       clocking at 50 MHz would decide before the throws have switched.
+     - breaks the tester interface
+     - The self-test protocol table (README, section 3) fixes the step
+       order, clocks a step, tone window, strobe, clock rate and sdo order.
+       The selftest runs TX lossy alone (011), then BT and RX lossy (100),
+       which are not mirror images.
+     - ``selftest``
+   * - R2-3
+     - The TX loss budget counts 0.2 dB of wiring at the worst corner, about
+       2 Ohm in series, which no simulation held. An extracted throw at
+       1.9 dB passes while metal and vias take the real loss past 2.0 dB.
+     - risks tx_insertion_loss
+     - Each throw carries a series wire-resistance estimate of 0.6 Ohm on
+       each side of its series arm until it is drawn; the drawn throw is to
+       be extracted with resistance on its RF nets.
+     - ``tx_sp``, ``frontend``; the extracted throw is pending
+       (``throw_layout``)

@@ -174,3 +174,47 @@ Steps came out 14 to 15 clocks long in the cosimulation. The input bridge's
 band from 0.45 V to 0.65 V produced unknown values, and Icarus counted 0 to X
 and X to 1 as two rising clock edges. The bridge now has one threshold of
 0.6 V.
+
+3.6 Detector difference too small for mismatch
+----------------------------------------------
+
+In the first cut the detector difference at the strobe was 6 mV to 9 mV
+against about 3.5 mV of offset sigma, so a mismatch set would have failed.
+The detector loading cut the tap from -8.6 dB to -16 dB, and the follower
+turned only about 30 mV of a 0.15 V peak into output. The ANT tap is now
+-5.4 dB, the follower runs in weak inversion with an incremental gain near
+0.9, and the comparator inputs are AC-coupled and auto-zeroed with the tone
+off on a first strobe of each step. A larger follower was no option, because
+its input capacitance (about 120 fF with the hold capacitor pinning its
+source) kills the tap transfer.
+
+3.7 Tap transfer moved with corner
+----------------------------------
+
+rsil carries about 3.4 aF/Ohm at each end, so a tap that is -1.6 dB at DC
+measured -5 dB at 2.45 GHz, and with a lower source resistance on the ANT
+tap than on the pads the thresholds moved 0.5 dB to 0.64 dB at ss_hot. Every
+pad now has the same 1.08 kOhm source resistance, and the thresholds stay
+within 0.11 dB of tt at every corner (``pads_ac``).
+
+3.8 Detector bias settled slowly
+--------------------------------
+
+The shared detector bias node held about 12 pF (the pads' 2 pF DC blocks
+hang on it) and was fed by 20 uA. The blocks were cut to 0.5 pF with 1 pF of
+decoupling.
+
+3.9 Step counter relied on wrap-around
+--------------------------------------
+
+The sequencer ended a step only when its four-bit counter overflowed at 15,
+so a shorter step broke the sequence. It now resets the counter at the last
+clock of each step. With 1.0 us steps the throws had not settled when the
+tone came (the emulated losses read 2.80 dB and 2.84 dB), so the steps stay
+16 clocks long.
+
+3.10 Verdict check miscounted
+-----------------------------
+
+``>`` inside an ngspice ``let`` is not a comparison, so the selftest's bit
+check gave errors = 0.597 on correct bits. It uses ``gt`` now.

@@ -89,6 +89,7 @@ module seq (
                     if (count == CAPTURE_AT - 4'd1)
                         verdict[step] <= cmp;
                     if (count == LAST_CLOCK) begin
+                        count <= 4'd0;
                         if (step == LAST_STEP) begin
                             state <= SHIFT;
                             tm    <= 1'b0;

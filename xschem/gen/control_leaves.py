@@ -12,9 +12,9 @@ HV = "0.45u"
 
 # ---- detector sizes ------------------------------------------------------------
 FOLLOWER_W      = "4u"
-REPLICA_W       = "16u"
+REPLICA_W       = "8u"
 FOLLOWER_L      = "0.45u"
-HOLD_SIDE       = "18u"
+HOLD_SIDE       = "16u"
 SELECT_W        = "4u"
 
 # ---- pads ----------------------------------------------------------------------
@@ -224,8 +224,8 @@ def pkdet():
     s.mos("hvn", "MM1", "mirror", "ibias", "vss", "vss", "2u", "2u", note="10 uA, copies the bias diode")
     s.mos("hvp", "MP1", "mirror", "mirror", "vdd", "vdd", "4u", "2u")
     s.mos("hvp", "MP2", "bias", "mirror", "vdd", "vdd", "4u", "2u", note="10 uA into the replica")
-    s.mos("hvn", "MREP", "bias", "bias", "level", "vss", REPLICA_W, FOLLOWER_L, ng=4,
-          note="four followers at the bleed density")
+    s.mos("hvn", "MREP", "bias", "bias", "level", "vss", REPLICA_W, FOLLOWER_L, ng=2,
+          note="two followers at the bleed density")
     s.mos("lvn", "MLEV", "level", "level", "vss", "vss", "2u", "2u", note="idle output near 0.47 V")
     s.mos("hvn", "MOFF", "bias", "enb", "vss", "vss", "1u", HV, note="grounds the bias and the pads while off")
     s.cmim("CB", "bias", "vss", "26u", "26u", note="1 pF, RF ground for the pad shunt legs")
@@ -236,8 +236,8 @@ def pkdet():
     s.mos("hvp", "MSW", "supply", "enb", "vdd", "vdd", "4u", HV, note="opens the follower drain while off")
     s.mos("hvn", "MF", "supply", "gate", "out", "vss", FOLLOWER_W, FOLLOWER_L,
           note="small follower, the comparator auto-zero removes its offset")
-    s.mos("hvn", "MBL", "out", "ibias", "vss", "vss", "1u", "4u", note="2.5 uA bleed")
-    s.cmim("CH", "out", "vss", HOLD_SIDE, HOLD_SIDE, note="hold, 0.5 pF, 2 mV carrier ripple")
+    s.mos("hvn", "MBL", "out", "ibias", "vss", "vss", "1u", "2u", note="5 uA bleed, 3 ns settling tail")
+    s.cmim("CH", "out", "vss", HOLD_SIDE, HOLD_SIDE, note="hold, 0.4 pF, 5 mV carrier ripple on both sides")
     s.mos("hvn", "MRST", "out", "enb", "vss", "vss", "1u", HV, note="hold reset while off")
     return s
 

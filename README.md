@@ -32,3 +32,31 @@ corner; corners, mismatch, layout and the model are still open (section 5).
  clk rst_n test ───────────────────► seq ──► sdo, three-bit verdict
  [bias_cgm] ──► LNA gate and cascode bias, detector bias
 ```
+
+## 2. Ports and modes
+
+The top cell `nitid_throw` (spice/nitid_throw.spice) has these ports.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| ant, tx, bt | RF | 50 Ω | Antenna, PA output and Bluetooth port, DC-blocked inside |
+| rxo | RF | 50 Ω | LNA output, or bypass output |
+| vdd, vss | supply | 3.0 V to 3.6 V | Main rail, shared with the baseband |
+| vddd | supply | 1.08 V to 1.32 V | Sequencer, comparator and low side of the level shifters |
+| m2, m1, m0 | input | 3.3 V CMOS | Mode code |
+| test, clk, rst_n | input | 1.2 V CMOS | Self-test start, bench clock and asynchronous reset |
+| sdo | output | 1.2 V CMOS | Serial verdict, one bit a throw, 1 for pass |
+
+The decoder maps the pins to the modes below, where "on" means series arm on
+and shunt arm off. Codes 101 to 111 behave as standby. While the self-test
+runs (tm = 1) the pins are ignored; tm is forced to 0 unless vddd is up, so
+the pins keep control while vddd is absent or ramping.
+
+| m2 m1 m0 | Mode | TX throw | BT throw | RX throw | LNA | Bypass |
+|---|---|---|---|---|---|---|
+| 000 | Standby | off | off | off | off | off |
+| 001 | TX | on | off | off | off | off |
+| 010 | BT | off | on | off | off | off |
+| 011 | RX high gain | off | off | on | on | off |
+| 100 | RX bypass | off | off | on | off | on |
+| 101 to 111 | Standby | off | off | off | off | off |
