@@ -10,8 +10,11 @@
 .param freq    = 2.45e9
 .param emf     = 20m
 .param emf_big = 2
-.param tmode   = 1.1u
-.param tsettle = 1.0u
+* The throws' cross-bias networks (10 kOhm feeds into 22 pF DC blocks) are
+* still 0.2 dB short of their settled loss 1.0 us after a code change, so
+* each mode is given 1.5 us before its first tone.
+.param tmode   = 1.6u
+.param tsettle = 1.5u
 .param twin    = 6n
 .param tgap    = 2n
 .param tedge   = 2n
@@ -73,7 +76,7 @@ xdut ant tx bt rxo vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
 
 .control
 * eight mode periods; tones set their own steps through the truncation error
-tran 2n 8.8u
+tran 2n 12.8u
 wrdata frontend.dat v(e_tx) v(e_bt) v(e_ant) v(g_tx) v(g_bt) v(g_ant) v(m2) v(m1) v(m0) v(ant) v(tx) v(bt) v(rxo) v(g_big) v(xdut.xcore.xrx.gate)
 rusage time
 .endc

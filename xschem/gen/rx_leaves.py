@@ -3,16 +3,21 @@
 # rx_leaves.py       writes the RX throw, LNA, bypass and bias schematics
 # ------------------------------------------------------------------------------
 
+import argparse
+import ast
 from pathlib import Path
 
 SCRIPT = "xschem/gen/rx_leaves.py"
 SCHEMATIC_DIR = Path(__file__).resolve().parent.parent
+OUTPUT_DIR = SCHEMATIC_DIR
 
 # ---- sizes ---------------------------------------------------------------------
 SERIES_WIDTH      = "400u"
 SERIES_FINGERS    = 40
 SHUNT_WIDTH       = "100u"
 SHUNT_FINGERS     = 10
+GATE_FEED_OHMS    = 5000
+SERIES_BALANCE    = (12, 6)
 INPUT_WIDTH       = 240
 INPUT_FINGERS     = 48
 CASCODE_WIDTH     = 200
@@ -58,8 +63,8 @@ def rppd_length(ohms, width=0.5):
     return round(ohms * (width + 0.006) / 260.0)
 
 
-def rsil(name, ohms, first, second, note=""):
-    return ("rsil", name, f"w=0.5e-6 l={rsil_length(ohms)}e-6", [first, second], note)
+def rsil(name, ohms, first, second, note="", body="vss"):
+    return ("rsil", name, f"w=0.5e-6 l={rsil_length(ohms)}e-6 body={body}", [first, second], note)
 
 
 def write(cell, banner, ports, devices, columns=6, pitch_x=260, pitch_y=220):
@@ -76,7 +81,11 @@ def write(cell, banner, ports, devices, columns=6, pitch_x=260, pitch_y=220):
         symbol, pins, fixed = SYMBOLS[kind]
         x = (index % columns) * pitch_x
         y = (index // columns) * pitch_y
-        body = " body=vss" if kind in ("rsil", "rppd") else ""
+        body = ""
+        if kind in ("rsil", "rppd"):
+            words = params.split()
+            body = " " + next((word for word in words if word.startswith("body=")), "body=vss")
+            params = " ".join(word for word in words if not word.startswith("body="))
         lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name} {params} {fixed}{body}}}")
         for (dx, dy), net in zip(PINS[pins], nets):
             label += 1
@@ -85,7 +94,7 @@ def write(cell, banner, ports, devices, columns=6, pitch_x=260, pitch_y=220):
         if note:
             lines.append(f"T {{{note}}} {x + 40} {y + 45} 0 0 0.2 0.2 {{}}")
 
-    (SCHEMATIC_DIR / f"{cell}.sch").write_text("\n".join(lines) + "\n")
+    (OUTPUT_DIR / f"{cell}.sch").write_text("\n".join(lines) + "\n")
 
 
 # ==============================================================================
@@ -109,15 +118,22 @@ def rx_throw():
         note = "3.5 ohm each, 0.9 dB for the stack" if i == 1 else ""
         devices.append(("hvn", f"M{i}", f"l=0.45u w={SERIES_WIDTH} ng={SERIES_FINGERS} m=1",
                         [chain[i - 1], f"gs{i}", chain[i], f"body_series{i}"], note))
+    gate_feeds = ["gs2", "gs3", "en"]
     for i in (1, 2, 3):
-        devices.append(rsil(f"R{i}", 5000, "en", f"gs{i}", "5k, ten times the gate reactance" if i == 1 else ""))
+        devices.append(rsil(f"R{i}", GATE_FEED_OHMS, gate_feeds[i - 1], f"gs{i}",
+                            "chained from the quiet end, each bar sees one device's swing" if i == 1 else ""))
     for i in (1, 2, 3):
-        devices.append(rsil(f"R{3 + i}", 2000, chain[i - 1], chain[i], "2k across, low end capacitance" if i == 1 else ""))
-    devices.append(rsil("R7", 2000, "enb", "n1", "channel set to enb"))
+        devices.append(rsil(f"R{3 + i}", 2000, chain[i - 1], chain[i], "2k across, drawn over its own well" if i == 1 else "",
+                            body=f"body_series{i}"))
+    devices.append(rsil("R7", 2000, "enb", "r", "channel set to enb at the quiet end"))
     for i in (1, 2, 3):
         devices.append(rsil(f"R{7 + i}", 5000, f"body_series{i}", "vss", "body floats at RF" if i == 1 else ""))
     for i in (1, 2, 3):
         devices.append(rsil(f"R{10 + i}", 5000, f"nbl_series{i}", "vdd", "nBuLay held at vdd" if i == 1 else ""))
+    for i, side in enumerate(SERIES_BALANCE):
+        note = "holds the off gate near mid-channel, evens the stack" if i == 0 else ""
+        devices.append(("cmim", f"C{10 + 2 * i}", f"w={side}e-6 l={side}e-6", [f"gs{i + 1}", chain[i]], note))
+        devices.append(("cmim", f"C{11 + 2 * i}", f"w={side}e-6 l={side}e-6", [f"gs{i + 1}", chain[i + 1]], ""))
 
     # shunt arm
     devices.append(("cmim", "C3", "w=40e-6 l=40e-6", ["rf", "t"], "2.4 pF, shunt arm DC block"))
@@ -127,11 +143,12 @@ def rx_throw():
         devices.append(("hvn", f"M{3 + i}", f"l=0.45u w={SHUNT_WIDTH} ng={SHUNT_FINGERS} m=1",
                         [shunt[i - 1], f"gh{i}", shunt[i], f"body_shunt{i}"],
                         "small, only its off capacitance loads rf" if i == 1 else ""))
+    shunt_feeds = ["gh2", "gh3", "enb"]
     for i in (1, 2, 3):
-        devices.append(rsil(f"R{13 + i}", 10000, "enb", f"gh{i}"))
+        devices.append(rsil(f"R{13 + i}", 10000, shunt_feeds[i - 1], f"gh{i}"))
     for i in (1, 2, 3):
-        devices.append(rsil(f"R{16 + i}", 5000, shunt[i - 1], shunt[i]))
-    devices.append(rsil("R20", 5000, "en", "h1", "channel set to en"))
+        devices.append(rsil(f"R{16 + i}", 5000, shunt[i - 1], shunt[i], body=f"body_shunt{i}"))
+    devices.append(rsil("R20", 5000, "en", "b", "channel set to en at the quiet end"))
     for i in (1, 2, 3):
         devices.append(rsil(f"R{20 + i}", 5000, f"body_shunt{i}", "vss"))
     for i in (1, 2, 3):
@@ -303,8 +320,26 @@ def bypass():
     write("bypass", "resistive RX bypass", ports, devices)
 
 
-if __name__ == "__main__":
+def main():
+    parser = argparse.ArgumentParser(description="write the RX leaf schematics")
+    parser.add_argument("--output-dir", type=Path, default=SCHEMATIC_DIR)
+    parser.add_argument("overrides", nargs="*", metavar="NAME=value")
+    args = parser.parse_args()
+
+    # A NAME=value argument replaces a size, for sweeps outside the committed cells.
+    global OUTPUT_DIR
+    OUTPUT_DIR = args.output_dir
+    for item in args.overrides:
+        name, value = item.split("=", 1)
+        if name not in globals() or not name.isupper():
+            parser.error(f"no size named {name}")
+        globals()[name] = ast.literal_eval(value)
+
     rx_throw()
     lna_core()
     bias_cgm()
     bypass()
+
+
+if __name__ == "__main__":
+    main()
