@@ -70,6 +70,18 @@ simulation has already run and can not be reused". Every whole-circuit deck
 now runs one analysis: ``tx_sp`` drops its separate operating point, and
 ``tx_p1db`` runs its eight steps in one transient with a stepped envelope.
 
+1.7 Throws slower than the 1 us switching target
+------------------------------------------------
+
+With 1.0 us of settling per mode, ``frontend`` read -2.017 dB on the TX path
+at tt, past its -2.0 dB bound, where ``tx_sp`` at the operating point reads
+-1.80 dB. The cross-bias networks (10 kOhm feeds into 22 pF DC blocks, and
+the chained gate feeds with their balance capacitors) are still settling
+then. The self-test steps are 1.6 us long for the same reason. The mode
+walk now gives each mode 1.5 us and reads -1.904 dB (``frontend``, tt). The
+switching target of 1 us is missed; faster feeds cost insertion loss and are
+for the corner work.
+
 2. RX chain and bias
 ====================
 

@@ -60,3 +60,31 @@ the pins keep control while vddd is absent or ramping.
 | 011 | RX high gain | off | off | on | on | off |
 | 100 | RX bypass | off | off | on | off | on |
 | 101 to 111 | Standby | off | off | off | off | off |
+
+## 3. Self-test protocol
+
+The tester drives the throw under test (TX, BT, or RXO for the RX throw
+through its bypass) with a 10 dBm CW tone from 50 Ω while ANT and the other
+ports see 50 Ω. Detector A sees ANT through an rsil tap, and detector B sees
+the port under test through its pad, which is set so that B equals A when
+V(ANT)/V(port) is that throw's typical loss plus 1.5 dB. The comparator
+passes a throw when A is above B. Its inputs are AC-coupled and auto-zeroed
+on a first strobe with the tone off, so detector and comparator offsets drop
+out.
+
+The tester follows the table below. The bench clock runs at 10 MHz at most,
+and edge n counts rising clock edges from the start of a step.
+
+| When | Event |
+|---|---|
+| `test` high for at least 2 clocks | The sequence starts on the third rising edge; tm rises and the detectors turn on |
+| Step k starts at edge 16·k | ts = 00 (TX), 01 (BT), 10 (RX through its bypass); the throws switch with the tone off |
+| High half after edge 13 | First strobe: auto-zero with the tone off |
+| Low half of clock 13 | Tester tone on, at least 35 ns before edge 14 |
+| Edge 14 | Second strobe: the comparator decides; the tone may stop 5 ns later |
+| Edge 15 | Verdict bit captured |
+| After step 2 | tm falls; sdo gives TX, BT, RX on three rising edges, sampled on the falling edges, then 0 |
+
+A verdict bit of 1 means pass. A new sequence needs `test` low and then high
+again, and `rst_n` is asynchronous, so the sequencer is held in reset in the
+field where the bench clock does not run.
