@@ -7,15 +7,11 @@ TX throw compression at 2.45 GHz
 .include $ROOT/spice/sp3t.spice
 .include $ROOT/spice/rx_chain.spice
 .include $ROOT/spice/selftest.spice
-.include $ROOT/spice/seq.spice
-.include $ROOT/spice/nitid_core.spice
-.include $ROOT/spice/nitid_throw.spice
 
 * ---- power steps ---------------------------------------------------------------
-* Eight steps of 200 cycles in one transient, because the sequencer's
-* co-simulation can't be restarted for a second analysis. Each step ramps
-* from the previous amplitude over its first 10 cycles. The source amplitude
-* is twice the available voltage, 2 * sqrt(2 * 50 * P).
+* Eight steps of 200 cycles in one transient. Each step ramps from the
+* previous amplitude over its first 10 cycles. The source amplitude is twice
+* the available voltage, 2 * sqrt(2 * 50 * P).
 .param frequency = 2.45e9
 .param period    = {1 / frequency}
 .param dwell     = {200 * period}
@@ -30,27 +26,47 @@ TX throw compression at 2.45 GHz
 .param a31 = {2 * sqrt(100 * 10**((31 - 30) / 10))}
 
 * ---- supplies ----------------------------------------------------------------
+Vground         vss         0    0
 Vsupply         vdd_source  0    {vdd}
 Rsupply         vdd_source  vdd  0.2
 Vsupply_digital vddd_source 0    {vddd}
 Rsupply_digital vddd_source vddd 0.5
 
-* ---- mode pins at TX (001) -----------------------------------------------------
-Vm2  m2_source 0 0
-Vm1  m1_source 0 0
-Vm0  m0_source 0 {vdd}
-Rm2  m2_source m2 100
-Rm1  m1_source m1 100
-Rm0  m0_source m0 100
-
-* ---- self-test pins idle -------------------------------------------------------
-Vtest  test_source  0 0
-Vclock clock_source 0 0
-Vreset reset_source 0 pwl(0 0 50n 0 52n {vddd})
-Rtest  test_source  test  100
-Rclock clock_source clk   100
-Rreset reset_source rst_n 100
-Rsdo   sdo 0 1meg
+* ---- TX mode controls ----------------------------------------------------------
+* The DUT is everything that loads ANT and the TX path. The decoder, level
+* shifters and sequencer are left out because the whole circuit costs about
+* 4 ms an iteration and would not fit the run time. Each control is set at
+* its TX mode level behind 1 kOhm, which stands for the output stage of the
+* decoder (or of the sequencer, for the idle strobe). tx_sp and frontend
+* cover the path through the decoder.
+Vtx_en   tx_en_source   0 {vdd}
+Vtx_enb  tx_enb_source  0 0
+Vbt_en   bt_en_source   0 0
+Vbt_enb  bt_enb_source  0 {vdd}
+Vrx_en   rx_en_source   0 0
+Vrx_enb  rx_enb_source  0 {vdd}
+Vlna_en  lna_en_source  0 0
+Vbyp     byp_source     0 0
+Vbypb    bypb_source    0 {vdd}
+Vdet_en  det_en_source  0 0
+Vps0     ps0_source     0 0
+Vps1     ps1_source     0 0
+Vps2     ps2_source     0 0
+Vstrobe  strobe_source  0 0
+Rtx_en   tx_en_source   tx_en   1k
+Rtx_enb  tx_enb_source  tx_enb  1k
+Rbt_en   bt_en_source   bt_en   1k
+Rbt_enb  bt_enb_source  bt_enb  1k
+Rrx_en   rx_en_source   rx_en   1k
+Rrx_enb  rx_enb_source  rx_enb  1k
+Rlna_en  lna_en_source  lna_en  1k
+Rbyp     byp_source     byp     1k
+Rbypb    bypb_source    bypb    1k
+Rdet_en  det_en_source  det_en  1k
+Rps0     ps0_source     ps0     1k
+Rps1     ps1_source     ps1     1k
+Rps2     ps2_source     ps2     1k
+Rstrobe  strobe_source  strobe  1k
 
 * ---- tester tone ---------------------------------------------------------------
 Venvelope envelope 0 pwl(0 0
@@ -65,24 +81,31 @@ Venvelope envelope 0 pwl(0 0
 Bsource source 0 v = v(envelope) * sin(2 * pi * frequency * time)
 Rsource source tx 50
 
-* ---- whole circuit and loads ---------------------------------------------------
-Xdut ant tx bt rxo vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
-Rant ant 0 50
-Rbt  bt  0 50
-Rrxo rxo 0 50
+* ---- DUT -----------------------------------------------------------------------
+xsw   ant tx bt tx_en tx_enb bt_en bt_enb vdd vss                       sp3t
+xrx   ant rxo rx_en rx_enb lna_en byp bypb vb vcas vdd vss              rx_chain
+xbias lna_en det_en vdd vss vb vcas ibias                               bias_cgm
+xst   ant tx bt rxo ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss    selftest
 
-* The kit's isolbox diodes stall the timestep on the on arm's well at the
-* 28 dBm ramp. Trapezoidal integration at reltol=1e-3 takes the throw alone
-* through every step, so this deck alone runs with it.
+* ---- loads ---------------------------------------------------------------------
+* Ccmp is the sequencer's input.
+Rant  ant vss 50
+Rbt   bt  vss 50
+Rrxo  rxo vss 50
+Ccmp  cmp vss 5f
+
+* Trapezoidal integration at reltol=1e-3 and 24 points a cycle fits the run
+* time and keeps the small-signal gain within 0.1 dB of tx_sp. At 32 points
+* a cycle trap stalls on the floating wells' diodes (the kit's isolbox) at the
+* 28 dBm ramp, and gear takes half as long again.
 .option reltol=1e-3 method=trap
 
 .control
-set throw = xdut.xcore.xsw
-set rxthrow = xdut.xcore.xrx.xthrow
-set st = xdut.xcore.xst
+set throw = xsw
+set rxthrow = xrx.xthrow
 
 * ---- device terminals ----------------------------------------------------------
-* Each switch device is listed by gate, drain and source, in three parallel lists.
+* Each device is listed by gate, drain and source, in three parallel lists.
 set gates   = ( xtx.gate_series1 xtx.gate_series2 xtx.gate_series3 xtx.gate_shunt1 xtx.gate_shunt2 xtx.gate_shunt3
 +               xbt.gate_series1 xbt.gate_series2 xbt.gate_series3 xbt.gate_shunt1 xbt.gate_shunt2 xbt.gate_shunt3 )
 set drains  = ( xtx.arm_ant xtx.arm_mid1 xtx.arm_mid2 xtx.shunt_top xtx.shunt_mid1 xtx.shunt_mid2
@@ -93,23 +116,36 @@ set rxgates   = ( gs1 gs2 gs3 gh1 gh2 gh3 )
 set rxdrains  = ( a n1 n2 t h1 h2 )
 set rxsources = ( n1 n2 r h1 h2 b )
 
-save v(ant) v(tx)
+* Detector follower, its gate reset and supply switch, the hold reset, then
+* the tap and pad select switches and the dummy at A.
+set detgates   = ( xst.xdeta.gate   xst.xdeta.enb  xst.xdeta.enb   xst.xdeta.enb
++                  xst.xdetb.gate   xst.xdetb.enb  xst.xdetb.enb   xst.xdetb.enb
++                  det_en           ps0            ps1             ps2              vss )
+set detdrains  = ( xst.xdeta.supply xst.xdeta.gate xst.xdeta.supply xst.peaka
++                  xst.xdetb.supply xst.xdetb.gate xst.xdetb.supply xst.peakb
++                  xst.xpads.a_mid  xst.xpads.tx_mid xst.xpads.bt_mid xst.xpads.rx_mid xst.bias )
+set detsources = ( xst.peaka        vss            vdd             vss
++                  xst.peakb        vss            vdd             vss
++                  xst.outa         xst.outb       xst.outb        xst.outb         xst.outa )
+
+save v(ant) v(tx) v(vss) v(vdd) v(vddd)
 foreach node $gates $drains $sources
   save v({$throw}.$node)
 end
 foreach node $rxgates $rxdrains $rxsources
   save v({$rxthrow}.$node)
 end
-save v({$st}.outa) v({$st}.outb) v({$st}.peaka) v({$st}.peakb)
-+    v({$st}.xdeta.gate) v({$st}.xdeta.supply) v({$st}.xdetb.gate) v({$st}.xdetb.supply)
+foreach node $detgates $detdrains $detsources
+  save v($node)
+end
 
 * ---- transient -----------------------------------------------------------------
 let period = 1 / 2.45e9
-let step = period / 32
+let points = 24
+let step = period / points
 let stop = 1600 * period
 tran $&step $&stop 0 $&step
 rusage time
-rusage totalcputime
 rusage totiter
 linearize
 set base = $curplot
@@ -118,8 +154,8 @@ set base = $curplot
 * A step's window holds its last 190 cycles, after the ramp.
 let index = 0
 foreach dbm 10 13 16 19 22 25 28 31
-  let first = (index * 200 + 10) * 32
-  let last = (index * 200 + 200) * 32
+  let first = (index * 200 + 10) * points
+  let last = (index * 200 + 200) * points
   set first = $&first
   set last = $&last
 
@@ -159,20 +195,30 @@ foreach dbm 10 13 16 19 22 25 28 31
     echo "rxsw_vg_max_{$dbm}dbm = $&rx_max"
     echo "rxsw_swing_max_{$dbm}dbm = $&rx_swing_max"
 
+    let vin_a = v(xst.outa)
+    let vin_b = v(xst.outb)
+    let vin_max = max(vecmax(abs(vin_a[$first,$last])), vecmax(abs(vin_b[$first,$last])))
     let det_max = 0
-    foreach det a b
-      let vin = v({$st}.out{$det})
-      let vgs = v({$st}.xdet{$det}.gate) - v({$st}.peak{$det})
-      let vgd = v({$st}.xdet{$det}.gate) - v({$st}.xdet{$det}.supply)
-      let det_max = max(det_max, vecmax(abs(vin[$first,$last])))
-      let det_max = max(det_max, vecmax(abs(vgs[$first,$last])))
-      let det_max = max(det_max, vecmax(abs(vgd[$first,$last])))
+    let k = 1
+    foreach gate $detgates
+      set drain = $detdrains[$&k]
+      set source = $detsources[$&k]
+      let vgs = v($gate) - v($source)
+      let vgd = v($gate) - v($drain)
+      let det_max = max(det_max, max(vecmax(abs(vgs[$first,$last])), vecmax(abs(vgd[$first,$last]))))
+      let k = k + 1
     end
-    let cmp_a = v({$st}.peaka)
-    let cmp_b = v({$st}.peakb)
-    let cmp_max = max(vecmax(abs(cmp_a[$first,$last])), vecmax(abs(cmp_b[$first,$last])))
-    echo "det_vin_max_{$dbm}dbm = $&det_max"
+    let cmp_a = v(xst.peaka)
+    let cmp_b = v(xst.peakb)
+    let cmp_max = max(vecmax(cmp_a[$first,$last]), vecmax(cmp_b[$first,$last]))
+    let vddd_level = vecmin(v(vddd)[$first,$last])
+    let cmp_margin = vddd_level + 0.1 - cmp_max
+    let det_margin = 3.6 - det_max
+    echo "det_vin_max_{$dbm}dbm = $&vin_max"
+    echo "det_stress_max_{$dbm}dbm = $&det_max"
     echo "cmp_in_max_{$dbm}dbm = $&cmp_max"
+    echo "cmp_in_margin_{$dbm}dbm_v = $&cmp_margin"
+    echo "det_stress_margin_{$dbm}dbm_v = $&det_margin"
   end
 
   setplot new
