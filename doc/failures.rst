@@ -42,8 +42,25 @@ path to -1.85 dB (``frontend``, tt).
 The 28 dBm and 31 dBm steps of ``tx_p1db`` stopped with "timestep too small"
 in the first cut. The kit's isolbox diode fails to converge as soon as an
 nBuLay node reaches -0.255 V against the substrate, which was reproduced on a
-lone isolbox driven by a sine. The off stacks also shared the ANT swing
-unevenly (the top shunt device took 2.5 V of 2.8 V at 19 dBm).
+lone isolbox driven by a sine. On the whole circuit the run also took 12
+minutes of CPU, because every solver iteration carries the decoder and the
+sequencer. The bench now runs the throws with everything that loads ANT and
+the TX path (both throws, the RX chain, the bias and the self-test taps and
+detectors), with its controls at their TX-mode levels through 1 kOhm, while
+``tx_sp`` and ``frontend`` keep the path through the decoder. Attempts on
+that circuit at tt:
+
+- trap, reltol 1e-3, 32 points a cycle: stops at the 28 dBm ramp;
+- gear, reltol 1e-3, trtol 20, 32 points a cycle: completes in 300 s;
+- gear, reltol 1e-3, 24 points a cycle: completes in 286 s to 295 s;
+- trap, reltol 1e-3, 24 points a cycle (kept): completes at every corner in
+  210 s to 240 s, with the small-signal gain within 0.08 dB of ``tx_sp``.
+
+The same trap settings stalled once on an RX-throw well at 31 dBm in a
+shorter step sequence, so gear at 1e-3 is the fallback. The run stays above
+its 3-minute target. The RX throw's off-state stress reads 4.96 V with gear
+at 32 points and 4.19 V with trap at 24, while the TX-throw figures agree
+within 0.01 V, so the RX-throw stress figure is uncertain by about 0.8 V.
 
 1.5 Uneven voltage sharing of the off stacks
 --------------------------------------------
@@ -62,7 +79,17 @@ three devices, because an off device already sits at 3.3 V of DC bias; the
 datasheet gives 0.68 V of swing beyond that bias at 19 dBm as the oxide
 operating limit.
 
-1.6 One cosimulation a deck
+1.6 Detector reset device over 3.6 V
+------------------------------------
+
+At the 22 dBm TX step the gate-reset device of each peak detector sees
+vdd + 0.36 V from gate to drain (3.66 V at tt, 3.92 V at ff_hot), because its
+gate sits at vdd while the detector is off and its drain, the follower gate,
+follows the tap output below ground. The detector stress row fails at tt and
+ff_hot and is on the pending list; a lower gate drive or a stacked reset is
+the fix.
+
+1.7 One cosimulation a deck
 ---------------------------
 
 A second analysis in a deck that holds the sequencer stops with "This VVP
@@ -70,7 +97,7 @@ simulation has already run and can not be reused". Every whole-circuit deck
 now runs one analysis: ``tx_sp`` drops its separate operating point, and
 ``tx_p1db`` runs its eight steps in one transient with a stepped envelope.
 
-1.7 Throws slower than the 1 us switching target
+1.8 Throws slower than the 1 us switching target
 ------------------------------------------------
 
 With 1.0 us of settling per mode, ``frontend`` read -2.017 dB on the TX path
@@ -147,6 +174,20 @@ Any mix that balances hot against cold leaves both slow corners near 0.85 of
 tt, because both resistors rise together at wcs. The row stays on the pending
 list with 7.64 uA at ss_hot as its best figure; a reference whose current
 does not follow a resistor, or a trim, is the way out.
+
+2.6 Uneven RX throw off stack
+-----------------------------
+
+With the RX throw off in TX mode, its first series device took 1.67 V of the
+2.32 V ANT peak at 19 dBm, the other two 0.45 V and 0.17 V, for a worst
+|Vgd| of 4.47 V. The channel feed held a middle node at AC ground, the
+drain-source rsil bodies sat on vss and the wells added their own load. The
+gates are now chained from the quiet end, the rsil bodies sit on their
+device's own well, the feed moved to the quiet end, and balance capacitors
+of 12 um and 6 um on devices 1 and 2 give 1.01 V, 0.79 V and 0.46 V (3.94 V
+worst). Larger capacitors (18 um and 10 um, 3.83 V) cost 0.035 dB of TX
+insertion loss through the extra capacitance at ANT, so the smaller pair was
+kept for 0.009 dB.
 
 3. Control and self-test
 ========================
