@@ -88,3 +88,105 @@ and edge n counts rising clock edges from the start of a step.
 A verdict bit of 1 means pass. A new sequence needs `test` low and then high
 again, and `rst_n` is asynchronous, so the sequencer is held in reset in the
 field where the bench clock does not run.
+
+## 4. Results
+
+The figures below come from one whole sign-off run,
+`signoff run signoff/nitid_throw.toml`, on the schematic (no block is drawn
+yet, so nothing here is extracted), with the kit's corner models. The run
+folders are build/signoff/nitid_throw/spec/BENCH/CORNER. The table gives the
+typical corner and the worst of the four corners (tt, ss_cold, ss_hot,
+ff_hot), with the corner that set it.
+
+| Row | Figure | Limit | tt | Worst corner | Met |
+|---|---|---|---|---|---|
+| tx_insertion_loss | tx_sp.il_db | ≤ 2.0 dB | 1.80 | 1.94 (ss_hot) | yes |
+| tx_p1db | tx_p1db.p1db_dbm | ≥ 19 dBm | ≥ 31 (lower bound) | ≥ 31 (all) | yes |
+| rx_gain | rx_sp.gain_db | ≥ 10 dB | 17.30 | 15.80 (ss_hot) | yes |
+| rx_noise_figure | rx_nf.nf_db | ≤ 6.0 dB | 3.95 | 4.71 (ss_hot) | yes |
+| supply_rejection_10mhz | rx_psrr.rej_10mhz_db | ≥ 20 dB | 48.8 | 48.2 (ss_cold) | yes |
+| supply_rejection_100mhz | rx_psrr.rej_100mhz_db | ≥ 20 dB | 36.3 | 35.5 (ss_hot) | yes |
+| rx_supply_power | rx_power.power_mw | ≤ 28 mW at tt | 21.96 | tt only | yes |
+| selftest_verdict | selftest.errors | 0 | 0 | 2 (ss_hot) | no |
+| selftest_verdict_mismatch | selftest.errors, 20 samples | 0 | 11 of 20 samples wrong | tt only | no |
+| tx_bt_isolation (stretch) | tx_sp.iso_bt_db | ≥ 22 dB | 40.6 | 39.5 (ss_hot) | yes |
+| rx_iip3 (stretch) | model.iip3_dbm | ≥ -8 dBm | not built | | no |
+| frontend_typical | frontend.errors | 0 | 0 | tt only | yes |
+| frontend_corners | frontend.errors | 0 | 0 | 1 (ss_hot, TX path -2.27 dB) | no |
+| rx_stability | rx_sp.k_min | > 1 | 3.94 | 3.84 (ss_cold, -40 C) | yes |
+| bias_startup | startup.t_start_us | ≤ 10 us | 0 (10.52 uA) | none (ss_hot, 7.64 uA) | no |
+| mode_truth_table | truth.errors | 0 | 0 | 0 (all) | yes |
+| model_agreement | model.gain_err_db | ≤ 0.5 dB | not built | | no |
+| sequencer rows | seq_bench, seq_reset, seq_flow | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built | | no |
+| lna_gate_clamp (project) | frontend.lna_gate_peak_v | ≤ 0.2 V | 0.116 | 0.159 (ss_hot) | yes |
+| comparator_input_stress (project) | tx_p1db.cmp_in_margin_22dbm_v | ≥ 0 V | 1.30 | 1.18 (ss_cold) | yes |
+| detector_stress (project) | tx_p1db.det_stress_margin_22dbm_v | ≥ 0 V | -0.058 | -0.32 (ff_hot) | no |
+
+P1dB is a lower bound: the TX gain stays within 1 dB through the top step
+of 31 dBm at every corner (-1.88 dB at 10 dBm and -2.13 dB at 31 dBm at tt),
+so the bench reports 31 dBm and says so. The switch-gate stress at 19 dBm is
+3.98 V |Vgd| at tt, which is 0.68 V of swing beyond the off devices' 3.3 V
+bias; the datasheet gives 19 dBm as the operating-power limit for the switch
+oxide on that basis.
+
+The run times of the transient testbenches at tt, in CPU seconds, are
+frontend 277, selftest 540, tx_p1db 286, truth 63 and rx_power 17
+(the AC, S-parameter and noise benches take a few seconds). The whole
+sign-off run took 36 minutes on 8 cores, against a 30-minute aim, mostly in
+the 24 selftest runs.
+
+## 5. Status
+
+Every analog block is in first-cut transistors and the whole circuit does
+its job at the typical corner: the mode walk of `frontend` routes every path
+and blocks the others (row frontend_typical). What is not met or not built
+stands in `signoff/pending`, each row with its reason, and CI prints that
+list. In short:
+
+- The bias start-up row misses at ss_hot, where the constant-gm current
+  settles at 7.64 uA against the 9 uA threshold (doc/failures.rst, 2.5).
+- The self-test verdict misses at ss_hot and on the mismatch set
+  (doc/failures.rst, section 3).
+- The detector reset device exceeds 3.6 V at the 22 dBm TX step at tt and
+  ff_hot (doc/failures.rst, 1.6).
+- A shunt leak at a port is not caught by the self-test (design review,
+  R2-1).
+- The Python model, the sequencer's bench, reset test and flow, the throw
+  layout with its analog configuration, and the planted faults are not built.
+
+Architecture deviations: the RX throw sits in `rx_chain` rather than in
+`sp3t`, which joins the TX and BT throws at ANT together with a 6 nH shunt
+inductor (Q of 10, outside the drawn core) that tunes out the off throws'
+capacitance. The modes are given 1.5 us to settle, not 1 us
+(doc/failures.rst, 1.8).
+
+## 6. Use
+
+The project needs the `signoff` command, which is the project's sign-off:
+only a run whose last line reads SIGNOFF PASS is signed off. It also needs
+xschem, ngspice 45 with its XSPICE code models and Icarus Verilog, and the
+IHP SG13G2 kit under `$PDK_ROOT`. Two commands do the set-up and the checks:
+
+| Command | What it does |
+|---|---|
+| `make demo` | Netlists the leaves, builds the sequencer's cosimulation view and runs the `frontend` testbench at tt, printing the gain of every path in every mode |
+| `make check` | Runs the pytest tests of the measurement code, then `signoff run` on every configuration in signoff/, and prints the pending list |
+
+`.ci/run` installs what these need (pytest and numpy from PyPI), builds
+everything from source and runs `make check`. While designing, one testbench
+runs at one corner with
+`signoff sim signoff/nitid_throw.toml BENCH --corner tt`. The leaf schematics
+are written by the scripts in xschem/gen (`make schematics`).
+
+## 7. Files
+
+| Folder | Contents |
+|---|---|
+| xschem/ | Leaf cells as xschem schematics, and their generators in gen/ |
+| spice/ | Hand-written SPICE above the leaves, up to `nitid_throw` |
+| benches/ | ngspice testbenches, one a figure group |
+| rf/ | Tone, compression and mode-walk measurement code |
+| rtl/ | The sequencer in SystemVerilog |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the measurement code |
+| doc/ | Design review table and failure notes |
