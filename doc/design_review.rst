@@ -45,7 +45,8 @@ pending list (``signoff/pending``).
      - Detector A's input network is a replica of B's (same source resistance,
        dummy always-on switch, same detector), and each pad is set by its
        2.45 GHz transfer.
-     - ``pads_ac`` (AC run of tap and pads at 2.45 GHz); ``selftest`` prints
+     - ``pads_ac`` (AC run of tap, pads and detector inputs at 2.45 GHz, rows
+       pad_threshold_tx, _bt and _rx at every corner); ``selftest`` prints
        ``det_diff_mv``
    * - DR-4
      - With 27 dB from an off port to ANT and 15 dB of LNA gain, TX to RXO sits

@@ -118,6 +118,7 @@ ff_hot), with the corner that set it.
 | mode_truth_table | truth.errors | 0 | 0 | 0 (all) | yes |
 | model_agreement | model.gain_err_db | ≤ 0.5 dB | not built | | no |
 | sequencer rows | seq_bench, seq_reset, seq_flow | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built | | no |
+| pad_threshold_tx, _bt, _rx (project) | pads_ac.thr_*_db | TX, BT 2.68 to 3.18 dB; RX 13.47 to 13.97 dB | 2.92, 2.92, 13.67 | 2.81 (ss_hot), 13.75 (ss_hot) | yes |
 | lna_gate_clamp (project) | frontend.lna_gate_peak_v | ≤ 0.2 V | 0.116 | 0.159 (ss_hot) | yes |
 | comparator_input_stress (project) | tx_p1db.cmp_in_margin_22dbm_v | ≥ 0 V | 1.30 | 1.18 (ss_cold) | yes |
 | detector_stress (project) | tx_p1db.det_stress_margin_22dbm_v | ≥ 0 V | -0.058 | -0.32 (ff_hot) | no |
