@@ -96,7 +96,10 @@ The figures below come from one whole sign-off run,
 yet, so nothing here is extracted), with the kit's corner models. The run
 folders are build/signoff/nitid_throw/spec/BENCH/CORNER. The table gives the
 typical corner and the worst of the four corners (tt, ss_cold, ss_hot,
-ff_hot), with the corner that set it.
+ff_hot), with the corner that set it. The pad-threshold rows were added
+after that run, and their figures come from
+`signoff sim signoff/nitid_throw.toml pads_ac --corner CORNER` at each
+corner.
 
 | Row | Figure | Limit | tt | Worst corner | Met |
 |---|---|---|---|---|---|
@@ -127,8 +130,8 @@ P1dB is a lower bound: the TX gain stays within 1 dB through the top step
 of 31 dBm at every corner (-1.88 dB at 10 dBm and -2.13 dB at 31 dBm at tt),
 so the bench reports 31 dBm and says so. The switch-gate stress at 19 dBm is
 3.98 V |Vgd| at tt, which is 0.68 V of swing beyond the off devices' 3.3 V
-bias; the datasheet gives 19 dBm as the operating-power limit for the switch
-oxide on that basis.
+bias. On that basis 19 dBm is stated here as the operating-power limit for
+the switch oxide.
 
 The run times of the transient testbenches at tt, in CPU seconds, are
 frontend 277, selftest 540, tx_p1db 286, truth 63 and rx_power 17
