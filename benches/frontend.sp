@@ -24,7 +24,6 @@
 .include $ROOT/spice/rx_chain.spice
 .include $ROOT/spice/selftest.spice
 .include $ROOT/spice/seq.spice
-.include $ROOT/spice/nitid_core.spice
 .include $ROOT/spice/nitid_throw.spice
 
 * ---- supplies ----
@@ -64,10 +63,11 @@ rbt   e_bt  bt  50
 rant  e_ant ant 50
 rrxo  rxo   0   50
 
-xdut ant tx bt rxo vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+xdut ant tx bt rxo tref vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+Rtref tref 0 50
 
 .save v(e_tx) v(e_bt) v(e_ant) v(g_tx) v(g_bt) v(g_ant) v(m2) v(m1) v(m0)
-+     v(ant) v(tx) v(bt) v(rxo) v(g_big) v(xdut.xcore.xrx.gate)
++     v(ant) v(tx) v(bt) v(rxo) v(g_big) v(xdut.xrx.gate)
 
 * The gains need 0.05 dB, not the 1e-4 that the sign-off options give every
 * deck; at 1e-3 the run takes half the CPU time and moves no gain by more than
@@ -77,7 +77,7 @@ xdut ant tx bt rxo vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
 .control
 * eight mode periods; tones set their own steps through the truncation error
 tran 2n 12.8u
-wrdata frontend.dat v(e_tx) v(e_bt) v(e_ant) v(g_tx) v(g_bt) v(g_ant) v(m2) v(m1) v(m0) v(ant) v(tx) v(bt) v(rxo) v(g_big) v(xdut.xcore.xrx.gate)
+wrdata frontend.dat v(e_tx) v(e_bt) v(e_ant) v(g_tx) v(g_bt) v(g_ant) v(m2) v(m1) v(m0) v(ant) v(tx) v(bt) v(rxo) v(g_big) v(xdut.xrx.gate)
 rusage time
 .endc
 .end

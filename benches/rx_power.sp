@@ -8,7 +8,6 @@ rx_power: RX high-gain supply power through the whole circuit, tone off
 .include $ROOT/spice/rx_chain.spice
 .include $ROOT/spice/selftest.spice
 .include $ROOT/spice/seq.spice
-.include $ROOT/spice/nitid_core.spice
 .include $ROOT/spice/nitid_throw.spice
 
 * ---- supplies ----------------------------------------------------------------
@@ -35,7 +34,8 @@ Rreset reset_source rst_n 100
 Rsdo   sdo 0 1meg
 
 * ---- whole circuit, every RF port terminated ---------------------------------
-Xdut ant tx bt rxo vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+Xdut ant tx bt rxo tref vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+Rtref tref 0 50
 Rtx  tx 0 50
 Rbt  bt 0 50
 Rant ant 0 50

@@ -8,7 +8,6 @@ rx_psrr: supply tone at the vdd pin against the tone at RXO, whole circuit
 .include $ROOT/spice/rx_chain.spice
 .include $ROOT/spice/selftest.spice
 .include $ROOT/spice/seq.spice
-.include $ROOT/spice/nitid_core.spice
 .include $ROOT/spice/nitid_throw.spice
 
 * ---- supplies ----------------------------------------------------------------
@@ -37,7 +36,8 @@ Rreset reset_source rst_n 100
 Rsdo   sdo 0 1meg
 
 * ---- whole circuit, every RF port terminated ---------------------------------
-Xdut ant tx bt rxo vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+Xdut ant tx bt rxo tref vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+Rtref tref 0 50
 Rtx  tx 0 50
 Rbt  bt 0 50
 Rant ant 0 50
@@ -46,10 +46,10 @@ Rrxo rxo 0 50
 .control
 ac dec 50 1e6 1e9
 let rejection = db(v(vdd)) - db(v(rxo))
-let lna_en_ripple_db = db(v(xdut.xcore.lna_en)/v(vdd))
-let rx_en_ripple_db  = db(v(xdut.xcore.rx_en)/v(vdd))
-let byp_ripple_db    = db(v(xdut.xcore.byp)/v(vdd))
-let vb_ripple_db     = db(v(xdut.xcore.vb)/v(vdd))
+let lna_en_ripple_db = db(v(xdut.lna_en)/v(vdd))
+let rx_en_ripple_db  = db(v(xdut.rx_en)/v(vdd))
+let byp_ripple_db    = db(v(xdut.byp)/v(vdd))
+let vb_ripple_db     = db(v(xdut.vb)/v(vdd))
 meas ac rej_10mhz_db  find rejection at=10e6
 meas ac rej_50mhz_db  find rejection at=50e6
 meas ac rej_100mhz_db find rejection at=100e6

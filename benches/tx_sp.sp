@@ -8,7 +8,6 @@ TX throw S-parameters at 2.45 GHz
 .include $ROOT/spice/rx_chain.spice
 .include $ROOT/spice/selftest.spice
 .include $ROOT/spice/seq.spice
-.include $ROOT/spice/nitid_core.spice
 .include $ROOT/spice/nitid_throw.spice
 
 * ---- supplies ----------------------------------------------------------------
@@ -36,7 +35,8 @@ Rreset reset_source rst_n 100
 Rsdo   sdo 0 1meg
 
 * ---- whole circuit -------------------------------------------------------------
-Xdut ant tx bt rxo vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+Xdut ant tx bt rxo tref vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
+Rtref tref 0 50
 Rrxo rxo 0 50
 
 * ---- ports -------------------------------------------------------------------
