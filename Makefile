@@ -10,16 +10,11 @@ XSCHEMRC          := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all schematics netlists cosim test signoff check demo clean
+.PHONY: all netlists cosim test signoff check demo clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlists cosim
-
-# ---- leaf schematics, written by their generators ---------------------------
-
-schematics:
-	for script in xschem/gen/*.py; do $(PYTHON) $$script || exit 1; done
 
 # ---- leaf netlists ----------------------------------------------------------
 

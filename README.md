@@ -179,14 +179,13 @@ IHP SG13G2 kit under `$PDK_ROOT`. Two commands do the set-up and the checks:
 `.ci/run` installs what these need (pytest and numpy from PyPI), builds
 everything from source and runs `make check`. While designing, one testbench
 runs at one corner with
-`signoff sim signoff/nitid_throw.toml BENCH --corner tt`. The leaf schematics
-are written by the scripts in xschem/gen (`make schematics`).
+`signoff sim signoff/nitid_throw.toml BENCH --corner tt`.
 
 ## 7. Files
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf cells as xschem schematics, and their generators in gen/ |
+| xschem/ | Leaf cells as xschem schematics |
 | spice/ | Hand-written SPICE above the leaves, up to `nitid_throw` |
 | benches/ | ngspice testbenches, one a figure group |
 | rf/ | Tone, compression and mode-walk measurement code |
