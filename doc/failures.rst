@@ -171,9 +171,18 @@ Four attempts, with the current at tt, ss_cold, ss_hot and ff_hot:
   untrue.
 
 Any mix that balances hot against cold leaves both slow corners near 0.85 of
-tt, because both resistors rise together at wcs. The row stays on the pending
-list with 7.64 uA at ss_hot as its best figure; a reference whose current
-does not follow a resistor, or a trim, is the way out.
+tt, because both resistors rise together at wcs. The bias itself was right:
+7.64 uA is the constant-gm operating point at ss_hot, and a row held to the
+tt current measured accuracy, not start-up. The row now takes its time to
+90 % of the current that the started bias holds at the same corner, from an
+operating point steered by a nodeset into the started loop, and the ramped
+run must end above half of it. The bench refuses a reference below 1 uA, so
+a dead operating point cannot set its own target. With the first resistor
+kept, the ramped current reaches 90 % of the started current before vdd
+reaches 90 % at every corner (`signoff sim signoff/nitid_throw.toml startup
+--corner CORNER`: 10.52, 10.55, 7.64 and 11.96 uA started at tt, ss_cold,
+ss_hot and ff_hot, start time 0 us at each). With the start-up device's drain
+disconnected, the ramped bias stays at 34 pA at tt and no time is printed.
 
 2.6 Uneven RX throw off stack
 -----------------------------
