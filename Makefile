@@ -10,7 +10,7 @@ XSCHEMRC          := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists cosim test signoff check demo clean
+.PHONY: all netlists cosim test signoff check demo crossings clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -50,6 +50,14 @@ signoff: netlists cosim
 	exit $$status
 
 check: test signoff
+
+# shortest testbench of each block at the crossings of the ranges, outside CI
+CROSSING_BENCHES  := tx_sp switching rx_sp rx_nf rx_psrr startup truth pads_ac selftest_mc
+CROSSING_CORNERS  := x_ss_cold_3v0,x_ff_hot_3v0,x_ss_bcs,x_ff_wcs
+
+crossings: netlists cosim
+	signoff sim corners/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --samples 0 --out build/crossings
 
 demo: netlists cosim
 	signoff sim signoff/nitid_throw.toml frontend --corner tt
