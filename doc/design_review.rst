@@ -136,11 +136,13 @@ They are kept here in the same form.
        selftest's lossy element sits between tap and port, so it cannot show
        this.
      - blocks selftest_verdict (coverage)
-     - Not fixed yet. Detector B must see the tester's source rather than
-       the port, for example a test-reference pin driven with an isolated
-       copy of the tone, with the pads set by insertion loss and a 60 Ohm
-       shunt case at each port in the selftest.
-     - pending (``selftest_shunt_leak``)
+     - Detector B takes its reference from the ``tref`` pin, which the
+       tester drives with the same tone at equal available power from an
+       isolated arm. The pads are set by insertion loss, and the testbenches
+       place a shunt leak at the port pin.
+     - ``selftest`` (TX shunt leak, every corner); ``selftest_mc``
+       (shunt leak at every port, project row ``selftest_shunt_leak`` at every
+       corner)
    * - R2-2
      - The verdict's bit order and the step timing were undefined. With the
        lossy cases 010 and 101, which read the same reversed, a verdict
@@ -157,8 +159,98 @@ They are kept here in the same form.
        2 Ohm in series, which no simulation held. An extracted throw at
        1.9 dB passes while metal and vias take the real loss past 2.0 dB.
      - risks tx_insertion_loss
-     - Each throw carries a series wire-resistance estimate of 0.6 Ohm on
-       each side of its series arm until it is drawn; the drawn throw is to
-       be extracted with resistance on its RF nets.
-     - ``tx_sp``, ``frontend``; the extracted throw is pending
-       (``throw_layout``)
+     - The layout script computes the series resistance of the drawn RF
+       path (metal squares and vias) and it sits in series with each throw
+       in ``sp3t``, outside the extracted cell, which holds capacitance.
+     - ``tx_sp``, ``tx_p1db`` and ``frontend`` on the extracted throw
+
+3. Review of the first circuit and of the tester reference
+==========================================================
+
+The first circuit was read as netlists and testbenches, with a few runs of
+its own, and the plan changed by the ``tref`` pin was read once more. These
+cases, with their fixes, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - The bias settles at 7.64 uA at ss_hot, its correct constant-gm point
+       there, so a start-up row held to 90 % of the tt current could never
+       pass while the bias worked.
+     - blocks bias_startup
+     - The time is taken to 90 % of the current that the started bias holds
+       at the same corner, from an operating point steered into the started
+       loop, and no time is printed when the ramped run ends below half of
+       it or the reference is below 1 uA.
+     - ``startup`` at every corner; planted fault ``fault_startup``
+   * - L-2
+     - The throws settled with a time constant of about 1.1 us at ss_hot: the
+       TX path read -2.27 dB after 1.5 us, -2.03 dB after 3.0 us and
+       -1.94 dB at the operating point.
+     - blocks frontend_corners
+     - The slow cross-bias networks were traced and sped up (failure notes,
+       section 1), so that every path is within 0.1 dB of its settled gain
+       1.0 us after the pins change.
+     - ``switching`` (project row ``switching_time``, every corner);
+       ``frontend`` with 1.5 us a mode
+   * - L-3
+     - Schematic TX loss was 1.80 dB at tt and 1.94 dB at ss_hot, leaving
+       0.06 dB for the layout.
+     - risks tx_insertion_loss
+     - A measured loss breakdown (failure notes, section 1) and a schematic
+       target of 1.75 dB at the worst corner before drawing.
+     - ``tx_sp`` at every corner, on the schematic and on the extraction
+   * - L-4
+     - The auto-zero reset both comparator inputs to one voltage, which
+       removed the detectors' offsets but left the StrongARM's own.
+     - adds to the mismatch failures
+     - The store covers the whole decision path (R3-1).
+     - ``selftest_mc`` on 20 samples
+   * - L-5
+     - Twenty whole-circuit selftest runs took three CPU hours, so a
+       2-core machine would pass CI's 120 minutes.
+     - breaks the CI time
+     - The mismatch row reads ``selftest_mc``, a short testbench without
+       the sequencer.
+     - CI wall and CPU time in the README
+   * - R3-1
+     - In the first sequence after power-up every step of a mismatch
+       sample drifted one way (BT nominal -3.8 mV to 145 mV, RX nominal
+       -45 mV to 117 mV), while the second sequence stayed within a few mV.
+       A node was still settling between store and decision.
+     - blocks selftest_verdict_mismatch
+     - The slow node was traced and settled before the first decision, and
+       the offset of the whole decision path is stored (failure notes,
+       section 3).
+     - ``selftest_mc`` on 20 samples, printing each difference and the
+       stored offset; first step of ``selftest``
+   * - R3-2
+     - With a resistive splitter a 60 Ohm leak at TX drops the port 3.03 dB
+       and tref 1.38 dB, and a tester port with 20 dB return loss moves the
+       RX step by 0.33 dB.
+     - breaks function
+     - The test conditions of the datasheet: tref arm isolated by 30 dB,
+       port return loss of 26 dB, with 0.1 dB and 0.15 dB in the threshold
+       budget.
+     - ``selftest_mc`` with the RX port source 5 % off 50 Ohm
+   * - R3-3
+     - A 50 Ohm rsil termination of tref is 67 Ohm at ss_hot and 45 Ohm at
+       ss_cold, which moves every threshold by up to 1.2 dB.
+     - blocks selftest_verdict at ss_hot
+     - tref is high impedance on chip and terminated on the load board.
+     - ``pads_ac`` and ``selftest_mc`` at every corner
+   * - R3-4
+     - With tref open, detector B stays idle and every tone lifts A, so the
+       verdict reads 111.
+     - test escape
+     - The tester checks the power in the tref arm before it trusts a
+       verdict, and the datasheet states the condition. A reference check
+       inside the sequence is left for a later mode.
+     - none on chip; README, section 3
