@@ -11,20 +11,21 @@ rsil resistors. The RX throw feeds an inductively degenerated cascode LNA
 RXO. A static decoder maps three pins to five modes, and a self-test
 sequencer checks every throw with a single CW tone from the tester.
 
-It works from 3.0 V to 3.6 V over -40 C to 85 C. The circuit is at its first
-cut: every block is in transistors and the whole circuit works at the typical
-corner; corners, mismatch, layout and the model are still open (section 5).
+It works from 3.0 V to 3.6 V over -40 C to 85 C. Every block is in
+transistors, the whole circuit works at every corner, and the TX and BT throw
+is drawn and signed off on its extraction. The model and the sequencer's own
+testbench and flow are still open (section 5).
 
 ## 1. Block diagram
 
 ```
- TX ──●──[sw_throw tx]────┐                  ┌─[tap]─[pkdet A]──┐
-      tap                 │                  │                  ├─[cmp_sa]── cmp ──┐
- BT ──●──[sw_throw bt]────┼─────── ANT ──────┘                  │                  │
-      tap                 │     (shunt L)                       │                  │
- RXO ─●─[match]─[lna_core]─Lg,Ls─┬─[sw_throw_rx]── ANT          │                  │
-      tap      └──[bypass]───────┘                              │                  │
- taps tx, bt, rxo ──[refpads]── selected pad ──[pkdet B]────────┘                  │
+ TX ─────[sw_throw tx]────┐                  ┌─[tap]─[pkdet A]──┐
+                          │                  │                  ├─[cmp_sa]── cmp ──┐
+ BT ─────[sw_throw bt]────┼─────── ANT ──────┘                  │                  │
+                          │     (shunt L)                       │                  │
+ RXO ───[match]─[lna_core]─Lg,Ls─┬─[sw_throw_rx]── ANT          │                  │
+               └──[bypass]───────┘                              │                  │
+ TREF ──────────[refpads]── selected pad ──[pkdet B]────────────┘                  │
                                                                                    │
  m2 m1 m0 ───────────► [decoder] ──► throw, LNA, bypass, pad and detector controls │
                           ▲ tm ts1 ts0                                             │
@@ -46,6 +47,7 @@ The top cell `nitid_throw` (spice/nitid_throw.spice) has these ports.
 | m2, m1, m0 | input | 3.3 V CMOS | Mode code |
 | test, clk, rst_n | input | 1.2 V CMOS | Self-test start, bench clock and asynchronous reset |
 | sdo | output | 1.2 V CMOS | Serial verdict, one bit a throw, 1 for pass |
+| tref | RF input | high impedance | Self-test reference, terminated in 50 Ω on the load board; open or grounded in the field |
 
 The decoder maps the pins to the modes below, where "on" means series arm on
 and shunt arm off. Codes 101 to 111 behave as standby. While the self-test
