@@ -6,11 +6,13 @@ export PDK        ?= ihp-sg13g2
 export PDK_ROOT   ?= /opt/pdk
 PYTHON            ?= python3
 XSCHEMRC          := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC           := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_TECH      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists cosim test signoff check demo clean
+.PHONY: all netlists cosim layout layout-png test signoff check demo clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -35,6 +37,21 @@ cosim: build/cosim/seq.vvp
 build/cosim/seq.vvp: rtl/seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# ---- throw layout ------------------------------------------------------------
+
+# The script also writes spice/sw_throw_path.spice, the drawn path's resistance.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/sw_throw.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sw_throw.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/sw_throw.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@grep 'rpath\|bbox' build/layout/magic.log
+
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r doc/render_layout.py \
+	    -rd gds=build/layout/sw_throw.gds -rd png=doc/sw_throw_layout.png
 
 # ---- tests and sign-off -----------------------------------------------------
 

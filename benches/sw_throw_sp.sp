@@ -22,13 +22,15 @@ Xdut ant rf en enb vdd 0
 +    well_shunt1 well_shunt2 well_shunt3
 +    nbl_series nbl_shunt sw_throw
 
-* ---- isolated wells, as the SP3T level draws them -----------------------------
-XDseries1 well_series1 nbl_series 0 isolbox l=42u w=30u
-XDseries2 well_series2 nbl_series 0 isolbox l=42u w=30u
-XDseries3 well_series3 nbl_series 0 isolbox l=42u w=30u
-XDshunt1  well_shunt1  nbl_shunt  0 isolbox l=17u w=26u
-XDshunt2  well_shunt2  nbl_shunt  0 isolbox l=17u w=26u
-XDshunt3  well_shunt3  nbl_shunt  0 isolbox l=17u w=26u
+* ---- isolated wells ------------------------------------------------------------
+* The throw's layout draws no isolbox, so the well diodes sit here, sized to
+* the drawn p-wells (inner size plus the isolbox's 1.05 um ring on each side).
+XDseries1 well_series1 nbl_series 0 isolbox l=64.8u w=20.9u
+XDseries2 well_series2 nbl_series 0 isolbox l=64.8u w=20.9u
+XDseries3 well_series3 nbl_series 0 isolbox l=64.8u w=20.9u
+XDshunt1  well_shunt1  nbl_shunt  0 isolbox l=29.4u w=25.4u
+XDshunt2  well_shunt2  nbl_shunt  0 isolbox l=29.4u w=25.4u
+XDshunt3  well_shunt3  nbl_shunt  0 isolbox l=29.4u w=25.4u
 
 * ---- ports -------------------------------------------------------------------
 Vport1 rf  0 dc 0 ac 1 portnum 1 z0 50
