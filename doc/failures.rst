@@ -271,3 +271,44 @@ tone came (the emulated losses read 2.80 dB and 2.84 dB), so the steps stay
 
 ``>`` inside an ngspice ``let`` is not a comparison, so the selftest's bit
 check gave errors = 0.597 on correct bits. It uses ``gt`` now.
+
+4. Layout
+=========
+
+4.1 DC blocks over the kit's MIM area limit
+-------------------------------------------
+
+The schematic's DC blocks are single cap_cmim of 120 um by 120 um, but the
+kit's DRC deck allows at most 5625 um2 a MIM device (MIM.g), and Magic's
+generator stops at 30 um a side. Each block is drawn as four 60 um MIMs in
+parallel with abutting bottom plates and one TopMetal1 sheet over the top
+plates, so the schematic must list each block as ``w=60u l=60u m=4`` for LVS.
+The capacitance stays within 0.5 %.
+
+4.2 Tap contacts at the diffusion edge
+--------------------------------------
+
+The first layout failed the kit's deck with 1536 Cnt.c and Cnt.g2 errors and
+12 M1.c1 errors along the p-well taps and the substrate tap. A Magic contact
+area carries the metal surround of its cuts but not the diffusion's, so a tap
+painted as contact alone put its cut rows on the Activ edge. The taps are now
+drawn as diffusion with the contact area 0.07 um inside it.
+
+4.3 Small Metal2 pads
+---------------------
+
+Six M2.d errors (Metal2 area under 0.144 um2) came from the Via1 and Via2
+pair at the far end of each drain-source resistor, whose Metal2 was only the
+via's own 0.06 um2. The pair now sits on a 0.5 um by 0.4 um Metal2 pad.
+
+4.4 Extracted throw loses 0.4 dB more than its schematic
+--------------------------------------------------------
+
+``sw_throw_sp`` gives 1.26 dB on the schematic and 1.67 dB on the extraction
+at tt, with the return loss down from 12.1 dB to 9.0 dB. The largest
+parasitics are the DC blocks' bottom plates, 128 fF (arm_ant) and 118 fF (rf)
+of Metal5 over substrate, which the kit's cap_cmim model leaves out. Removing
+only those two from the extracted netlist gives 1.43 dB, so they cost 0.25 dB
+in this testbench, mostly as mismatch. The layout cannot move them, because
+LVS compares which plate is on top. A smaller block, or a bottom plate turned
+to ANT where the shunt inductor absorbs it, is a schematic decision.
