@@ -58,7 +58,7 @@ layout-png: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
