@@ -89,44 +89,46 @@ proc mim_array {name size n x y} {
     rect m6 [expr {$x + 0.8}] [expr {$y + 0.8}] [expr {$x + $n * $pitch - 0.8}] [expr {$y + $n * $pitch - 0.8}]
 }
 
-# A rsil row lies along x; its heads are 0.35 long and 0.5 wide.
+# A rsil row lies along x; its heads are 0.35 long and as wide as the bar.
 set rsil_cells [dict create]
-proc rsil_row {length x y} {
-    global rsil_cells rbias_w
+proc rsil_row {width length x y} {
+    global rsil_cells
     box ${x}um ${y}um ${x}um ${y}um
-    if {![dict exists $rsil_cells $length]} {
+    set key "$width $length"
+    if {![dict exists $rsil_cells $key]} {
         set name r[dict size $rsil_cells]
         set before [cellname list children sw_throw]
-        magic::gencell sg13g2::rsil $name w $rbias_w l $length bar 0 guard 0 vias 0
+        magic::gencell sg13g2::rsil $name w $width l $length bar 0 guard 0 vias 0
         select cell $name
         rotate 90
         move to ${x}um ${y}um
         select clear
         foreach def [cellname list children sw_throw] {
-            if {[lsearch $before $def] < 0} {dict set rsil_cells $length $def}
+            if {[lsearch $before $def] < 0} {dict set rsil_cells $key $def}
         }
     } else {
-        getcell [dict get $rsil_cells $length] 90
+        getcell [dict get $rsil_cells $key] 90
     }
 }
 
 # Folded resistor: rows downward from y, joined at alternate ends.
 # Returns the head centres of both ends.
-proc folded {length rows x y} {
+proc folded {width length rows x y} {
     global row_pitch
     set seg [expr {$length / $rows}]
     set right [expr {$x + $seg + 0.55}]
     for {set r 0} {$r < $rows} {incr r} {
         set yr [expr {$y - $r * $row_pitch}]
-        rsil_row $seg $x $yr
+        rsil_row $width $seg $x $yr
         if {$r < $rows - 1} {
             set hx [expr {$r % 2 == 0 ? $right : $x + 0.15}]
-            rect m1 [expr {$hx - 0.15}] [expr {$yr - $row_pitch + 0.02}] [expr {$hx + 0.15}] [expr {$yr + 0.48}]
+            rect m1 [expr {$hx - 0.15}] [expr {$yr - $row_pitch + 0.02}] [expr {$hx + 0.15}] [expr {$yr + $width - 0.02}]
         }
     }
     set last [expr {$rows - 1}]
     set end_x [expr {$last % 2 == 0 ? $right : $x + 0.15}]
-    return [list [expr {$x + 0.15}] [expr {$y + 0.25}] $end_x [expr {$y - $last * $row_pitch + 0.25}]]
+    set centre [expr {$width / 2}]
+    return [list [expr {$x + 0.15}] [expr {$y + $centre}] $end_x [expr {$y - $last * $row_pitch + $centre}]]
 }
 
 # ============================================================================
@@ -135,7 +137,7 @@ proc folded {length rows x y} {
 # Returns a dict of the points that the rest of the cell wires to.
 
 proc draw_stack {name x0 y0 w nf l rds_rows} {
-    global ring rds_l
+    global ring rds_l rds_w
     set wf [expr {double($w) / $nf}]
     set dev_w [expr {$nf * 0.83 + 0.3}]
     set dev_h [expr {$wf + 0.55}]
@@ -208,7 +210,7 @@ proc draw_stack {name x0 y0 w nf l rds_rows} {
 
         # drain-source resistor under the device, in the same well
         set y_res [expr {$y_dev - 1.7}]
-        lassign [folded $rds_l $rds_rows $x_dev $y_res] ax ay bx by
+        lassign [folded $rds_w $rds_l $rds_rows $x_dev $y_res] ax ay bx by
         set xl [expr {$x_in + 0.35}]
         rect m1 [expr {$xl - 0.2}] [expr {$ay - 0.23}] [expr {$ax + 0.15}] [expr {$ay + 0.23}]
         rect m2 [expr {$xl - 0.2}] [expr {$ay - 0.2}] [expr {$xl + 0.2}] [expr {[lindex $drain 1] - 0.3}]
@@ -410,7 +412,7 @@ proc reach {net side x y} {
 
 set y_res [expr {[dict get $series top] - 0.5}]
 foreach {net_a net_b} $resistors {
-    lassign [folded $rbias_l $bias_rows $x_bank $y_res] ax ay bx by
+    lassign [folded $rbias_w $rbias_l $bias_rows $x_bank $y_res] ax ay bx by
     foreach {net hx hy} [list $net_a $ax $ay $net_b $bx $by] {
         rect m1 [expr {$x_bank - 1.3}] [expr {$hy - 0.23}] [expr {$hx + 0.15}] [expr {$hy + 0.23}]
         stack 1 4 [expr {$x_bank - 1.2}] [expr {$hy - 0.15}] [expr {$x_bank - 0.9}] [expr {$hy + 0.15}]
