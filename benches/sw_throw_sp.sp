@@ -25,12 +25,12 @@ Xdut ant rf en enb vdd 0
 * ---- isolated wells ------------------------------------------------------------
 * The throw's layout draws no isolbox, so the well diodes sit here, sized to
 * the drawn p-wells (inner size plus the isolbox's 1.05 um ring on each side).
-XDseries1 well_series1 nbl_series 0 isolbox l=64.8u w=20.9u
-XDseries2 well_series2 nbl_series 0 isolbox l=64.8u w=20.9u
-XDseries3 well_series3 nbl_series 0 isolbox l=64.8u w=20.9u
-XDshunt1  well_shunt1  nbl_shunt  0 isolbox l=29.4u w=25.4u
-XDshunt2  well_shunt2  nbl_shunt  0 isolbox l=29.4u w=25.4u
-XDshunt3  well_shunt3  nbl_shunt  0 isolbox l=29.4u w=25.4u
+XDseries1 well_series1 nbl_series 0 isolbox l=84.7u w=22.4u
+XDseries2 well_series2 nbl_series 0 isolbox l=84.7u w=22.4u
+XDseries3 well_series3 nbl_series 0 isolbox l=84.7u w=22.4u
+XDshunt1  well_shunt1  nbl_shunt  0 isolbox l=41.4u w=28.4u
+XDshunt2  well_shunt2  nbl_shunt  0 isolbox l=41.4u w=28.4u
+XDshunt3  well_shunt3  nbl_shunt  0 isolbox l=41.4u w=28.4u
 
 * ---- ports -------------------------------------------------------------------
 Vport1 rf  0 dc 0 ac 1 portnum 1 z0 50

@@ -4,16 +4,20 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sw_throw.tcl
 
 # ---- sizes (um) ------------------------------------------------------------
-set series_w        720
-set series_nf       72
+set series_w        960
+set series_nf       96
 set series_l        0.45
 set shunt_w         120
 set shunt_nf        12
 set shunt_l         0.45
 set rbias_w         0.5
-set rbias_l         727
+set rgate_l         363
+set rbody_l         363
+set rnbl_l          363
+set rfeed_series_l  182
+set rfeed_shunt_l   727
 set rds_w           0.5
-set rds_l           144
+set rds_l           288
 set cap_dc          60
 set cap_dc_array    2
 set cap_shunt       60
@@ -23,9 +27,9 @@ set cap_shunt1      16
 set cap_shunt2      9
 
 # ---- floorplan (um) --------------------------------------------------------
-set series_rds_rows 3
-set shunt_rds_rows  6
-set bias_rows       16
+set series_rds_rows 4
+set shunt_rds_rows  8
+set bias_segment    46
 set row_pitch       1.5
 set ring            1.6
 set track_pitch     1.2
@@ -115,7 +119,7 @@ proc rsil_row {width length x y} {
 # Returns the head centres of both ends.
 proc folded {width length rows x y} {
     global row_pitch
-    set seg [expr {$length / $rows}]
+    set seg [expr {double($length) / $rows}]
     set right [expr {$x + $seg + 0.55}]
     for {set r 0} {$r < $rows} {incr r} {
         set yr [expr {$y - $r * $row_pitch}]
@@ -141,7 +145,7 @@ proc draw_stack {name x0 y0 w nf l rds_rows} {
     set wf [expr {double($w) / $nf}]
     set dev_w [expr {$nf * 0.83 + 0.3}]
     set dev_h [expr {$wf + 0.55}]
-    set rds_len [expr {$rds_l / $rds_rows + 0.7}]
+    set rds_len [expr {double($rds_l) / $rds_rows + 0.7}]
     set span [expr {max($dev_w, $rds_len)}]
     set inner_h [expr {$wf + 5.75 + ($rds_rows - 1) * 1.5}]
     set inner_w [expr {$span + 2.6}]
@@ -384,24 +388,23 @@ foreach net $nets {
 }
 set x_bank [expr {$x_channel + [llength $nets] * $track_pitch + 2.0}]
 
-set resistors {
-    nbl_series   vdd
-    gate_series1 gate_series2
-    gate_series2 gate_series3
-    gate_series3 en
-    well_series1 vss
-    well_series2 vss
-    well_series3 vss
-    arm_rf       enb
-    nbl_shunt    vdd
-    gate_shunt1  gate_shunt2
-    gate_shunt2  gate_shunt3
-    gate_shunt3  enb
-    well_shunt1  vss
-    well_shunt2  vss
-    well_shunt3  vss
-    shunt_bottom en
-}
+set resistors [list \
+    nbl_series   vdd          $rnbl_l \
+    gate_series1 gate_series2 $rgate_l \
+    gate_series2 gate_series3 $rgate_l \
+    gate_series3 en           $rgate_l \
+    well_series1 vss          $rbody_l \
+    well_series2 vss          $rbody_l \
+    well_series3 vss          $rbody_l \
+    arm_rf       enb          $rfeed_series_l \
+    nbl_shunt    vdd          $rnbl_l \
+    gate_shunt1  gate_shunt2  $rgate_l \
+    gate_shunt2  gate_shunt3  $rgate_l \
+    gate_shunt3  enb          $rgate_l \
+    well_shunt1  vss          $rbody_l \
+    well_shunt2  vss          $rbody_l \
+    well_shunt3  vss          $rbody_l \
+    shunt_bottom en           $rfeed_shunt_l]
 
 # every net gathers its points (x, y) on Metal2 left of the channel or Metal4 right of it
 set reach [dict create]
@@ -411,14 +414,16 @@ proc reach {net side x y} {
 }
 
 set y_res [expr {[dict get $series top] - 0.5}]
-foreach {net_a net_b} $resistors {
-    lassign [folded $rbias_w $rbias_l $bias_rows $x_bank $y_res] ax ay bx by
+# an even number of rows puts both ends on the channel side
+foreach {net_a net_b length} $resistors {
+    set rows [expr {2 * int(ceil($length / (2.0 * $bias_segment)))}]
+    lassign [folded $rbias_w $length $rows $x_bank $y_res] ax ay bx by
     foreach {net hx hy} [list $net_a $ax $ay $net_b $bx $by] {
         rect m1 [expr {$x_bank - 1.3}] [expr {$hy - 0.23}] [expr {$hx + 0.15}] [expr {$hy + 0.23}]
         stack 1 4 [expr {$x_bank - 1.2}] [expr {$hy - 0.15}] [expr {$x_bank - 0.9}] [expr {$hy + 0.15}]
         reach $net right [expr {$x_bank - 1.0}] $hy
     }
-    set y_res [expr {$y_res - $bias_rows * $row_pitch}]
+    set y_res [expr {$y_res - $rows * $row_pitch}]
 }
 set y_bank_bottom [expr {$y_res + $row_pitch}]
 
