@@ -301,17 +301,17 @@ Six M2.d errors (Metal2 area under 0.144 um2) came from the Via1 and Via2
 pair at the far end of each drain-source resistor, whose Metal2 was only the
 via's own 0.06 um2. The pair now sits on a 0.5 um by 0.4 um Metal2 pad.
 
-4.4 Extracted throw loses 0.33 dB more than its schematic
+4.4 Extracted throw loses 0.28 dB more than its schematic
 ---------------------------------------------------------
 
-``sw_throw_sp`` gives 1.14 dB on the schematic and 1.47 dB on the extraction
-at tt, with the return loss down from 13.4 dB to 8.4 dB. The largest
-parasitics are the DC blocks' bottom plates, 129 fF (arm_ant) and 117 fF (rf)
-of Metal5 over substrate, which the kit's cap_cmim model leaves out. Removing
-only those two from the extracted netlist gives 1.21 dB, so they cost 0.27 dB
-in this testbench, mostly as mismatch. The layout cannot move them, because
-LVS compares which plate is on top. A smaller block, or a bottom plate turned
-to ANT where the shunt inductor absorbs it, is a schematic decision.
+``sw_throw_sp`` gives 1.14 dB on the schematic and 1.42 dB on the extraction
+at tt, with the return loss down from 13.4 dB to 8.7 dB. Nearly all of it is
+the DC blocks' bottom plates, 129 fF (arm_ant) and 117 fF (rf) of Metal5 over
+substrate, which the kit's cap_cmim model leaves out. Removing only those two
+from the extracted netlist gives 1.17 dB, so they cost 0.26 dB in this
+testbench, mostly as mismatch. The layout cannot move them, because LVS
+compares which plate is on top. A smaller block, or a bottom plate turned to
+ANT where the shunt inductor absorbs it, is a schematic decision.
 
 4.5 Bias resistors drawn short
 ------------------------------
@@ -321,3 +321,13 @@ the 727 um bars were drawn as 16 rows of 45 um (720 um). LVS passed, because
 the difference is just under its 1 % tolerance, and it was found only when a
 182 um feed came out at 180 um. The row length is now computed in floating
 point, and the drawn bars are within 0.05 um of the schematic.
+
+4.6 Long tracks on the floating wells
+-------------------------------------
+
+The well and nBuLay ports first ran on Metal3 to the cell's bottom edge, up
+to 400 um, and each stack's resistors sat in one bank above the series stack.
+The extra capacitance to ground kept the wells from following the channel,
+and the extraction lost 1.47 dB at tt. These ports now end at their own
+resistors, since they carry only the isolbox diodes of the level above, and
+each stack's resistors sit beside it, which gave 1.42 dB.

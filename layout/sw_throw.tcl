@@ -377,8 +377,12 @@ foreach {stack_name points sizes} [list series $series [list $cap_series1 $cap_s
 set nets {en enb vdd vss arm_rf shunt_bottom nbl_series nbl_shunt
           gate_series1 gate_series2 gate_series3 gate_shunt1 gate_shunt2 gate_shunt3
           well_series1 well_series2 well_series3 well_shunt1 well_shunt2 well_shunt3}
-set ports {en enb vdd vss nbl_series nbl_shunt well_series1 well_series2 well_series3
-           well_shunt1 well_shunt2 well_shunt3}
+# Supplies and controls run to the bottom edge. The well and nBuLay ports only
+# carry the isolbox diodes of the level above, so they stay short and unloaded.
+set edge_ports {en enb vdd vss}
+set well_ports {nbl_series nbl_shunt well_series1 well_series2 well_series3
+                well_shunt1 well_shunt2 well_shunt3}
+set track_low [dict create]
 set x_channel [expr {max($dc_plate, $x_stack_end) + 3.0}]
 set track [dict create]
 set i 0
@@ -414,8 +418,12 @@ proc reach {net side x y} {
 }
 
 set y_res [expr {[dict get $series top] - 0.5}]
-# an even number of rows puts both ends on the channel side
+# Each stack's resistors sit beside it. An even number of rows puts both ends
+# on the channel side.
 foreach {net_a net_b length} $resistors {
+    if {$net_a eq "nbl_shunt"} {
+        set y_res [expr {[dict get $shunt top] - 0.5}]
+    }
     set rows [expr {2 * int(ceil($length / (2.0 * $bias_segment)))}]
     lassign [folded $rbias_w $length $rows $x_bank $y_res] ax ay bx by
     foreach {net hx hy} [list $net_a $ax $ay $net_b $bx $by] {
@@ -425,7 +433,6 @@ foreach {net_a net_b length} $resistors {
     }
     set y_res [expr {$y_res - $rows * $row_pitch}]
 }
-set y_bank_bottom [expr {$y_res + $row_pitch}]
 
 foreach {stack_name points} [list series $series shunt $shunt] {
     for {set k 1} {$k <= 3} {incr k} {
@@ -459,7 +466,8 @@ foreach net $nets {
             stack 3 4 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$tx + 0.15}] [expr {$y + 0.15}]
         }
     }
-    set y_lo [expr {[lsearch $ports $net] >= 0 ? 0.0 : [tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y_lo [expr {[lsearch $edge_ports $net] >= 0 ? 0.0 : [tcl::mathfunc::min {*}$ys] - 0.3}]
+    dict set track_low $net $y_lo
     rect m3 [expr {$tx - 0.25}] $y_lo [expr {$tx + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }
 
@@ -469,9 +477,10 @@ foreach net $nets {
 
 port_label ant m6 [expr {$dc_plate / 2 - 1}] [expr {$y_top - 3}] [expr {$dc_plate / 2 + 1}] [expr {$y_top - 1}]
 port_label rf m5 -3.0 [expr {$rf_y - 1}] -1.0 [expr {$rf_y + 1}]
-foreach net $ports {
+foreach net [concat $edge_ports $well_ports] {
     set tx [dict get $track $net]
-    port_label $net m3 [expr {$tx - 0.25}] 0.0 [expr {$tx + 0.25}] 0.5
+    set y_lo [dict get $track_low $net]
+    port_label $net m3 [expr {$tx - 0.25}] $y_lo [expr {$tx + 0.25}] [expr {$y_lo + 0.5}]
 }
 
 # ============================================================================
