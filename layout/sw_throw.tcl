@@ -250,7 +250,7 @@ proc draw_stack {name x0 y0 w nf l rds_rows} {
     return $points
 }
 
-# Connects a band of node $node to a capacitor plate on Metal5 at x_plate.
+# Joins a device band to a capacitor's bottom plate (Metal5) at x_plate.
 proc band_to_plate {band x_start x_plate} {
     lassign $band b1 b2
     set yc [expr {($b1 + $b2) / 2}]
@@ -295,7 +295,6 @@ mim Cshunt_bottom $cap_shunt 0 $y
 set y_csb $y
 set y [expr {$y + $shunt_plate + $block_gap}]
 set shunt [draw_stack Mshunt $ring $y $shunt_w $shunt_nf $shunt_l $shunt_rds_rows]
-set y_shunt $y
 set y [expr {[dict get $shunt top] + $block_gap}]
 mim Cshunt_top $cap_shunt 0 $y
 set y_cst $y
@@ -304,7 +303,6 @@ mim_array Crf $cap_dc $cap_dc_array 0 $y
 set y_crf $y
 set y [expr {$y + $dc_plate + $block_gap}]
 set series [draw_stack Mseries $ring $y $series_w $series_nf $series_l $series_rds_rows]
-set y_series $y
 set y [expr {[dict get $series top] + $block_gap}]
 mim_array Cant $cap_dc $cap_dc_array 0 $y
 set y_cant $y
@@ -321,8 +319,7 @@ rect m5 $sx [expr {$st + 0.5}] $sx2 [expr {$y_cant + 0.5}]
 # series bottom: arm_rf on TopMetal1 over the RF block and the shunt's top block
 set sb [dict get $series bottom]
 end_pad $sx $sx2 [expr {$sb - 2.2}] [expr {$sb - 0.6}] 6
-set arm_rf_top [expr {$sb - 0.3}]
-rect m6 $sx [expr {$y_crf + 1.0}] $sx2 $arm_rf_top
+rect m6 $sx [expr {$y_crf + 1.0}] $sx2 [expr {$sb - 0.3}]
 rect m6 0.8 [expr {$y_cst + 1.0}] [expr {$cap_shunt + 0.4}] [expr {$y_crf + 1.0}]
 set arm_rf_pad [list [expr {$sx2 - 0.75}] [expr {$sb - 1.4}]]
 rect via2 [expr {$sx2 - 0.75}] [expr {$sb - 1.55}] [expr {$sx2 - 0.45}] [expr {$sb - 1.25}]
@@ -361,7 +358,6 @@ foreach {stack_name points sizes} [list series $series [list $cap_series1 $cap_s
     set x_band [expr {[dict get $points x_dev] + [dict get $points span] - 2.5}]
     for {set k 1} {$k <= 2} {incr k} {
         set size [lindex $sizes [expr {$k - 1}]]
-        set next [expr {$k + 1}]
         set yc [expr {[dict get $points y_dev$k] + ([dict get $points dev_h] - $size - 1.2) / 2}]
         set gate [dict get $points gate$k]
         balance_cap Cbalance_drain_$stack_name$k $size $x_col_a $yc [dict get $points drain$k] $x_band $gate
