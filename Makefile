@@ -6,15 +6,17 @@ export PDK        ?= ihp-sg13g2
 export PDK_ROOT   ?= /opt/pdk
 PYTHON            ?= python3
 XSCHEMRC          := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC           := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_TECH      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists cosim test signoff check demo crossings clean
+.PHONY: all netlists cosim layout layout-png test signoff check demo crossings clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists cosim
+all: netlists cosim layout
 
 # ---- leaf netlists ----------------------------------------------------------
 
@@ -36,12 +38,27 @@ build/cosim/seq.vvp: rtl/seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# ---- throw layout ------------------------------------------------------------
+
+# The script also writes spice/sw_throw_path.spice, the drawn path's resistance.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/sw_throw.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sw_throw.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/sw_throw.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@grep 'rpath\|bbox' build/layout/magic.log
+
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r doc/render_layout.py \
+	    -rd gds=build/layout/sw_throw.gds -rd png=doc/sw_throw_layout.png
+
 # ---- tests and sign-off -----------------------------------------------------
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -55,11 +72,11 @@ check: test signoff
 CROSSING_BENCHES  := tx_sp switching rx_sp rx_nf rx_psrr startup truth pads_ac selftest_mc
 CROSSING_CORNERS  := x_ss_cold_3v0,x_ff_hot_3v0,x_ss_bcs,x_ff_wcs
 
-crossings: netlists cosim
+crossings: netlists cosim layout
 	signoff sim corners/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 0 --out build/crossings
 
-demo: netlists cosim
+demo: netlists cosim layout
 	signoff sim signoff/nitid_throw.toml frontend --corner tt
 
 clean:
