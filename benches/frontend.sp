@@ -10,11 +10,10 @@
 .param freq    = 2.45e9
 .param emf     = 20m
 .param emf_big = 2
-* The throws' cross-bias networks (10 kOhm feeds into 22 pF DC blocks) are
-* still 0.2 dB short of their settled loss 1.0 us after a code change, so
-* each mode is given 1.5 us before its first tone.
-.param tmode   = 1.6u
-.param tsettle = 1.5u
+* Every path is within 0.1 dB of its settled gain 1.0 us after a code
+* change (switching testbench), so the first tone comes 1.2 us in.
+.param tmode   = 1.5u
+.param tsettle = 1.2u
 .param twin    = 6n
 .param tgap    = 2n
 .param tedge   = 2n
@@ -76,7 +75,7 @@ Rtref tref 0 50
 
 .control
 * eight mode periods; tones set their own steps through the truncation error
-tran 2n 12.8u
+tran 2n 12u
 wrdata frontend.dat v(e_tx) v(e_bt) v(e_ant) v(g_tx) v(g_bt) v(g_ant) v(m2) v(m1) v(m0) v(ant) v(tx) v(bt) v(rxo) v(g_big) v(xdut.xrx.gate)
 rusage time
 .endc

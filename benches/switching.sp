@@ -5,15 +5,14 @@ Path settling after mode changes of the whole circuit
 
 * The walk starts settled in BT and changes mode four times, each change
 * bringing up one path from the mode that leaves it furthest from settled:
-* BT to TX, TX to RX bypass, RX bypass to BT, BT to RX high gain. Every
-* 200 ns after an edge a gated tone samples the new path, and the sample
-* 2.4 us after the edge is its settled gain.
+* BT to TX, TX to RX bypass, RX bypass to BT, BT to RX high gain. Gated
+* tones sample the new path after each edge, and the sample 2.4 us after
+* the edge is its settled gain.
 
 .param freq    = 2.45e9
 .param emf     = 20m
 .param tedge   = 2n
 .param twin    = 6n
-.param tperiod = 200n
 .param thold   = 2.6u
 .param t1      = 100n
 .param t2      = {t1 + thold}
@@ -51,20 +50,17 @@ rrst   rst_s   rst_n 100
 rsdo   sdo 0 1meg
 
 * ---- gated tones ---------------------------------------------------------------
-* One burst train serves every step. Each source is enabled between bursts,
-* for the first 1.6 us after its edge and again around the settled sample.
-vtrain g_train 0 pulse(0 1 {t1+tperiod} 0.5n 0.5n {twin} {tperiod})
-vsel_tx  sel_tx  0 pwl(0 0 {t1+100n} 0 {t1+101n} 1 {t1+1.7u} 1 {t1+1.701u} 0
-+                      {t1+2.3u} 0 {t1+2.301u} 1 {t1+2.5u} 1 {t1+2.501u} 0)
-vsel_bt  sel_bt  0 pwl(0 0 {t3+100n} 0 {t3+101n} 1 {t3+1.7u} 1 {t3+1.701u} 0
-+                      {t3+2.3u} 0 {t3+2.301u} 1 {t3+2.5u} 1 {t3+2.501u} 0)
-vsel_ant sel_ant 0 pwl(0 0 {t2+100n} 0 {t2+101n} 1 {t2+1.7u} 1 {t2+1.701u} 0
-+                      {t2+2.3u} 0 {t2+2.301u} 1 {t2+2.5u} 1 {t2+2.501u} 0
-+                      {t4+100n} 0 {t4+101n} 1 {t4+1.7u} 1 {t4+1.701u} 0
-+                      {t4+2.3u} 0 {t4+2.301u} 1 {t4+2.5u} 1 {t4+2.501u} 0)
-bg_tx  g_tx  0 v = v(g_train) * v(sel_tx)
-bg_bt  g_bt  0 v = v(g_train) * v(sel_bt)
-bg_ant g_ant 0 v = v(g_train) * v(sel_ant)
+* A burst train every 100 ns, of which a window keeps those 0.2, 0.4, 0.6 to
+* 1.2 in 0.1 steps, 1.4, 1.6 and 2.4 us after each edge. Each tone source
+* takes the bursts of its own steps.
+vtrain g_train 0 pulse(0 1 {t1+100n} 0.5n 0.5n {twin} 100n)
+bphase phase   0 v = (time - {t1}) * 1e6 - {thold * 1e6} * floor((time - {t1}) / {thold})
+bkeep  keep    0 v = (v(phase) > 0.15) * (v(phase) < 0.25) + (v(phase) > 0.35) * (v(phase) < 0.45)
++                  + (v(phase) > 0.55) * (v(phase) < 1.25) + (v(phase) > 1.35) * (v(phase) < 1.45)
++                  + (v(phase) > 1.55) * (v(phase) < 1.65) + (v(phase) > 2.35) * (v(phase) < 2.45)
+bg_tx  g_tx  0 v = v(g_train) * v(keep) * (time > {t1}) * (time < {t2})
+bg_bt  g_bt  0 v = v(g_train) * v(keep) * (time > {t3}) * (time < {t4})
+bg_ant g_ant 0 v = v(g_train) * v(keep) * ((time > {t2}) * (time < {t3}) + (time > {t4}))
 btx   e_tx  0 v = {emf} * v(g_tx)  * sin(2*pi*{freq}*time)
 bbt   e_bt  0 v = {emf} * v(g_bt)  * sin(2*pi*{freq}*time)
 bant  e_ant 0 v = {emf} * v(g_ant) * sin(2*pi*{freq}*time)

@@ -45,12 +45,18 @@ Vport2 ant 0 dc 0 ac 1 portnum 2 z0 50
 Vport3 bt  0 dc 0 ac 1 portnum 3 z0 50
 
 .control
-sp lin 1 2.45e9 2.45e9
-let il  = -db(s_2_1)
-let iso = -db(s_3_1)
-let rl  = -db(s_1_1)
-let rl_ant = -db(s_2_2)
+* band edges and centre: 2.40, 2.45 and 2.50 GHz
+sp lin 3 2.40e9 2.50e9
+let il_band = -db(s_2_1)
+let il_low  = il_band[0]
+let il_high = il_band[2]
+let il  = il_band[1]
+let iso = -db(s_3_1[1])
+let rl  = -db(s_1_1[1])
+let rl_ant = -db(s_2_2[1])
 echo "il_db = $&il"
+echo "il_2g40_db = $&il_low"
+echo "il_2g50_db = $&il_high"
 echo "iso_bt_db = $&iso"
 echo "rl_db = $&rl"
 echo "rl_ant_db = $&rl_ant"

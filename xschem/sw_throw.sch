@@ -105,8 +105,8 @@ T {5 kOhm gate feeds chained from the
 quiet end, so each bar sees one
 device's swing} -560 160 0 0 0.2 0.2 {}
 T {4 kOhm drain-source bars, each over
-its own well; three rows fit under
-the device} 200 -420 0 0 0.2 0.2 {}
+its own well, so their ends do not
+load the path} 200 -420 0 0 0.2 0.2 {}
 T {5 kOhm, the well floats at RF} 340 -310 0 0 0.2 0.2 {}
 
 N 0 330 0 390 {}
