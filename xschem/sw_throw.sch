@@ -97,7 +97,7 @@ C {sg13g2_pr/rsil.sym} -200 450 2 0 {name=Rgate_series3 w=0.5u l=363u model=rsil
 N -200 300 -200 420 {}
 C {lab_pin.sym} -200 480 0 0 {name=l16 lab=en}
 
-T {W: 960 um, 1.5 ohm on at tt,
+T {W: 960 um, 1.45 ohm on at tt,
 4.4 ohm for the stack} -560 -260 0 0 0.2 0.2 {}
 T {balance capacitors hold the off gate
 near mid-channel and even the off stack} -560 -90 0 0 0.2 0.2 {}
