@@ -106,36 +106,43 @@ at tt, past its -2.0 dB bound, where ``tx_sp`` at the operating point reads
 3.0 us, against -1.94 dB settled, a time constant of about 1.1 us.
 
 The node voltages of a BT to TX change (whole circuit at tt, tones off) show
-where the time goes. The gates reach 2.8 V within 0.2 us and the wells and
-nBuLay settle within tens of ns. The series channel, its two 22 pF blocks and
+where the time goes. The gates reach 2.8 V within 0.2 us, and the wells and
+nBuLay move by less than 0.07 V. The series channel, its two 22 pF blocks and
 the 5.4 pF shunt block discharge from 3.3 V through the 10 kOhm feed and the
 decoder's 2 um pull-down, with a time constant of 0.61 us. That pull-down
 held tx_enb at 0.32 V at first. The devices stay off until the channel falls
-a threshold below the gate, so TX read -24 dB at 0.2 us and was still
-0.15 dB short at 1.0 us (``switching``, tt, 1.14 us).
+a threshold below the gate, so TX sat 24 dB below its settled gain at
+0.2 us and was still 0.15 dB short at 1.0 us (``switching``, tt, 1.14 us).
 
 The feed is now 2.5 kOhm and the decoder's en and enb inverters are four
 times wider (16 um pMOS, 8 um nMOS). The shorter bar costs 0.02 dB at ss_hot
-(``tx_sp``). In runs of the BT to TX step alone at ss_hot, the new feed gave
-0.81 us with the old decoder and 0.63 us with the wider one. Two other
+(``tx_sp``). In scratch runs of the BT to TX step alone at ss_hot, with the
+8 kOhm drain-source bars of an earlier candidate, the new feed gave 0.81 us
+with the old decoder and 0.63 us with the wider one. Two other
 remedies lost on loss, both at ss_hot. Feeding the channel at the ANT side
 settles the throw that turns off sooner (0.65 us), but costs 0.05 dB more.
 Smaller blocks cost 0.04 dB at 15 pF, 0.12 dB at 9.6 pF and 0.35 dB at
 5.4 pF.
 
-The ``switching`` results below, in us, are for the whole circuit, from the pin edge
-until the path stays within 0.1 dB of its gain 2.4 us after the edge.
+The ``switching`` results below, in us, are for the whole circuit, from the
+pin edge until the path stays within 0.1 dB of its gain 2.4 us after the
+edge.
 
 ==========  ======  ======  =========  =============  ======
 Corner      TX      BT      RX bypass  RX high gain   Worst
 ==========  ======  ======  =========  =============  ======
-SWITCHING_TABLE
+tt          0.37    0.37    <= 0.20    0.53           0.53
+ss_cold     0.37    0.37    <= 0.20    0.73           0.73
+ss_hot      0.63    0.62    0.26       0.76           0.76
+ff_hot      0.35    0.35    <= 0.20    0.53           0.53
 ==========  ======  ======  =========  =============  ======
 
 RX high gain is the slowest path at every corner, because the LNA gate is
-held at vb for a 0.6 us window (section 2.4). The mode walk of ``frontend`` now
-gives each mode 1.5 us and takes its first tone 1.2 us after the pins
-change.
+held at vb for a 0.6 us window (section 2.4). A bypass figure of 0.20 us or
+less means that the first sample was already within 0.1 dB. The mode walk
+of ``frontend`` now gives each mode 1.5 us and takes its first tone 1.2 us
+after the pins change. It counts no error at any corner, with TX at
+-1.70 dB (tt) and -1.79 dB (ss_hot).
 
 1.9 TX loss with room for the layout
 ------------------------------------
@@ -143,20 +150,22 @@ change.
 After the tester reference pin moved the self-test pads off the TX port, the
 schematic lost 1.74 dB at tt and 1.89 dB at ss_hot, against a target of
 1.75 dB at the worst corner. Scratch copies of ``tx_sp`` at ss_hot showed
-that every rsil bar on a floating node costs loss in proportion to its
-length, because the kit's rsil model places the bar's area capacitance at
-its two ends. Halving the gate, body and nBuLay bars to 5 kOhm saved
-0.035 dB, 0.05 dB and 0.013 dB. A 2.5 kOhm body bar lost 0.05 dB more than the
-5 kOhm one, as the well no longer floats. A 4 kOhm drain-source bar over its
+that shorter rsil bars on the floating gate, well and nBuLay nodes lose less,
+which fits the kit's rsil model placing each bar's area capacitance at its
+two ends. Halving the gate, body and nBuLay bars to 5 kOhm saved 0.035 dB,
+0.05 dB and 0.013 dB. A 2.5 kOhm body bar lost 0.03 dB more than the 5 kOhm
+one, so 5 kOhm is kept. A 4 kOhm drain-source bar over its
 own well saved 0.045 dB against the 2 kOhm one. The series devices went from
 720 um to 960 um, which saved 0.14 dB with the wells unchanged, but the
 larger wells took 0.08 dB of it back.
 
 The throw now loses 1.66 dB at tt, 1.63 dB at ss_cold, 1.73 dB at ss_hot and
-1.66 dB at ff_hot (``tx_sp``). The breakdown below was measured on scratch
+1.66 dB at ff_hot (``tx_sp``), and 1.72 dB and 1.74 dB at 2.40 GHz and
+2.50 GHz at ss_hot. TX-to-BT isolation is 35.6 dB or more. The breakdown below was measured on scratch
 copies of the ``tx_sp`` deck, each of which removes or idealises one
-contributor. Figures are in dB. The lines overlap, since removing capacitance at ANT also
-detunes its inductor, so they do not add up to the total.
+contributor. Figures are in dB. The lines overlap, since removing
+capacitance at ANT also detunes its inductor, so they do not add up to the
+total.
 
 ======================  ===============================================  ======  ======
 Contributor             Removed or idealised as                          tt      ss_hot
