@@ -184,6 +184,21 @@ ANT inductor            ideal 6 nH                                       0.23   
 Whole throw             as drawn                                         1.66    1.73
 ======================  ===============================================  ======  ======
 
+1.10 Compression run stalls at 31 dBm
+------------------------------------
+
+With the throw of 1.9, ``tx_p1db`` at tt stops with "timestep too small" on
+the RX throw's first well (``xrx.body_series1``) as the 31 dBm step reaches
+full amplitude, both with its trap setting and with gear at reltol 1e-3, so
+the run gives no figure. The previous throw completes the same deck. Two
+scratch copies complete: one with the earlier 42 um series wells, and one
+with the new throw at 25 points a cycle instead of 24. The second gives a
+gain within 0.09 dB of the small-signal -1.77 dB up to 31 dBm, so P1dB is at
+least 31 dBm, and 3.90 V of largest |Vgd| at 19 dBm on the throw (3.98 V
+before). The stall follows the step sequence rather than the circuit, like
+the RX-well stall of 1.4. The testbench needs a setting that completes with
+this throw; until then the row has no figure at tt.
+
 2. RX chain and bias
 ====================
 

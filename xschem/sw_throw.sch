@@ -116,8 +116,8 @@ N 0 390 -100 390 {}
 C {sg13g2_pr/rsil.sym} -100 420 0 0 {name=Rfeed_series w=0.5u l=182u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 450 0 0 {name=l18 lab=enb}
 T {2.5 kOhm channel bias from the
-complement; the arm settles in
-0.6 us for 0.02 dB of loss} -560 520 0 0 0.2 0.2 {}
+complement, so the path settles in
+0.63 us at ss_hot for 0.02 dB of loss} -560 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 470 0 0 {name=Crf model=cap_cmim w=120u l=120u m=1 spiceprefix=X}
 T {22 pF DC block} 40 460 0 0 0.2 0.2 {}
 N 0 500 0 560 {}
