@@ -3,12 +3,6 @@ Path settling after mode changes of the whole circuit
 * switching.sp      path settling after a mode change
 * ----------------------------------------------------------------------------
 
-* The walk starts settled in BT and changes mode four times, each change
-* bringing up one path from the mode that leaves it furthest from settled:
-* BT to TX, TX to RX bypass, RX bypass to BT, BT to RX high gain. Gated
-* tones sample the new path after each edge, and the sample 2.4 us after
-* the edge is its settled gain.
-
 .param freq    = 2.45e9
 .param emf     = 20m
 .param tedge   = 2n
@@ -33,6 +27,8 @@ vsupd  vddd_s 0    {vddd}
 rsupd  vddd_s vddd 0.5
 
 * ---- mode pins: BT, TX, RX bypass, BT, RX high gain ---------------------------
+* Each change brings up one path from the mode that leaves it furthest from
+* settled. The walk starts settled in BT.
 vm2  m2_s 0 pwl(0 0 {t2} 0 {t2+tedge} {vdd} {t3} {vdd} {t3+tedge} 0)
 vm1  m1_s 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t3} 0 {t3+tedge} {vdd})
 vm0  m0_s 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0 {t4} 0 {t4+tedge} {vdd})
@@ -51,8 +47,8 @@ rsdo   sdo 0 1meg
 
 * ---- gated tones ---------------------------------------------------------------
 * A burst train every 100 ns, of which a window keeps those 0.2, 0.4, 0.6 to
-* 1.2 in 0.1 steps, 1.4, 1.6 and 2.4 us after each edge. Each tone source
-* takes the bursts of its own steps.
+* 1.2 in 0.1 steps, 1.4, 1.6 and 2.4 us after each edge. The last one gives
+* the settled gain. Each tone source takes the bursts of its own steps.
 vtrain g_train 0 pulse(0 1 {t1+100n} 0.5n 0.5n {twin} 100n)
 bphase phase   0 v = (time - {t1}) * 1e6 - {thold * 1e6} * floor((time - {t1}) / {thold})
 bkeep  keep    0 v = (v(phase) > 0.15) * (v(phase) < 0.25) + (v(phase) > 0.35) * (v(phase) < 0.45)
