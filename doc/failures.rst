@@ -102,8 +102,7 @@ now runs one analysis: ``tx_sp`` drops its separate operating point, and
 
 With 1.0 us of settling per mode, ``frontend`` read -2.017 dB on the TX path
 at tt, past its -2.0 dB bound, where ``tx_sp`` at the operating point reads
--1.80 dB. At ss_hot the path read -2.27 dB after 1.5 us and -2.03 dB after
-3.0 us, against -1.94 dB settled, a time constant of about 1.1 us.
+-1.80 dB.
 
 The node voltages of a BT to TX change (whole circuit at tt, tones off) show
 where the time goes. The gates reach 2.8 V within 0.2 us, and the wells and
