@@ -12,11 +12,11 @@ KLAYOUT_TECH      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists cosim layout layout-png test signoff check demo crossings clean
+.PHONY: all netlists cosim layout extract layout-png test signoff check demo crossings clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists cosim layout
+all: netlists cosim layout extract
 
 # ---- leaf netlists ----------------------------------------------------------
 
@@ -49,6 +49,12 @@ layout:
 	@test -s build/layout/sw_throw.gds || { tail -20 build/layout/magic.log; exit 1; }
 	@grep 'rpath\|bbox' build/layout/magic.log
 
+# Magic gives every finger of the wide throw devices its own instance; the
+# whole-circuit testbenches simulate the merged-finger extraction.
+extract: layout netlists
+	signoff extract signoff/nitid_throw.toml sw_throw
+	$(PYTHON) layout/merge_fingers.py build/extracted/sw_throw.spice build/layout/sw_throw_merged.spice
+
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r doc/render_layout.py \
 	    -rd gds=build/layout/sw_throw.gds -rd png=doc/sw_throw_layout.png
@@ -58,7 +64,7 @@ layout-png: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists cosim layout
+signoff: netlists cosim layout extract
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -72,11 +78,11 @@ check: test signoff
 CROSSING_BENCHES  := tx_sp switching rx_sp rx_nf rx_psrr startup truth pads_ac selftest_mc
 CROSSING_CORNERS  := x_ss_cold_3v0,x_ff_hot_3v0,x_ss_bcs,x_ff_wcs
 
-crossings: netlists cosim layout
+crossings: netlists cosim layout extract
 	signoff sim corners/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 0 --out build/crossings
 
-demo: netlists cosim layout
+demo: netlists cosim layout extract
 	signoff sim signoff/nitid_throw.toml frontend --corner tt
 
 clean:

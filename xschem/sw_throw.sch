@@ -26,8 +26,8 @@ C {iopin.sym} -800 -140 0 0 {name=p13 lab=nbl_series}
 C {iopin.sym} -800 -100 0 0 {name=p14 lab=nbl_shunt}
 
 N 0 -560 0 -500 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -470 0 0 {name=Cant model=cap_cmim w=120u l=120u m=1 spiceprefix=X}
-T {22 pF DC block, 3 ohm at 2.45 GHz} 40 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -470 0 0 {name=Cant model=cap_cmim w=60u l=60u m=4 spiceprefix=X}
+T {22 pF DC block, 3 ohm at 2.45 GHz, four MIMs under the MIM.g area limit} 40 -490 0 0 0.2 0.2 {}
 N 0 -440 0 -420 {}
 N 0 -420 0 -330 {}
 C {lab_pin.sym} 0 -380 0 1 {name=l1 lab=arm_ant}
@@ -118,8 +118,8 @@ C {lab_pin.sym} -100 450 0 0 {name=l18 lab=enb}
 T {2.5 kOhm channel bias from the
 complement, so the path settles in
 0.63 us at ss_hot for 0.02 dB of loss} -560 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 470 0 0 {name=Crf model=cap_cmim w=120u l=120u m=1 spiceprefix=X}
-T {22 pF DC block} 40 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 470 0 0 {name=Crf model=cap_cmim w=60u l=60u m=4 spiceprefix=X}
+T {22 pF DC block, four MIMs under the MIM.g area limit} 40 460 0 0 0.2 0.2 {}
 N 0 500 0 560 {}
 
 N 0 390 700 390 {}
