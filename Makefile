@@ -52,7 +52,7 @@ layout:
 # Magic gives every finger of the wide throw devices its own instance; the
 # whole-circuit testbenches simulate the merged-finger extraction.
 extract: layout netlists
-	signoff extract signoff/nitid_throw.toml sw_throw
+	signoff extract signoff/sw_throw.toml sw_throw
 	$(PYTHON) layout/merge_fingers.py build/extracted/sw_throw.spice build/layout/sw_throw_merged.spice
 
 layout-png: layout
