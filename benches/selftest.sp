@@ -1,11 +1,9 @@
 selftest: sequencer, detectors and verdict on the whole circuit
 * ----------------------------------------------------------------------------
-* selftest.sp        two self-test sequences with emulated lossy throws
+* selftest.sp        two self-test sequences with emulated defects
 * ----------------------------------------------------------------------------
-* The first sequence runs with TX lossy, the second with BT and RX lossy, so
-* the expected verdicts are 011 and 100 (TX, BT, RX), not mirror images. The
-* tester tone of each step is on only between the auto-zero strobe and the
-* deciding strobe.
+* The first sequence runs with a shunt leak at TX, the second with series
+* loss at BT and RX, so the expected verdicts are 011 and 100 (TX, BT, RX).
 
 .param freq   = 2.45e9
 .param emf    = 2
@@ -15,13 +13,16 @@ selftest: sequencer, detectors and verdict on the whole circuit
 .param twin   = 40n
 .param seq1   = 501n
 .param seq2   = 5901n
+.param rser   = 41.5
+.param rserrx = 55.5
+.param rshunt = 53.6
 
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/sp3t.spice
 .include $ROOT/spice/rx_chain.spice
 .include $ROOT/spice/selftest.spice
 .include $ROOT/spice/seq.spice
-.include $ROOT/spice/nitid_core.spice
+.include $ROOT/spice/nitid_throw.spice
 
 * ---- supplies ----
 vsup   vdd_s  0    {vdd}
@@ -51,7 +52,8 @@ rsdo   sdo    0     1meg
 csdo   sdo    0     2p
 
 * ---- gated tester tones ----
-* Steps run TX, BT, RX, each tstep long from the sequence start.
+* Steps run TX, BT, RX, each tstep long from the sequence start. tref takes
+* the same tone as the port under test, at equal available power.
 .param w1 = {seq1 + tone}
 .param w2 = {seq2 + tone}
 vg_tx g_tx 0 pwl(0 0 {w1} 0 {w1+1n} 1 {w1+twin} 1 {w1+twin+1n} 0
@@ -60,93 +62,81 @@ vg_bt g_bt 0 pwl(0 0 {w1+tstep} 0 {w1+tstep+1n} 1 {w1+tstep+twin} 1 {w1+tstep+tw
 +                {w2+tstep} 0 {w2+tstep+1n} 1 {w2+tstep+twin} 1 {w2+tstep+twin+1n} 0)
 vg_rx g_rx 0 pwl(0 0 {w1+2*tstep} 0 {w1+2*tstep+1n} 1 {w1+2*tstep+twin} 1 {w1+2*tstep+twin+1n} 0
 +                {w2+2*tstep} 0 {w2+2*tstep+1n} 1 {w2+2*tstep+twin} 1 {w2+2*tstep+twin+1n} 0)
-btx  e_tx 0 v = {emf} * v(g_tx) * sin(2*pi*{freq}*time)
-bbt  e_bt 0 v = {emf} * v(g_bt) * sin(2*pi*{freq}*time)
-brx  e_rx 0 v = {emf} * v(g_rx) * sin(2*pi*{freq}*time)
-rtx  e_tx txs  50
-rbt  e_bt bts  50
-rrx  e_rx rxos 50
-rant ant  0    50
+btx   e_tx  0 v = {emf} * v(g_tx) * sin(2*pi*{freq}*time)
+bbt   e_bt  0 v = {emf} * v(g_bt) * sin(2*pi*{freq}*time)
+brx   e_rx  0 v = {emf} * v(g_rx) * sin(2*pi*{freq}*time)
+bref  e_ref 0 v = v(e_tx) + v(e_bt) + v(e_rx)
+rtx   e_tx  tx_src 50
+rbt   e_bt  bt_src 50
+rrx   e_rx  rx_src 50
+rref  e_ref tref   50
+rterm tref  0      50
+rant  ant   0      50
 
-* ---- emulated lossy throws ----
-* A resistor between the tap and the port, switched in during its sequence.
-* Each value makes V(ANT)/V(tap) drop 3.0 dB against the nominal step at its
-* corner. They were found by bisection on a 2.45 GHz AC run of this circuit
-* in test mode at each corner, with the tap driven from 50 ohm.
-*   corner     vdd   temp    TX      BT      RX
-*   tt         3.3    27    19.34   19.34   44.96
-*   ss_cold    3.0   -40    19.01   19.01   41.68
-*   ss_hot     3.0    85    20.25   20.25   47.12
-*   ff_hot     3.6    85    19.56   19.56   47.59
-vlossy1 lossy1 0 pwl(0 0 100n 0 110n 1 5620n 1 5630n 0)
-vlossy2 lossy2 0 pwl(0 0 5620n 0 5630n 1)
-bloss_tx txs  tx  i = v(txs,tx)  / (0.01 + v(lossy1) * ({vdd} > 3.45 ? 19.56 : ({vdd} < 3.15 ? (temper < 0 ? 19.01 : 20.25) : 19.34)))
-bloss_bt bts  bt  i = v(bts,bt)  / (0.01 + v(lossy2) * ({vdd} > 3.45 ? 19.56 : ({vdd} < 3.15 ? (temper < 0 ? 19.01 : 20.25) : 19.34)))
-bloss_rx rxos rxo i = v(rxos,rxo) / (0.01 + v(lossy2) * ({vdd} > 3.45 ? 47.59 : ({vdd} < 3.15 ? (temper < 0 ? 41.68 : 47.12) : 44.96)))
+* ---- emulated defects at the pins ----
+* One fixed resistor a kind: a shunt leak at TX in the first sequence,
+* series loss at BT and RX in the second.
+vsecond second 0 pwl(0 0 5700n 0 5701n 1)
+bser_tx tx_src tx  i = v(tx_src, tx) / 1m
+bser_bt bt_src bt  i = v(bt_src, bt) / (1m + {rser} * v(second))
+bser_rx rx_src rxo i = v(rx_src, rxo) / (1m + {rserrx} * v(second))
+bsh_tx  tx 0       i = v(tx) * (1 - v(second)) / {rshunt}
 
-xdut ant tx bt rxo txs bts rxos vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_core
+xdut ant tx bt rxo tref vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
 
-.save v(ant) v(txs) v(bts) v(rxos) v(sdo) v(clk) v(xdut.strobe) v(xdut.cmp)
+.save v(ant) v(sdo) v(clk) v(xdut.strobe) v(xdut.cmp)
 +     v(xdut.xst.peaka) v(xdut.xst.peakb) v(xdut.xst.xcmp.gp) v(xdut.xst.xcmp.gn)
 
 * The verdicts need a few mV at the comparator and the losses 0.02 dB, not
-* the 1e-4 that sign-off gives every deck, so this deck runs at 1e-3 to save
-* CPU time.
+* the 1e-4 that sign-off gives every deck.
 .option reltol=1e-3
 
 .control
 tran 5n 11.05u
-rusage all
+rusage time
 
-* ---- per step: tone amplitudes and detector difference ----
-* Amplitudes come from a Fourier sum over the 20 whole cycles that end 1 ns
-* before the deciding strobe, and the difference is taken 0.5 ns before it.
+* ---- each step: loss, detector difference ----
+* The ANT amplitude comes from a Fourier sum over the 20 whole cycles that
+* end 1 ns before the deciding strobe. The stored difference is taken at the
+* end of the storing strobe, the decided one 0.5 ns before the deciding edge.
 let period = 1 / 2.45e9
 let wsin = sin(2 * pi * 2.45e9 * time)
 let wcos = cos(2 * pi * 2.45e9 * time)
-let diff = v(xdut.xst.xcmp.gp) - v(xdut.xst.xcmp.gn)
-set steps = ( tx_lossy bt_nominal rx_nominal tx_nominal bt_lossy rx_lossy )
-set taps  = ( txs bts rxos txs bts rxos )
+let ant_s = v(ant) * wsin
+let ant_c = v(ant) * wcos
+let pair = v(xdut.xst.peaka) - v(xdut.xst.peakb)
+set steps  = ( tx_shunt bt_nominal rx_nominal tx_nominal bt_series rx_series )
 set starts = ( 501e-9 2101e-9 3701e-9 5901e-9 7501e-9 9101e-9 )
 let errors = 0
-let det_diff_min = 1
 let k = 1
 foreach step $steps
-  set tap = $taps[$&k]
+  let stored = $starts[$&k] + 1348e-9
   let decide = $starts[$&k] + 1400e-9
   let t2 = decide - 1e-9
   let t1 = t2 - 20 * period
-  let ant_s = v(ant) * wsin
-  let ant_c = v(ant) * wcos
-  let tap_s = v($tap) * wsin
-  let tap_c = v($tap) * wcos
+  let t3 = decide - 0.5e-9
   meas tran is_ant integ ant_s from=$&t1 to=$&t2
   meas tran ic_ant integ ant_c from=$&t1 to=$&t2
-  meas tran is_tap integ tap_s from=$&t1 to=$&t2
-  meas tran ic_tap integ tap_c from=$&t1 to=$&t2
-  let ratio_db = 10 * log10((is_ant^2 + ic_ant^2) / (is_tap^2 + ic_tap^2))
-  let tap_v = 2 * sqrt(is_tap^2 + ic_tap^2) / (t2 - t1)
+  meas tran pair_stored find pair at=$&stored
+  meas tran pair_decided find pair at=$&t3
   let ant_v = 2 * sqrt(is_ant^2 + ic_ant^2) / (t2 - t1)
-  let t3 = decide - 0.5e-9
-  meas tran dd find diff at=$&t3
-  let dd_mv = 1000 * dd
-  let {$step}_ratio_db = ratio_db
-  echo "{$step}_det_diff_mv = $&dd_mv"
-  echo "{$step}_ant_v = $&ant_v"
-  echo "{$step}_tap_v = $&tap_v"
-  echo "{$step}_ratio_db = $&ratio_db"
-  let det_diff_min = min(det_diff_min, abs(dd))
+  let {$step}_loss = -20 * log10(2 * ant_v / {emf})
+  let diff_mv = 1000 * (pair_decided - pair_stored)
+  let stored_mv = 1000 * pair_stored
+  echo "{$step}_loss_db = $&{$step}_loss"
+  echo "{$step}_det_diff_mv = $&diff_mv"
+  echo "{$step}_stored_mv = $&stored_mv"
   let k = k + 1
 end
-let det_diff_mv = 1000 * det_diff_min
-echo "det_diff_mv = $&det_diff_mv"
 
-* ---- emulated losses, 3.0 dB +- 0.1 dB ----
+* ---- extra losses against the nominal steps, 3.0 dB to 3.3 dB ----
+let tx_extra = tx_shunt_loss - tx_nominal_loss
+let bt_extra = bt_series_loss - bt_nominal_loss
+let rx_extra = rx_series_loss - rx_nominal_loss
 foreach throw tx bt rx
-  let loss = {$throw}_nominal_ratio_db - {$throw}_lossy_ratio_db
-  echo "{$throw}_emulated_loss_db = $&loss"
-  if abs(loss - 3) > 0.1
-    echo "error: the emulated {$throw} loss is outside 3.0 dB +- 0.1 dB"
+  echo "{$throw}_extra_loss_db = $&{$throw}_extra"
+  if ({$throw}_extra lt 3.0) | ({$throw}_extra gt 3.3)
+    echo "error: the {$throw} extra loss is outside 3.0 dB to 3.3 dB"
     let errors = errors + 1
   end
 end

@@ -85,11 +85,12 @@ Rsource source tx 50
 xsw   ant tx bt tx_en tx_enb bt_en bt_enb vdd vss                       sp3t
 xrx   ant rxo rx_en rx_enb lna_en byp bypb vb vcas vdd vss              rx_chain
 xbias lna_en det_en vdd vss vb vcas ibias                               bias_cgm
-xst   ant tx bt rxo ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss    selftest
+xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss       selftest
 
 * ---- loads ---------------------------------------------------------------------
-* Ccmp is the sequencer's input.
+* Ccmp is the sequencer's input, Rtref the load board's termination.
 Rant  ant vss 50
+Rtref tref vss 50
 Rbt   bt  vss 50
 Rrxo  rxo vss 50
 Ccmp  cmp vss 5f
@@ -116,17 +117,17 @@ set rxgates   = ( gs1 gs2 gs3 gh1 gh2 gh3 )
 set rxdrains  = ( a n1 n2 t h1 h2 )
 set rxsources = ( n1 n2 r h1 h2 b )
 
-* Detector follower, its gate reset and supply switch, the hold reset, then
-* the tap and pad select switches and the dummy at A.
-set detgates   = ( xst.xdeta.gate   xst.xdeta.enb  xst.xdeta.enb   xst.xdeta.enb
-+                  xst.xdetb.gate   xst.xdetb.enb  xst.xdetb.enb   xst.xdetb.enb
-+                  det_en           ps0            ps1             ps2              vss )
-set detdrains  = ( xst.xdeta.supply xst.xdeta.gate xst.xdeta.supply xst.peaka
-+                  xst.xdetb.supply xst.xdetb.gate xst.xdetb.supply xst.peakb
+* Detector follower, its gate reset and the reset's drive, supply switch and
+* hold reset, then the tap and pad select switches and the dummy at A.
+set detgates   = ( xst.xdeta.gate   xst.xdeta.rstg xst.xdeta.enb  xst.xdeta.enb    xst.xdeta.enb
++                  xst.xdetb.gate   xst.xdetb.rstg xst.xdetb.enb  xst.xdetb.enb    xst.xdetb.enb
++                  det_en           ps0            ps1            ps2              vss )
+set detdrains  = ( xst.xdeta.supply xst.xdeta.gate vdd            xst.xdeta.supply xst.peaka
++                  xst.xdetb.supply xst.xdetb.gate vdd            xst.xdetb.supply xst.peakb
 +                  xst.xpads.a_mid  xst.xpads.tx_mid xst.xpads.bt_mid xst.xpads.rx_mid xst.bias )
-set detsources = ( xst.peaka        vss            vdd             vss
-+                  xst.peakb        vss            vdd             vss
-+                  xst.outa         xst.outb       xst.outb        xst.outb         xst.outa )
+set detsources = ( xst.peaka        vss            xst.xdeta.rstg vdd              vss
++                  xst.peakb        vss            xst.xdetb.rstg vdd              vss
++                  xst.outa         xst.outb       xst.outb       xst.outb         xst.outa )
 
 save v(ant) v(tx) v(vss) v(vdd) v(vddd)
 foreach node $gates $drains $sources

@@ -19,7 +19,7 @@ xls_ts1 ts1_l ts1 ts1_b vddd vdd vss                                  lshift
 xls_ts0 ts0_l ts0 ts0_b vddd vdd vss                                  lshift
 
 * ---- self-test ----
-xst    ant tref tref tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss selftest
+xst    ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss selftest
 xseq   test clk rst_n cmp tm_l ts1_l ts0_l strobe sdo vddd vss        seq
 
 .ends

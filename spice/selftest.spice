@@ -2,10 +2,10 @@
 * selftest.spice     reference pads, peak detectors and verdict comparator
 * ----------------------------------------------------------------------------
 
-.subckt selftest ant txs bts rxos ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss
+.subckt selftest ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss
 
-* ---- pads and tap ----
-xpads ant txs bts rxos ps0 ps1 ps2 det_en bias vdd vss outa outb refpads
+* ---- tap and pads ----
+xpads ant tref ps0 ps1 ps2 det_en bias vdd vss outa outb refpads
 
 * ---- detectors ----
 * Both replicas drive one bias node, so their mismatch moves A and B together.
