@@ -66,7 +66,7 @@ btx   e_tx  0 v = {emf} * v(g_tx) * sin(2*pi*{freq}*time)
 bbt   e_bt  0 v = {emf} * v(g_bt) * sin(2*pi*{freq}*time)
 brx   e_rx  0 v = {emf} * v(g_rx) * sin(2*pi*{freq}*time)
 bref  e_ref 0 v = v(e_tx) + v(e_bt) + v(e_rx)
-rtx   e_tx  tx_src 50
+rtx   e_tx  tx     50
 rbt   e_bt  bt_src 50
 rrx   e_rx  rx_src 50
 rref  e_ref tref   50
@@ -77,7 +77,6 @@ rant  ant   0      50
 * One fixed resistor a kind: a shunt leak at TX in the first sequence,
 * series loss at BT and RX in the second.
 vsecond second 0 pwl(0 0 5700n 0 5701n 1)
-bser_tx tx_src tx  i = v(tx_src, tx) / 1m
 bser_bt bt_src bt  i = v(bt_src, bt) / (1m + {rser} * v(second))
 bser_rx rx_src rxo i = v(rx_src, rxo) / (1m + {rserrx} * v(second))
 bsh_tx  tx 0       i = v(tx) * (1 - v(second)) / {rshunt}
@@ -120,10 +119,13 @@ foreach step $steps
   meas tran pair_stored find pair at=$&stored
   meas tran pair_decided find pair at=$&t3
   let ant_v = 2 * sqrt(is_ant^2 + ic_ant^2) / (t2 - t1)
-  let {$step}_loss = -20 * log10(2 * ant_v / {emf})
+  * The port's available voltage is emf / 2 = 1 V, so the loss is the ANT
+  * amplitude in dB below 1 V.
+  let loss = -20 * log10(ant_v)
+  let {$step}_loss = loss
   let diff_mv = 1000 * (pair_decided - pair_stored)
   let stored_mv = 1000 * pair_stored
-  echo "{$step}_loss_db = $&{$step}_loss"
+  echo "{$step}_loss_db = $&loss"
   echo "{$step}_det_diff_mv = $&diff_mv"
   echo "{$step}_stored_mv = $&stored_mv"
   let k = k + 1
@@ -134,8 +136,9 @@ let tx_extra = tx_shunt_loss - tx_nominal_loss
 let bt_extra = bt_series_loss - bt_nominal_loss
 let rx_extra = rx_series_loss - rx_nominal_loss
 foreach throw tx bt rx
-  echo "{$throw}_extra_loss_db = $&{$throw}_extra"
-  if ({$throw}_extra lt 3.0) | ({$throw}_extra gt 3.3)
+  let extra = {$throw}_extra
+  echo "{$throw}_extra_loss_db = $&extra"
+  if (extra lt 3.0) | (extra gt 3.3)
     echo "error: the {$throw} extra loss is outside 3.0 dB to 3.3 dB"
     let errors = errors + 1
   end

@@ -135,8 +135,10 @@ rusage time
 
 * ---- each case: loss, detector difference and verdict ----
 * The ANT amplitude comes from a Fourier sum over the 20 whole cycles that
-* end 1 ns before the deciding strobe. The stored difference is taken at the
-* end of the storing strobe, the decided one 0.5 ns before the deciding edge.
+* end 1 ns before the deciding strobe, and the loss is taken from the
+* available power of the port source to the power in the ANT load. The
+* stored difference is read at the end of the storing strobe, the decided
+* one 0.5 ns before the deciding edge, and det_diff is their change.
 let period = 1 / 2.45e9
 let wsin = sin(2 * pi * 2.45e9 * time)
 let wcos = cos(2 * pi * 2.45e9 * time)
@@ -147,9 +149,10 @@ let latch = v(xst.xcmp.gp) - v(xst.xcmp.gn)
 set cases  = ( tx_nominal tx_series tx_shunt bt_nominal bt_series bt_shunt rx_nominal rx_series rx_shunt rx_source )
 set slots  = ( 8 9 10 19 20 21 30 31 32 33 )
 set expect = ( 1 0 0 1 0 0 1 0 0 1 )
+set shunt  = ( 0 0 1 0 0 1 0 0 1 0 )
 let errors = 0
 let shunt_leak_errors = 0
-let diff_min = 1
+let diff_min = 1e3
 let k = 1
 foreach case $cases
   let start = $slots[$&k] * 200e-9
@@ -166,7 +169,9 @@ foreach case $cases
   meas tran latch_in find latch at=$&t3
   meas tran verdict find v(cmp) at=$&sample
   let ant_v = 2 * sqrt(is_ant^2 + ic_ant^2) / (t2 - t1)
-  let loss = -20 * log10(2 * ant_v / 2)
+  * The port's available voltage is emf / 2 = 1 V, so the loss is the ANT
+  * amplitude in dB below 1 V.
+  let loss = -20 * log10(ant_v)
   let {$case}_loss = loss
   let diff_mv = 1000 * (pair_decided - pair_stored)
   let stored_mv = 1000 * pair_stored
@@ -177,15 +182,28 @@ foreach case $cases
   echo "{$case}_det_diff_mv = $&diff_mv"
   echo "{$case}_stored_mv = $&stored_mv"
   echo "{$case}_latch_mv = $&latch_mv"
-  echo "{$case}_verdict = $&got"
   if wrong > 0
     echo "error: $case gives verdict $&got, expected $expect[$&k]"
   end
   let errors = errors + wrong
-  if $expect[$&k] = 0
-    let diff_min = min(diff_min, abs(diff_mv))
-  end
+  let shunt_leak_errors = shunt_leak_errors + $shunt[$&k] * wrong
+  let diff_min = min(diff_min, abs(diff_mv))
   let k = k + 1
 end
+echo "det_diff_min_mv = $&diff_min"
+
+* ---- extra losses against the nominal case, 3.0 dB to 3.3 dB ----
+foreach throw tx bt rx
+  foreach defect series shunt
+    let extra = {$throw}_{$defect}_loss - {$throw}_nominal_loss
+    echo "{$throw}_{$defect}_extra_loss_db = $&extra"
+    if (extra lt 3.0) | (extra gt 3.3)
+      echo "error: the {$throw} {$defect} extra loss is outside 3.0 dB to 3.3 dB"
+      let errors = errors + 1
+    end
+  end
+end
+echo "shunt_leak_errors = $&shunt_leak_errors"
+echo "errors = $&errors"
 .endc
 .end
