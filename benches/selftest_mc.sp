@@ -126,8 +126,10 @@ xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
 +     v(xst.xcmp.prep) v(xst.xcmp.prem) v(xst.bias) v(ibias) v(tref)
 
 * The verdicts need a few mV and the losses 0.02 dB, not the 1e-4 that
-* sign-off gives every deck.
-.option reltol=1e-3
+* sign-off gives every deck. Gear at this tolerance damps the 2.45 GHz tone
+* by about 0.2 dB at ANT (RX loss 9.80 dB against 9.37 dB with trap), and
+* stalled twice in 20 samples on a TX well diode, so the run uses trap.
+.option reltol=1e-3 method=trap
 
 .control
 tran 1n 6.8u

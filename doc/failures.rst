@@ -271,3 +271,56 @@ tone came (the emulated losses read 2.80 dB and 2.84 dB), so the steps stay
 
 ``>`` inside an ngspice ``let`` is not a comparison, so the selftest's bit
 check gave errors = 0.597 on correct bits. It uses ``gt`` now.
+
+3.11 Shunt leak escaped the port reference
+------------------------------------------
+
+With detector B fed from a tap at the port under test, a leak at the port
+lowered A and B together, so a throw with a 60 Ohm leak passed (design
+review, R2-1). B now takes the tester's reference at ``tref``, which is
+high impedance on chip and terminated on the load board, so no defect of
+the throw moves it. Every pad was set again from the insertion loss
+(``pads_ac``, tt): TX and BT 3.25 dB, RX 11.36 dB. The shunt-leak cases of
+``selftest_mc`` are flagged at tt with a detector difference of -47 mV (TX
+and BT) and -13 mV (RX).
+
+3.12 Comparator offset outside the store
+----------------------------------------
+
+The store tied both StrongARM inputs to one voltage, which removed the
+detector offsets but left the latch's own. A resistor-loaded preamplifier
+(gain near 5) now drives the StrongARM through 0.25 pF capacitors, and the
+StrongARM inputs are tied to vcm once the storing strobe has been decided,
+so the capacitors hold the detector, preamplifier and latch offsets
+together. On 20 mismatch samples of ``selftest_mc`` at tt the stored
+detector difference spans STORED_RANGE while every RX difference keeps
+its sign (RX_RANGE).
+
+3.13 Mismatch drift in the first sequence
+-----------------------------------------
+
+The first-cut mismatch runs moved the first sequence's differences by up
+to 145 mV while the second sequence stayed within a few mV. That circuit
+was not run again after the rework, so the node was not identified on it.
+In the reworked path, with the detectors enabled 0.1 us after the operating
+point as the sequencer does, the stored difference of every sample stays
+the same within 2 uV from the first case at 1.6 us to the last at 6.6 us
+(``selftest_mc``, 20 samples at tt), so nothing drifts between the store
+and the decision.
+
+3.14 Selftest_mc over its CPU time
+----------------------------------
+
+The first ``selftest_mc`` took 130 s of CPU at tt, because strobes ran in
+every 200 ns slot, also while the throws settled. Strobes only in the case
+slots brought it to 91 s, and 30 ns tone windows to 73 s to 111 s over the
+mismatch samples, still above the 90 s aim in some of them.
+
+3.15 Detector reset device over 3.6 V (1.6)
+-------------------------------------------
+
+The gate-reset device of each detector now takes its gate from an nMOS
+follower of the enable, a body-biased threshold below vdd, with a 20 um
+long bleed to vss. At the 22 dBm TX step the largest detector and pad
+stress is 3.31 V at tt, the static vdd across the hold reset, against
+3.66 V before (``tx_p1db``, tt).

@@ -64,13 +64,47 @@ the pins keep control while vddd is absent or ramping.
 ## 3. Self-test protocol
 
 The tester drives the throw under test (TX, BT, or RXO for the RX throw
-through its bypass) with a 10 dBm CW tone from 50 Ω while ANT and the other
-ports see 50 Ω. Detector A sees ANT through an rsil tap, and detector B sees
-the port under test through its pad, which is set so that B equals A when
-V(ANT)/V(port) is that throw's typical loss plus 1.5 dB. The comparator
-passes a throw when A is above B. Its inputs are AC-coupled and auto-zeroed
-on a first strobe with the tone off, so detector and comparator offsets drop
-out.
+through its bypass) and the `tref` pin with the same 10 dBm CW tone, from
+two 50 Ω sources of equal available power, while ANT and the other ports
+see 50 Ω. `tref` is high impedance on chip (about 2 kΩ, the three pads in
+parallel) and is terminated in 50 Ω on the load board, so its pin carries
+half the source emf whatever the throw does. Detector A sees ANT through an
+rsil tap, and detector B sees `tref` through the pad of the selected throw.
+A pad is set so that B equals A when the throw's insertion loss, from the
+available power at its port to the power in the ANT load, is its typical
+loss plus 1.5 dB. The comparator passes a throw when A is above B.
+
+Every step stores the offset of the whole decision path before it decides.
+Both detectors feed a differential preamplifier (gain near 5) whose outputs
+reach the StrongARM through 0.25 pF capacitors. On the first strobe of a
+step, with the tone off, the StrongARM decides and its inputs are then tied
+to vcm for the rest of the strobe, so the capacitors hold the detector,
+preamplifier and StrongARM offsets together. The second strobe, with the
+tone on, sees only the change since the store, times the preamplifier's
+gain. A peak detector follows a rising amplitude at once and a falling one
+through its 5 µA bleed, so each store comes at least 100 ns after the last
+tone.
+
+The pads are rsil of 0.5 µm width, each with about 1.09 kΩ of source
+resistance (RS in parallel with RP) like the ANT tap, so the pole with the
+detector input cancels between A and B. The table gives the lengths, the
+threshold at tt (`pads_ac`) and the typical loss that it is set from.
+
+| Path | RS (µm) | RP (µm) | Typical loss (dB) | Threshold at tt (dB) |
+|---|---|---|---|---|
+| ANT tap A | 93.5 | 461.6 | | |
+| TX and BT pad | 147.2 | 165.8 | 1.74 (`tx_sp`) | 3.25 |
+| RX pad | 333.4 | 101.6 | 9.37 (`selftest_mc`, nominal case) | 10.85 |
+
+A pad is retuned by its RP alone. A longer RP lowers the threshold by
+0.012 dB per µm on the TX and BT pad and by 0.033 dB per µm on the RX pad
+(`pads_ac`, tt, RP 10 µm longer).
+
+The test conditions are part of the datasheet. The tref arm is isolated
+from the port arm by at least 30 dB (a directional coupler or an isolating
+splitter), each tester port has a return loss of at least 26 dB at the
+pins, and the tester checks the power in the tref arm before it trusts a
+verdict, because a missing reference passes every throw.
 
 The tester follows the table below. The bench clock runs at 10 MHz at most,
 and edge n counts rising clock edges from the start of a step.
@@ -79,8 +113,8 @@ and edge n counts rising clock edges from the start of a step.
 |---|---|
 | `test` high for at least 2 clocks | The sequence starts on the third rising edge; tm rises and the detectors turn on |
 | Step k starts at edge 16·k | ts = 00 (TX), 01 (BT), 10 (RX through its bypass); the throws switch with the tone off |
-| High half after edge 13 | First strobe: auto-zero with the tone off |
-| Low half of clock 13 | Tester tone on, at least 35 ns before edge 14 |
+| High half after edge 13 | First strobe: the offset of the decision path is stored with the tone off |
+| Low half of clock 13 | Tester tone on, at port and tref, at least 35 ns before edge 14 |
 | Edge 14 | Second strobe: the comparator decides; the tone may stop 5 ns later |
 | Edge 15 | Verdict bit captured |
 | After step 2 | tm falls; sdo gives TX, BT, RX on three rising edges, sampled on the falling edges, then 0 |
