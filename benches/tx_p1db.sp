@@ -119,8 +119,8 @@ set rxsources = ( n1 n2 r h1 h2 b )
 
 * Detector follower, its gate reset and the reset's drive, supply switch and
 * hold reset, then the tap and pad select switches and the dummy at A.
-set detgates   = ( xst.xdeta.gate   xst.xdeta.rstg xst.xdeta.enb  xst.xdeta.enb    xst.xdeta.enb
-+                  xst.xdetb.gate   xst.xdetb.rstg xst.xdetb.enb  xst.xdetb.enb    xst.xdetb.enb
+set detgates   = ( xst.xdeta.gate   xst.xdeta.rstg xst.xdeta.enb  xst.xdeta.enb    xst.xdeta.rstg
++                  xst.xdetb.gate   xst.xdetb.rstg xst.xdetb.enb  xst.xdetb.enb    xst.xdetb.rstg
 +                  det_en           ps0            ps1            ps2              vss )
 set detdrains  = ( xst.xdeta.supply xst.xdeta.gate vdd            xst.xdeta.supply xst.peaka
 +                  xst.xdetb.supply xst.xdetb.gate vdd            xst.xdetb.supply xst.peakb

@@ -36,15 +36,23 @@ C {lab_pin.sym} 220 -230 2 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -200 0 0 {name=l8 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 220 -200 2 0 {name=l9 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=MRB l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -100 0 0 {name=l10 sig_type=std_logic lab=vdd}
+N 180 -100 180 -150 {lab=rstg}
+N 180 -150 220 -150 {lab=rstg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -100 0 0 {name=MRP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 220 -150 360 -150 {lab=rstg}
+N 360 -150 360 -130 {lab=rstg}
+C {lab_pin.sym} 320 -100 0 0 {name=l50 sig_type=std_logic lab=en}
+C {lab_pin.sym} 360 -70 2 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 -100 2 0 {name=l52 sig_type=std_logic lab=vss}
+T {pulls rstg to vss while on} 300 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -70 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -100 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -150 2 0 {name=l13 sig_type=std_logic lab=rstg}
-T {follower: rstg sits a body-biased
-threshold below vdd, so the reset
-device's gate-drain stays under 3.6 V
-while its drain is pulled below vss} 240 -290 0 0 0.2 0.2 {}
-T {20 um long bleed, about 1 uA} 240 -60 0 0 0.2 0.2 {}
+T {follower: rstg sits near vdd - 1 V, so the resets
+see no more than that at their gates, and the gate
+reset's gate-drain stays under 3.6 V while the tap
+pulls its drain below vss} 240 -300 0 0 0.2 0.2 {}
+T {20 um long diode, about 1 uA} 140 -40 0 0 0.2 0.2 {}
 
 T {replica bias} 520 -320 0 0 0.3 0.3 {}
 N 620 -170 620 -150 {lab=mirror}
@@ -86,7 +94,7 @@ C {lab_pin.sym} 820 30 2 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 2 0 {name=l23 sig_type=std_logic lab=vss}
 T {level diode, idle output near 0.5 V} 840 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 -100 0 0 {name=MOFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 -100 0 0 {name=l24 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 940 -100 0 0 {name=l24 sig_type=std_logic lab=rstg}
 C {lab_pin.sym} 980 -70 2 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 -100 2 0 {name=l26 sig_type=std_logic lab=vss}
 T {grounds bias and
@@ -143,7 +151,7 @@ T {hold, 0.4 pF:
 5 mV of ripple,
 3 ns decay tail} 1700 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -100 0 0 {name=MRST l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1860 -100 0 0 {name=l43 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1860 -100 0 0 {name=l43 sig_type=std_logic lab=rstg}
 C {lab_pin.sym} 1900 -70 2 0 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 -100 2 0 {name=l45 sig_type=std_logic lab=vss}
 T {hold reset while off} 1920 -60 0 0 0.2 0.2 {}

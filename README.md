@@ -66,9 +66,10 @@ the pins keep control while vddd is absent or ramping.
 The tester drives the throw under test (TX, BT, or RXO for the RX throw
 through its bypass) and the `tref` pin with the same 10 dBm CW tone, from
 two 50 Ω sources of equal available power, while ANT and the other ports
-see 50 Ω. `tref` is high impedance on chip (about 2 kΩ, the three pads in
+see 50 Ω. `tref` is high impedance on chip (about 1.6 kΩ, the three pads in
 parallel) and is terminated in 50 Ω on the load board, so its pin carries
-half the source emf whatever the throw does. Detector A sees ANT through an
+half the source emf, less 0.15 dB of pad loading that the thresholds
+include, whatever the throw does. Detector A sees ANT through an
 rsil tap, and detector B sees `tref` through the pad of the selected throw.
 A pad is set so that B equals A when the throw's insertion loss, from the
 available power at its port to the power in the ANT load, is its typical
