@@ -139,7 +139,7 @@ foreach throw tx bt rx
   let extra = {$throw}_extra
   echo "{$throw}_extra_loss_db = $&extra"
   if (extra lt 3.0) | (extra gt 3.3)
-    echo "error: the {$throw} extra loss is outside 3.0 dB to 3.3 dB"
+    echo "miss: the {$throw} extra loss is outside 3.0 dB to 3.3 dB"
     let errors = errors + 1
   end
 end
@@ -153,7 +153,7 @@ foreach sample $samples
   let got = bit gt 0.6
   let wrong = abs(got - $expect[$&k])
   if wrong > 0
-    echo "error: verdict bit $&k is $&got, expected $expect[$&k]"
+    echo "miss: verdict bit $&k is $&got, expected $expect[$&k]"
   end
   let errors = errors + wrong
   let k = k + 1

@@ -10,7 +10,7 @@ selftest_mc: tap, pads, detectors and comparator with the three throws
 .param rser   = 41.5
 .param rshunt = 53.6
 .param rserrx = 55.5
-.param rshrx  = 70
+.param rshrx  = 74
 
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/sp3t.spice
@@ -185,7 +185,7 @@ foreach case $cases
   echo "{$case}_stored_mv = $&stored_mv"
   echo "{$case}_latch_mv = $&latch_mv"
   if wrong > 0
-    echo "error: $case gives verdict $&got, expected $expect[$&k]"
+    echo "miss: $case gives verdict $&got, expected $expect[$&k]"
   end
   let errors = errors + wrong
   let shunt_leak_errors = shunt_leak_errors + $shunt[$&k] * wrong
@@ -200,7 +200,7 @@ foreach throw tx bt rx
     let extra = {$throw}_{$defect}_loss - {$throw}_nominal_loss
     echo "{$throw}_{$defect}_extra_loss_db = $&extra"
     if (extra lt 3.0) | (extra gt 3.3)
-      echo "error: the {$throw} {$defect} extra loss is outside 3.0 dB to 3.3 dB"
+      echo "miss: the {$throw} {$defect} extra loss is outside 3.0 dB to 3.3 dB"
       let errors = errors + 1
     end
   end

@@ -289,38 +289,65 @@ and BT) and -13 mV (RX).
 
 The store tied both StrongARM inputs to one voltage, which removed the
 detector offsets but left the latch's own. A resistor-loaded preamplifier
-(gain near 5) now drives the StrongARM through 0.25 pF capacitors, and the
-StrongARM inputs are tied to vcm once the storing strobe has been decided,
-so the capacitors hold the detector, preamplifier and latch offsets
-together. On 20 mismatch samples of ``selftest_mc`` at tt the stored
-detector difference spans STORED_RANGE while every RX difference keeps
-its sign (RX_RANGE).
+now drives the StrongARM through 0.25 pF capacitors, and the StrongARM
+inputs are tied to vcm once the storing strobe has been decided. The
+capacitors hold the detector and preamplifier offsets, and the latch's
+offset counts divided by the preamplifier's gain.
 
-3.13 Mismatch drift in the first sequence
------------------------------------------
+The first preamplifier had a tail of twice its reference current, which
+left the tail in triode at the detectors' idle level of 0.52 V. The tone
+lifted both inputs by up to 0.4 V, the outputs fell by 0.14 V with them,
+and the StrongARM inputs dropped to about 0.46 V, where its pair hardly
+conducts. Three of 20 mismatch samples of ``selftest_mc`` then gave a
+wrong verdict, two on the BT series case with a latch input of -218 mV and
+one on the RX shunt case with -76 mV, and the RX shunt leak of 70 Ohm cost
+3.23 dB to 3.34 dB over the samples (74 Ohm now). A tail equal to the reference, 19.6 kOhm loads (gain near 4, outputs
+moving 80 mV over 0.5 V of input common mode) and vcm raised from 0.60 V to
+0.70 V fixed it.
+
+3.13 Latch inputs without a DC path after power-up
+--------------------------------------------------
 
 The first-cut mismatch runs moved the first sequence's differences by up
-to 145 mV while the second sequence stayed within a few mV. That circuit
-was not run again after the rework, so the node was not identified on it.
-In the reworked path, with the detectors enabled 0.1 us after the operating
-point as the sequencer does, the stored difference of every sample stays
-the same within 2 uV from the first case at 1.6 us to the last at 6.6 us
-(``selftest_mc``, 20 samples at tt), so nothing drifts between the store
-and the decision.
+to 145 mV while the second sequence stayed within a few mV. The comparator
+inputs behind the store capacitors had no DC path: they were tied to vcm
+only after the StrongARM had decided. After the operating point, with the
+detectors off, the preamplifier outputs sit at vddd, and when the detectors
+turn on they fall by about 0.2 V and carry both latch inputs down with
+them, to about 0.45 V at ss_cold, where the latch pair does not conduct.
+The first store then made no decision, so nothing was stored, and the first
+TX case at ss_cold gave a wrong verdict with +157 mV at the latch
+(``selftest_mc``, ss_cold). The first-cut circuit was not run again, but
+its comparator had the same floating inputs, and only the first sequence
+after the operating point met them. A 0.15/8 um pMOS from each latch input
+to vcm, about 2 MOhm, now settles them within 0.5 us whatever the latch
+does, and costs 5 % of a decision's signal over the 25 ns tone.
 
-3.14 Selftest_mc over its CPU time
-----------------------------------
+3.14 Selftest_mc over its CPU time and damped by gear
+-----------------------------------------------------
 
 The first ``selftest_mc`` took 130 s of CPU at tt, because strobes ran in
 every 200 ns slot, also while the throws settled. Strobes only in the case
-slots brought it to 91 s, and 30 ns tone windows to 73 s to 111 s over the
-mismatch samples, still above the 90 s aim in some of them.
+slots brought it to 91 s, and 30 ns tone windows to 58 s to 111 s over 20
+mismatch samples, with gear at reltol 1e-3. Two of those samples stopped
+with "timestep too small" on a TX well diode at a strobe edge, and the
+gear runs read the TX loss 0.2 dB and the RX loss 0.4 dB higher than trap
+(2.00 dB against 1.78 dB, 9.80 dB against 9.37 dB), which is numerical
+damping of the tone. With trap the failed sample completes and a run takes
+67 s at tt. The RX pad was set again from the trap loss.
 
 3.15 Detector reset device over 3.6 V (1.6)
 -------------------------------------------
 
-The gate-reset device of each detector now takes its gate from an nMOS
-follower of the enable, a body-biased threshold below vdd, with a 20 um
-long bleed to vss. At the 22 dBm TX step the largest detector and pad
-stress is 3.31 V at tt, the static vdd across the hold reset, against
-3.66 V before (``tx_p1db``, tt).
+The gate reset now takes its gate from rstg, an nMOS follower of the
+enable with a 20 um long diode below it, so rstg sits about 1 V below vdd
+while the detector is off and is pulled to vss while it is on. With only
+the gate reset moved (``tx_p1db``, 22 dBm step) the largest detector
+stress was 3.31 V at tt and 3.61 V at ff_hot (margin -0.012 V), set by the
+hold reset, whose gate sat at vdd while its source sat at vss. The hold
+reset and the bias ground now also take rstg, which gives 2.94 V at tt and
+2.93 V at ff_hot (margins 0.66 V and 0.67 V). These figures come from the
+bench with gear at reltol 1e-3. At tt the run with the changed self-test
+stops with "timestep too small" on a throw well diode (1.4) at the 31 dBm
+ramp with trap and at the 28 dBm ramp with gear, both after the 22 dBm
+step, so the tt figures are read from a run that ends there.

@@ -16,8 +16,9 @@ C {iopin.sym} -600 -500 0 0 {name=p6 lab=vss}
 T {Each strobe makes the StrongARM decide, and once it has decided (done
 high) gp and gn are tied to vcm for the rest of the strobe. On the storing
 strobe, with the tone off, the caps take the preamplifier's output, which
-holds the detector, preamplifier and latch offsets. The deciding strobe then
-sees only the change since the store, times the preamplifier's gain.} -600 -440 0 0 0.2 0.2 {}
+holds the detector and preamplifier offsets. The deciding strobe then
+sees only the change since the store, times the preamplifier's gain, and
+the latch's own offset counts divided by that gain.} -600 -440 0 0 0.2 0.2 {}
 
 T {preamplifier} -60 -420 0 0 0.3 0.3 {}
 N 0 -220 0 -200 {lab=vref}
@@ -40,12 +41,12 @@ C {lab_pin.sym} 0 -200 2 0 {name=l2 sig_type=std_logic lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -150 0 0 {name=MREF l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -120 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 -150 2 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rsil.sym} 200 -250 0 0 {name=RLA w=0.5u l=1100u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 200 -250 0 0 {name=RLA w=0.5u l=1400u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -280 2 0 {name=l5 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/rsil.sym} 400 -250 0 0 {name=RLB w=0.5u l=1100u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 -250 0 0 {name=RLB w=0.5u l=1400u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -280 2 0 {name=l6 sig_type=std_logic lab=vddd}
-T {15 kOhm loads: gain near 5,
-4 ns into the store caps} 430 -300 0 0 0.2 0.2 {}
+T {19.6 kOhm loads: gain near 4 and
+0.27 V of drop, 7 ns into the store caps} 430 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -200 2 0 {name=l7 sig_type=std_logic lab=prem}
 C {lab_pin.sym} 400 -200 2 0 {name=l8 sig_type=std_logic lab=prep}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -150 0 0 {name=MA1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -55,12 +56,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 380 -150 0 0 {name=MA2 l=0.5u w=8u ng=2 m=1 model
 C {lab_pin.sym} 360 -150 0 0 {name=l11 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 400 -150 2 0 {name=l12 sig_type=std_logic lab=vss}
 T {pair as the latch's, its offset is stored} 430 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -60 0 0 {name=MTA l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -60 0 0 {name=MTA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -60 0 0 {name=l13 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 300 -30 2 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 -60 2 0 {name=l15 sig_type=std_logic lab=vss}
-T {tail, twice the reference; no current
-while the detectors hold their inputs at vss} 320 -20 0 0 0.2 0.2 {}
+T {tail as the reference, so the outputs move
+80 mV over 0.5 V of input common mode; no
+current while the detectors hold their inputs at vss} 320 -20 0 0 0.2 0.2 {}
 
 T {offset store} 560 -420 0 0 0.3 0.3 {}
 N 600 -220 600 -180 {lab=gp}
@@ -88,11 +90,12 @@ N 1000 -220 1000 -200 {lab=vcm}
 N 1000 -200 1000 -180 {lab=vcm}
 N 1000 -200 1100 -200 {lab=vcm}
 N 1100 -200 1100 -180 {lab=vcm}
-C {sg13g2_pr/rsil.sym} 1000 -250 0 0 {name=RV1 w=0.5u l=2913.0u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1000 -250 0 0 {name=RV1 w=0.5u l=2080u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -280 2 0 {name=l25 sig_type=std_logic lab=vddd}
 C {sg13g2_pr/rsil.sym} 1000 -150 0 0 {name=RV2 w=0.5u l=2913.0u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -120 2 0 {name=l26 sig_type=std_logic lab=vss}
-T {vcm at vddd / 2, 15 uA} 840 -40 0 0 0.2 0.2 {}
+T {vcm at 0.58 vddd, 17 uA: the latch pair
+stays on when the outputs drop with the tone} 840 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -150 0 0 {name=CV model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -120 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 -200 2 0 {name=l28 sig_type=std_logic lab=vcm}
@@ -148,7 +151,7 @@ C {lab_pin.sym} 1420 0 2 0 {name=l50 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l51 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1620 0 2 0 {name=l52 sig_type=std_logic lab=vss}
-T {input pair, 4 um2, 3 mV offset
+T {input pair, 4 um2, its offset
 divided by the preamplifier} 1660 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 80 0 0 {name=MT l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 80 0 0 {name=l53 sig_type=std_logic lab=clk}
@@ -265,3 +268,17 @@ C {lab_pin.sym} 1520 50 3 0 {name=l113 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2020 -50 2 0 {name=l114 sig_type=std_logic lab=done_mid}
 C {lab_pin.sym} 2760 -150 2 0 {name=l115 sig_type=std_logic lab=set_mid}
 C {lab_pin.sym} 2960 -150 2 0 {name=l116 sig_type=std_logic lab=reset_mid}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -330 0 0 {name=MLP l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -330 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 -360 2 0 {name=l118 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 900 -330 2 0 {name=l119 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 900 -300 2 0 {name=l120 sig_type=std_logic lab=gp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -330 0 0 {name=MLN l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 -330 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 -360 2 0 {name=l122 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1000 -330 2 0 {name=l123 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 1000 -300 2 0 {name=l124 sig_type=std_logic lab=gn}
+T {about 2 MOhm leaks, 0.5 us: gp and gn
+reach vcm before the first strobe even
+when the latch cannot decide; 5 % of a
+decision's signal is lost in 25 ns} 1040 -380 0 0 0.2 0.2 {}

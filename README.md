@@ -75,14 +75,14 @@ A pad is set so that B equals A when the throw's insertion loss, from the
 available power at its port to the power in the ANT load, is its typical
 loss plus 1.5 dB. The comparator passes a throw when A is above B.
 
-Every step stores the offset of the whole decision path before it decides.
-Both detectors feed a differential preamplifier (gain near 5) whose outputs
+Every step stores the offset of the decision path before it decides.
+Both detectors feed a differential preamplifier (gain near 4) whose outputs
 reach the StrongARM through 0.25 pF capacitors. On the first strobe of a
 step, with the tone off, the StrongARM decides and its inputs are then tied
-to vcm for the rest of the strobe, so the capacitors hold the detector,
-preamplifier and StrongARM offsets together. The second strobe, with the
-tone on, sees only the change since the store, times the preamplifier's
-gain. A peak detector follows a rising amplitude at once and a falling one
+to vcm for the rest of the strobe, so the capacitors hold the offsets of
+the detectors and the preamplifier. The second strobe, with the tone on,
+sees only the change since the store, times the preamplifier's gain, and
+the StrongARM's own offset counts divided by that gain. A peak detector follows a rising amplitude at once and a falling one
 through its 5 µA bleed, so each store comes at least 100 ns after the last
 tone.
 
