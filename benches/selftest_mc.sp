@@ -127,9 +127,11 @@ xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
 
 * The verdicts need a few mV and the losses 0.02 dB, not the 1e-4 that
 * sign-off gives every deck. Gear at this tolerance damps the 2.45 GHz tone
-* by about 0.2 dB at ANT (RX loss 9.80 dB against 9.37 dB with trap), and
-* stalled twice in 20 samples on a TX well diode, so the run uses trap.
-.option reltol=1e-3 method=trap
+* by about 0.2 dB at ANT (RX loss 9.80 dB against 9.37 dB with trap), so the
+* run uses trap. Both stop now and then with "timestep too small" on a TX
+* well diode as the latch regenerates, and the looser abstol, chgtol and
+* vntol carry the run through.
+.option reltol=1e-3 method=trap abstol=1e-10 chgtol=1e-13 vntol=1e-5
 
 .control
 tran 1n 6.8u

@@ -323,18 +323,20 @@ after the operating point met them. A 0.15/8 um pMOS from each latch input
 to vcm, about 2 MOhm, now settles them within 0.5 us whatever the latch
 does, and costs 5 % of a decision's signal over the 25 ns tone.
 
-3.14 Selftest_mc over its CPU time and damped by gear
------------------------------------------------------
+3.14 Selftest_mc over its CPU time, damped and stalled
+------------------------------------------------------
 
 The first ``selftest_mc`` took 130 s of CPU at tt, because strobes ran in
 every 200 ns slot, also while the throws settled. Strobes only in the case
 slots brought it to 91 s, and 30 ns tone windows to 58 s to 111 s over 20
-mismatch samples, with gear at reltol 1e-3. Two of those samples stopped
-with "timestep too small" on a TX well diode at a strobe edge, and the
-gear runs read the TX loss 0.2 dB and the RX loss 0.4 dB higher than trap
-(2.00 dB against 1.78 dB, 9.80 dB against 9.37 dB), which is numerical
-damping of the tone. With trap the failed sample completes and a run takes
-67 s at tt. The RX pad was set again from the trap loss.
+mismatch samples, with gear at reltol 1e-3. The gear runs read the TX loss
+0.2 dB and the RX loss 0.4 dB higher than trap (2.00 dB against 1.78 dB,
+9.80 dB against 9.37 dB), which is numerical damping of the tone, so the
+bench runs trap and the RX pad was set again from the trap loss. Two of
+the 20 gear samples, and one trap run at tt, stopped with "timestep too
+small" on a TX well diode (the kit's isolbox) at a rising strobe edge,
+where the latch regenerates. With abstol 1e-10, chgtol 1e-13 and vntol
+1e-5 the failing tt run completes in 77 s.
 
 3.15 Detector reset device over 3.6 V (1.6)
 -------------------------------------------

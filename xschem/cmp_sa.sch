@@ -77,10 +77,10 @@ C {sg13g2_pr/cap_cmim.sym} 760 -250 0 0 {name=CN model=cap_cmim w=13u l=13u m=1 
 T {0.25 pF, 8 times the latch input} 790 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -200 2 0 {name=l18 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 760 -200 2 0 {name=l19 sig_type=std_logic lab=gn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=MZP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=MZP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 -150 0 0 {name=l20 sig_type=std_logic lab=done}
 C {lab_pin.sym} 600 -150 2 0 {name=l21 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -150 0 0 {name=MZN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -150 0 0 {name=MZN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -150 0 0 {name=l22 sig_type=std_logic lab=done}
 C {lab_pin.sym} 760 -150 2 0 {name=l23 sig_type=std_logic lab=vss}
 T {closes once the latch has decided} 790 -150 0 0 0.2 0.2 {}
@@ -282,3 +282,30 @@ T {about 2 MOhm leaks, 0.5 us: gp and gn
 reach vcm before the first strobe even
 when the latch cannot decide; 5 % of a
 decision's signal is lost in 25 ns} 1040 -380 0 0 0.2 0.2 {}
+T {reference diode, 35 uA} -200 -110 0 0 0.2 0.2 {}
+T {1 pF, holds vcm while
+the store caps charge} 1130 -130 0 0 0.2 0.2 {}
+N 540 40 540 140 {lab=done}
+N 580 70 580 110 {lab=doneb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 40 0 0 {name=MPDB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 10 2 0 {name=l200 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 580 40 2 0 {name=l201 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 140 0 0 {name=MNDB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 170 2 0 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 140 2 0 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 90 0 0 {name=l204 sig_type=std_logic lab=done}
+C {lab_pin.sym} 580 90 2 0 {name=l205 sig_type=std_logic lab=doneb}
+T {done inverted for the pMOS halves} 600 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 40 0 0 {name=MZPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 40 0 0 {name=l206 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} 720 10 2 0 {name=l207 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 720 40 2 0 {name=l208 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 720 70 2 0 {name=l209 sig_type=std_logic lab=gp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 40 0 0 {name=MZNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 40 0 0 {name=l210 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} 840 10 2 0 {name=l211 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 840 40 2 0 {name=l212 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 840 70 2 0 {name=l213 sig_type=std_logic lab=gn}
+T {pMOS halves of the store switches: at vcm = 0.7 V the nMOS alone
+is too weak to hold gp and gn while the tone stops, and a reversed
+input could flip the latch as the strobe falls} 680 110 0 0 0.2 0.2 {}

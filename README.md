@@ -82,9 +82,11 @@ step, with the tone off, the StrongARM decides and its inputs are then tied
 to vcm for the rest of the strobe, so the capacitors hold the offsets of
 the detectors and the preamplifier. The second strobe, with the tone on,
 sees only the change since the store, times the preamplifier's gain, and
-the StrongARM's own offset counts divided by that gain. A peak detector follows a rising amplitude at once and a falling one
-through its 5 µA bleed, so each store comes at least 100 ns after the last
-tone.
+the StrongARM's own offset counts divided by that gain. A leak of about
+2 MΩ from each latch input to vcm settles both inputs after power-up,
+before the first decision. A peak detector follows a rising amplitude at
+once and a falling one through its 5 µA bleed, so each store comes at
+least 100 ns after the last tone.
 
 The pads are rsil of 0.5 µm width, each with about 1.09 kΩ of source
 resistance (RS in parallel with RP) like the ANT tap, so the pole with the
