@@ -295,15 +295,14 @@ capacitors hold the detector and preamplifier offsets, and the latch's
 offset counts divided by the preamplifier's gain.
 
 The first preamplifier had a tail of twice its reference current, which
-left the tail in triode at the detectors' idle level of 0.52 V. The tone
-lifted both inputs by up to 0.4 V, the outputs fell by 0.14 V with them,
-and the StrongARM inputs dropped to about 0.46 V, where its pair hardly
-conducts. Three of 20 mismatch samples of ``selftest_mc`` then gave a
-wrong verdict, two on the BT series case with a latch input of -218 mV and
-one on the RX shunt case with -76 mV, and the RX shunt leak of 70 Ohm cost
-3.23 dB to 3.34 dB over the samples (74 Ohm now). A tail equal to the reference, 19.6 kOhm loads (gain near 4, outputs
-moving 80 mV over 0.5 V of input common mode) and vcm raised from 0.60 V to
-0.70 V fixed it.
+left the tail in triode at the detectors' idle level of 0.52 V. An
+operating-point sweep showed its outputs falling by 0.14 V as the input
+common mode rose by 0.4 V, as the tone does, which takes the latch inputs
+to about 0.46 V, where the latch pair hardly conducts. A tail equal to the
+reference, 19.6 kOhm loads (gain near 4, outputs moving 80 mV over 0.5 V of
+input common mode) and vcm raised from 0.60 V to 0.70 V keep the pair on.
+The mismatch runs of that first preamplifier also showed the RX shunt leak
+of 70 Ohm costing up to 3.34 dB over the samples, so it is 74 Ohm now.
 
 3.13 Latch inputs without a DC path after power-up
 --------------------------------------------------
@@ -353,3 +352,20 @@ bench with gear at reltol 1e-3. At tt the run with the changed self-test
 stops with "timestep too small" on a throw well diode (1.4) at the 31 dBm
 ramp with trap and at the 28 dBm ramp with gear, both after the 22 dBm
 step, so the tt figures are read from a run that ends there.
+
+3.16 Verdict flipped as the strobe fell
+---------------------------------------
+
+With vcm at 0.70 V the nMOS store switches had only 0.5 V of gate drive,
+too little to hold the latch inputs at vcm once the tone stopped during
+the deciding strobe. The inputs then reversed (-47 mV after a decision on
++160 mV), and as the strobe fell, the precharge lifted the low output while
+the tail still conducted, so the latch regenerated the other way and the
+verdict flipped. Three of 20 mismatch samples of ``selftest_mc`` with
+the first preamplifier, and five of 20 after the change of 3.12, gave a
+wrong verdict on cases with 76 mV to 220 mV at the latch, traced on one of
+them to this flip. A
+sharper internal strobe with a delayed precharge did not help, because the
+inverter delay was far shorter than the tail's turn-off. pMOS halves on
+the store switches, driven by done inverted, hold both inputs at vcm, and
+the failing samples pass.

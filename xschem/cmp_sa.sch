@@ -118,7 +118,7 @@ N 1320 -150 1420 -150 {lab=o1}
 N 1720 -170 1720 -150 {lab=o2}
 N 1720 -150 1620 -150 {lab=o2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 -200 0 0 {name=l29 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1280 -200 0 0 {name=l29 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1320 -230 2 0 {name=l30 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1320 -200 2 0 {name=l31 sig_type=std_logic lab=vddd}
 T {precharge} 1220 -260 0 0 0.2 0.2 {}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 1580 -200 0 0 {name=l35 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1620 -230 2 0 {name=l36 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1620 -200 2 0 {name=l37 sig_type=std_logic lab=vddd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=MR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 -200 0 0 {name=l38 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1680 -200 0 0 {name=l38 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1720 -230 2 0 {name=l39 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1720 -200 2 0 {name=l40 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1420 -150 2 0 {name=l41 sig_type=std_logic lab=o1}
@@ -154,17 +154,17 @@ C {lab_pin.sym} 1620 0 2 0 {name=l52 sig_type=std_logic lab=vss}
 T {input pair, 4 um2, its offset
 divided by the preamplifier} 1660 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 80 0 0 {name=MT l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 80 0 0 {name=l53 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1480 80 0 0 {name=l53 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1520 110 2 0 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 80 2 0 {name=l55 sig_type=std_logic lab=vss}
 T {tail switch} 1540 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -60 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 -60 0 0 {name=l56 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1280 -60 0 0 {name=l56 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1320 -90 2 0 {name=l57 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1320 -60 2 0 {name=l58 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1320 -30 2 0 {name=l59 sig_type=std_logic lab=x1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -60 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 -60 0 0 {name=l60 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1680 -60 0 0 {name=l60 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1720 -90 2 0 {name=l61 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1720 -60 2 0 {name=l62 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1720 -30 2 0 {name=l63 sig_type=std_logic lab=x2}
@@ -309,3 +309,89 @@ C {lab_pin.sym} 840 70 2 0 {name=l213 sig_type=std_logic lab=gn}
 T {pMOS halves of the store switches: at vcm = 0.7 V the nMOS alone
 is too weak to hold gp and gn while the tone stops, and a reversed
 input could flip the latch as the strobe falls} 680 110 0 0 0.2 0.2 {}
+
+T {clock conditioning} 1240 220 0 0 0.3 0.3 {}
+T {The strobe is sharpened by two inverters (ck drives the tail), and the
+precharge gate pre is ck OR a copy of ck delayed by two slow inverters,
+so on the falling edge the tail is off about 1 ns before the precharge
+lifts o1 and o2. x1 and x2 are precharged from ck, before o1 and o2, so
+the high output does not share charge with a discharged x node. Either
+overlap could flip the verdict as the strobe fell.} 1240 600 0 0 0.2 0.2 {}
+N 1260 300 1260 400 {lab=clk}
+N 1300 330 1300 370 {lab=clkb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 300 0 0 {name=MPCK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 270 2 0 {name=l300 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 1300 300 2 0 {name=l301 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MNCK1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 430 2 0 {name=l302 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 400 2 0 {name=l303 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 350 0 0 {name=l304 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1300 350 2 0 {name=l305 sig_type=std_logic lab=clkb}
+N 1380 300 1380 400 {lab=clkb}
+N 1420 330 1420 370 {lab=ck}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPCK2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 270 2 0 {name=l310 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 1420 300 2 0 {name=l311 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNCK2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 430 2 0 {name=l312 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 400 2 0 {name=l313 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 350 0 0 {name=l314 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1420 350 2 0 {name=l315 sig_type=std_logic lab=ck}
+N 1500 300 1500 400 {lab=ck}
+N 1540 330 1540 370 {lab=ckb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 300 0 0 {name=MPCK3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 270 2 0 {name=l320 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 1540 300 2 0 {name=l321 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 400 0 0 {name=MNCK3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 430 2 0 {name=l322 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 400 2 0 {name=l323 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 350 0 0 {name=l324 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1540 350 2 0 {name=l325 sig_type=std_logic lab=ckb}
+N 1620 300 1620 400 {lab=ckb}
+N 1660 330 1660 370 {lab=ckd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 300 0 0 {name=MPCK4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 270 2 0 {name=l330 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 1660 300 2 0 {name=l331 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 400 0 0 {name=MNCK4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 430 2 0 {name=l332 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 400 2 0 {name=l333 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 350 0 0 {name=l334 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 1660 350 2 0 {name=l335 sig_type=std_logic lab=ckd}
+T {strobe buffer,
+CK2 drives the tail} 1260 460 0 0 0.2 0.2 {}
+T {2 um long: about
+1 ns of delay} 1500 460 0 0 0.2 0.2 {}
+N 1780 330 1780 370 {lab=pre_mid}
+N 1780 430 1780 450 {lab=preb}
+N 1780 450 1880 450 {lab=preb}
+N 1780 450 1780 490 {lab=preb}
+N 1880 450 1880 490 {lab=preb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 300 0 0 {name=MPNOR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1740 300 0 0 {name=l340 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1780 270 2 0 {name=l341 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 1780 300 2 0 {name=l342 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 400 0 0 {name=MPNOR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1740 400 0 0 {name=l343 sig_type=std_logic lab=ckd}
+C {lab_pin.sym} 1780 400 2 0 {name=l344 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 1780 350 2 0 {name=l345 sig_type=std_logic lab=pre_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 520 0 0 {name=MNNOR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 520 0 0 {name=l346 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1780 550 2 0 {name=l347 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 520 2 0 {name=l348 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 520 0 0 {name=MNNOR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 520 0 0 {name=l349 sig_type=std_logic lab=ckd}
+C {lab_pin.sym} 1880 550 2 0 {name=l350 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 520 2 0 {name=l351 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 450 2 0 {name=l352 sig_type=std_logic lab=preb}
+T {NOR} 1790 570 0 0 0.2 0.2 {}
+N 1980 300 1980 400 {lab=preb}
+N 2020 330 2020 370 {lab=pre}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPPRE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 2 0 {name=l360 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 2020 300 2 0 {name=l361 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MNPRE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 430 2 0 {name=l362 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 400 2 0 {name=l363 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 350 0 0 {name=l364 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 2020 350 2 0 {name=l365 sig_type=std_logic lab=pre}
+T {pre = ck OR ckd} 1960 460 0 0 0.2 0.2 {}
