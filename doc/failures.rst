@@ -356,16 +356,30 @@ step, so the tt figures are read from a run that ends there.
 3.16 Verdict flipped as the strobe fell
 ---------------------------------------
 
-With vcm at 0.70 V the nMOS store switches had only 0.5 V of gate drive,
-too little to hold the latch inputs at vcm once the tone stopped during
-the deciding strobe. The inputs then reversed (-47 mV after a decision on
-+160 mV), and as the strobe fell, the precharge lifted the low output while
-the tail still conducted, so the latch regenerated the other way and the
-verdict flipped. Three of 20 mismatch samples of ``selftest_mc`` with
-the first preamplifier, and five of 20 after the change of 3.12, gave a
-wrong verdict on cases with 76 mV to 220 mV at the latch, traced on one of
-them to this flip. A
-sharper internal strobe with a delayed precharge did not help, because the
-inverter delay was far shorter than the tail's turn-off. pMOS halves on
-the store switches, driven by done inverted, hold both inputs at vcm, and
-the failing samples pass.
+Three of 20 mismatch samples of ``selftest_mc`` with the first
+preamplifier, and five of 20 after the change of 3.12, gave a wrong
+verdict on cases with 76 mV to 220 mV at the latch. Waveforms of the
+failing samples showed a correct decision that flipped as the strobe fell,
+in three ways.
+
+- With vcm at 0.70 V the nMOS store switches had 0.5 V of gate drive and
+  could not hold the latch inputs once the tone stopped during the
+  deciding strobe. The inputs reversed (-47 mV after a decision on
+  +160 mV), and while the slow strobe edge left the tail and the precharge
+  both half on, the latch regenerated the other way. pMOS halves on the
+  store switches, driven by done inverted, fixed two samples and left four
+  of 16 failing.
+- The tail and the precharge still overlapped on the falling edge. The
+  strobe is now sharpened by two inverters, and the precharge of o1 and o2
+  follows ck OR a copy of ck delayed by two 2 um long inverters, so the
+  tail is off about 1 ns before the precharge.
+- With the tail off first, the discharged x node of the high side shared
+  charge with that output when the low output rose, so the verdict latch
+  saw a glitch on the wrong side and flipped (one sample). x1 and x2 are
+  now precharged from ck, before o1 and o2.
+
+With all three the four failing samples pass.
+
+On the 20 samples at tt that followed, 17 give no error. Two flip one BT
+verdict with 170 mV at the latch input, which is not yet traced, and one
+stops with "timestep too small" at vddd on a strobe edge.

@@ -84,7 +84,9 @@ the detectors and the preamplifier. The second strobe, with the tone on,
 sees only the change since the store, times the preamplifier's gain, and
 the StrongARM's own offset counts divided by that gain. A leak of about
 2 MΩ from each latch input to vcm settles both inputs after power-up,
-before the first decision. A peak detector follows a rising amplitude at
+before the first decision. The comparator sharpens the strobe and turns
+its tail off before it precharges, so inputs that move once the tone stops
+cannot flip a decision. A peak detector follows a rising amplitude at
 once and a falling one through its 5 µA bleed, so each store comes at
 least 100 ns after the last tone.
 
