@@ -370,6 +370,118 @@ tone came (the emulated losses read 2.80 dB and 2.84 dB), so the steps stay
 ``>`` inside an ngspice ``let`` is not a comparison, so the selftest's bit
 check gave errors = 0.597 on correct bits. It uses ``gt`` now.
 
+3.11 Shunt leak escaped the port reference
+------------------------------------------
+
+With detector B fed from a tap at the port under test, a leak at the port
+lowered A and B together, so a throw with a 60 Ohm leak passed (design
+review, R2-1). B now takes the tester's reference at ``tref``, which is
+high impedance on chip and terminated on the load board, so no defect of
+the throw moves it. Every pad was set again from the insertion loss
+(``pads_ac``, tt): TX and BT 3.25 dB, RX 11.36 dB. The shunt-leak cases of
+``selftest_mc`` are flagged at tt with a detector difference of -47 mV (TX
+and BT) and -13 mV (RX).
+
+3.12 Comparator offset outside the store
+----------------------------------------
+
+The store tied both StrongARM inputs to one voltage, which removed the
+detector offsets but left the latch's own. A resistor-loaded preamplifier
+now drives the StrongARM through 0.25 pF capacitors, and the StrongARM
+inputs are tied to vcm once the storing strobe has been decided. The
+capacitors hold the detector and preamplifier offsets, and the latch's
+offset counts divided by the preamplifier's gain.
+
+The first preamplifier had a tail of twice its reference current, which
+left the tail in triode at the detectors' idle level of 0.52 V. An
+operating-point sweep showed its outputs falling by 0.14 V as the input
+common mode rose by 0.4 V, as the tone does, which takes the latch inputs
+to about 0.46 V, where the latch pair hardly conducts. A tail equal to the
+reference, 19.6 kOhm loads (gain near 4, outputs moving 80 mV over 0.5 V of
+input common mode) and vcm raised from 0.60 V to 0.70 V keep the pair on.
+The mismatch runs of that first preamplifier also showed the RX shunt leak
+of 70 Ohm costing up to 3.34 dB over the samples, so it is 74 Ohm now.
+
+3.13 Latch inputs without a DC path after power-up
+--------------------------------------------------
+
+The first-cut mismatch runs moved the first sequence's differences by up
+to 145 mV while the second sequence stayed within a few mV. The comparator
+inputs behind the store capacitors had no DC path: they were tied to vcm
+only after the StrongARM had decided. After the operating point, with the
+detectors off, the preamplifier outputs sit at vddd, and when the detectors
+turn on they fall by about 0.2 V and carry both latch inputs down with
+them, to about 0.45 V at ss_cold, where the latch pair does not conduct.
+The first store then made no decision, so nothing was stored, and the first
+TX case at ss_cold gave a wrong verdict with +157 mV at the latch
+(``selftest_mc``, ss_cold). The first-cut circuit was not run again, but
+its comparator had the same floating inputs, and only the first sequence
+after the operating point met them. A 0.15/8 um pMOS from each latch input
+to vcm, about 2 MOhm, now settles them within 0.5 us whatever the latch
+does, and costs 5 % of a decision's signal over the 25 ns tone.
+
+3.14 Selftest_mc over its CPU time, damped and stalled
+------------------------------------------------------
+
+The first ``selftest_mc`` took 130 s of CPU at tt, because strobes ran in
+every 200 ns slot, also while the throws settled. Strobes only in the case
+slots brought it to 91 s, and 30 ns tone windows to 58 s to 111 s over 20
+mismatch samples, with gear at reltol 1e-3. The gear runs read the TX loss
+0.2 dB and the RX loss 0.4 dB higher than trap (2.00 dB against 1.78 dB,
+9.80 dB against 9.37 dB), which is numerical damping of the tone, so the
+bench runs trap and the RX pad was set again from the trap loss. Two of
+the 20 gear samples, and one trap run at tt, stopped with "timestep too
+small" on a TX well diode (the kit's isolbox) at a rising strobe edge,
+where the latch regenerates. With abstol 1e-10, chgtol 1e-13 and vntol
+1e-5 the failing tt run completes in 77 s.
+
+3.15 Detector reset device over 3.6 V (1.6)
+-------------------------------------------
+
+The gate reset now takes its gate from rstg, an nMOS follower of the
+enable with a 20 um long diode below it, so rstg sits about 1 V below vdd
+while the detector is off and is pulled to vss while it is on. With only
+the gate reset moved (``tx_p1db``, 22 dBm step) the largest detector
+stress was 3.31 V at tt and 3.61 V at ff_hot (margin -0.012 V), set by the
+hold reset, whose gate sat at vdd while its source sat at vss. The hold
+reset and the bias ground now also take rstg, which gives 2.94 V at tt and
+2.93 V at ff_hot (margins 0.66 V and 0.67 V). These figures come from the
+bench with gear at reltol 1e-3. At tt the run with the changed self-test
+stops with "timestep too small" on a throw well diode (1.4) at the 31 dBm
+ramp with trap and at the 28 dBm ramp with gear, both after the 22 dBm
+step, so the tt figures are read from a run that ends there.
+
+3.16 Verdict flipped as the strobe fell
+---------------------------------------
+
+Three of 20 mismatch samples of ``selftest_mc`` with the first
+preamplifier, and five of 20 after the change of 3.12, gave a wrong
+verdict on cases with 76 mV to 220 mV at the latch. Waveforms of the
+failing samples showed a correct decision that flipped as the strobe fell,
+in three ways.
+
+- With vcm at 0.70 V the nMOS store switches had 0.5 V of gate drive and
+  could not hold the latch inputs once the tone stopped during the
+  deciding strobe. The inputs reversed (-47 mV after a decision on
+  +160 mV), and while the slow strobe edge left the tail and the precharge
+  both half on, the latch regenerated the other way. pMOS halves on the
+  store switches, driven by done inverted, fixed two samples and left four
+  of 16 failing.
+- The tail and the precharge still overlapped on the falling edge. The
+  strobe is now sharpened by two inverters, and the precharge of o1 and o2
+  follows ck OR a copy of ck delayed by two 2 um long inverters, so the
+  tail is off about 1 ns before the precharge.
+- With the tail off first, the discharged x node of the high side shared
+  charge with that output when the low output rose, so the verdict latch
+  saw a glitch on the wrong side and flipped (one sample). x1 and x2 are
+  now precharged from ck, before o1 and o2.
+
+With all three the four failing samples pass.
+
+On the 20 samples at tt that followed, 17 give no error. Two flip one BT
+verdict with 170 mV at the latch input, which is not yet traced, and one
+stops with "timestep too small" at vddd on a strobe edge.
+
 4. Layout
 =========
 
