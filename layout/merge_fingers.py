@@ -1,12 +1,17 @@
 # ----------------------------------------------------------------------------
 # merge_fingers.py   merge parallel MOS fingers of an extracted netlist
 # ----------------------------------------------------------------------------
-"""Merges the fingers of each extracted MOS into one multi-finger device.
+"""Merges the fingers of each extracted MOS, and the rows of each resistor.
 
 Magic extracts every finger of a wide RF device as its own instance. Fingers
 that share their gate, body, model, length and pair of diffusion nets become
 one instance with the summed width, finger count and junction areas, and
-the extraction's pre_layout flag. Capacitors and resistors pass unchanged.
+the extraction's pre_layout flag. A resistor drawn as rows in series becomes
+one resistor of the summed length, and the capacitance of each inner node
+moves to the nearer end. Each capacitor under MIN_CAP is folded, half to
+each of its signal nodes, into one capacitor from that node to vss: the extraction
+holds hundreds of sub-femtofarad couplings, which add under a tenth of its
+capacitance but slow a whole-circuit transient many times over.
 """
 
 import re
@@ -14,11 +19,12 @@ import sys
 from collections import OrderedDict
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+MIN_CAP = 1e-15
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([munpf]?)", text)
+    match = re.fullmatch(r"([-+0-9.eE]+)([munpf]?)", text.lower())
     if not match:
         raise ValueError(f"unreadable value {text!r}")
     return float(match.group(1)) * SCALE[match.group(2)]
@@ -61,6 +67,93 @@ def merge(lines):
     return merged
 
 
+def merge_resistor_rows(lines, ports):
+    rows, others = {}, {}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0][0] not in "XxCcRr":
+            continue
+        if len(fields) >= 5 and fields[4] == "rsil":
+            rows[index] = fields
+        elif fields[0][0] in "Xx":
+            for node in fields[1:]:
+                if "=" in node:
+                    break
+                others[node] = others.get(node, 0) + 1
+    touching = {}
+    for index, fields in rows.items():
+        for node in fields[1:3]:
+            touching.setdefault(node, []).append(index)
+
+    def inner(node):
+        pair = touching.get(node, [])
+        return (len(pair) == 2 and node not in ports and not others.get(node)
+                and rows[pair[0]][3] == rows[pair[1]][3]
+                and rows[pair[0]][5:] != [] and
+                [f for f in rows[pair[0]][5:] if f.startswith("w=")] ==
+                [f for f in rows[pair[1]][5:] if f.startswith("w=")])
+
+    moved, dropped, chains, seen = {}, set(), [], set()
+    for start in rows:
+        if start in seen:
+            continue
+        ends = [node for node in rows[start][1:3] if not inner(node)]
+        if len(ends) == 0:
+            continue
+        chain, nodes, node, index = [start], [], ends[0], start
+        seen.add(start)
+        node = rows[index][2] if rows[index][1] == node else rows[index][1]
+        while inner(node):
+            nodes.append(node)
+            index = [i for i in touching[node] if i != index][0]
+            seen.add(index)
+            chain.append(index)
+            node = rows[index][2] if rows[index][1] == node else rows[index][1]
+        if len(chain) > 1:
+            chains.append((chain, ends[0], node, nodes))
+    replace = {}
+    for chain, first, last, nodes in chains:
+        length = sum(value(f.split("=", 1)[1]) for i in chain for f in rows[i][5:] if f.startswith("l="))
+        head = rows[chain[0]]
+        width = [f for f in head[5:] if f.startswith("w=")][0]
+        replace[chain[0]] = f"{head[0]} {first} {last} {head[3]} rsil l={length * 1e6:.6g}u {width}"
+        dropped.update(chain[1:])
+        for position, node in enumerate(nodes):
+            moved[node] = first if position < len(nodes) / 2 else last
+    merged = []
+    for index, line in enumerate(lines):
+        if index in dropped:
+            continue
+        if index in replace:
+            merged.append(replace[index])
+            continue
+        fields = line.split()
+        if fields and fields[0][0] in "Cc" and (fields[1] in moved or fields[2] in moved):
+            fields[1] = moved.get(fields[1], fields[1])
+            fields[2] = moved.get(fields[2], fields[2])
+            if fields[1] == fields[2]:
+                continue
+            line = " ".join(fields)
+        merged.append(line)
+    return merged
+
+
+def fold_small_capacitors(lines, ground, least=MIN_CAP):
+    kept, folded = [], {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Cc" and value(fields[3]) < least:
+            nodes = [node for node in fields[1:3] if node != ground]
+            for node in nodes:
+                folded[node] = folded.get(node, 0.0) + value(fields[3]) / len(nodes)
+            continue
+        kept.append(line)
+    ends = [index for index, line in enumerate(kept) if line.lower().startswith(".ends")]
+    extra = [f"Cfold{number} {node} {ground} {total * 1e15:.6g}f"
+             for number, (node, total) in enumerate(folded.items())]
+    return kept[:ends[-1]] + extra + kept[ends[-1]:]
+
+
 def main(source, target):
     with open(source) as handle:
         lines = handle.read().splitlines()
@@ -68,7 +161,12 @@ def main(source, target):
         raise SystemExit(f"{source}: no subcircuit")
     with open(target, "w") as handle:
         handle.write(f"* merged fingers of {source}, generated by layout/merge_fingers.py\n")
-        handle.write("\n".join(merge(lines)) + "\n")
+        ports = set()
+        for line in lines:
+            if line.lower().startswith(".subckt"):
+                ports.update(line.split()[2:])
+        merged = fold_small_capacitors(merge_resistor_rows(merge(lines), ports), "vss")
+        handle.write("\n".join(merged) + "\n")
 
 
 if __name__ == "__main__":

@@ -47,3 +47,31 @@ def test_file_without_subcircuit_fails(tmp_path):
     source.write_text("* nothing\n")
     with pytest.raises(SystemExit):
         merge_fingers.main(str(source), str(tmp_path / "out.spice"))
+
+
+def test_small_capacitors_fold_to_ground_halves():
+    lines = [".subckt cell a b vss",
+             "C0 a b 0.4f",
+             "C1 a vss 0.2f",
+             "C2 a b 5f",
+             ".ends"]
+    folded = merge_fingers.fold_small_capacitors(lines, "vss")
+    assert "C2 a b 5f" in folded
+    assert not any(line.startswith(("C0", "C1")) for line in folded)
+    extra = {line.split()[1]: line.split()[3] for line in folded if line.startswith("Cfold")}
+    assert extra == {"a": "0.4f", "b": "0.2f"}
+    assert folded[-1] == ".ends"
+
+
+def test_resistor_rows_join_and_their_inner_caps_move():
+    lines = [".subckt cell a b vss",
+             "X1 a n1 vss rsil l=10u w=0.5u",
+             "X2 n1 n2 vss rsil l=10u w=0.5u",
+             "X3 n2 b vss rsil l=20u w=0.5u",
+             "C1 n1 vss 2f",
+             "C2 n2 vss 3f",
+             ".ends"]
+    merged = merge_fingers.merge_resistor_rows(lines, {"a", "b", "vss"})
+    resistors = [line for line in merged if "rsil" in line]
+    assert resistors == ["X1 a b vss rsil l=40u w=0.5u"]
+    assert "C1 a vss 2f" in merged and "C2 b vss 3f" in merged
