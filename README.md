@@ -209,13 +209,17 @@ capacitance. The modes are given 1.5 us to settle, not 1 us
 
 The project needs the `signoff` command, which is the project's sign-off:
 only a run whose last line reads SIGNOFF PASS is signed off. It also needs
-xschem, ngspice 45 with its XSPICE code models and Icarus Verilog, and the
-IHP SG13G2 kit under `$PDK_ROOT`. Two commands do the set-up and the checks:
+xschem, ngspice 45 with its XSPICE code models, Icarus Verilog, Magic and
+KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. These make targets do the
+set-up and the checks.
 
 | Command | What it does |
 |---|---|
-| `make demo` | Netlists the leaves, builds the sequencer's cosimulation view and runs the `frontend` testbench at tt, printing the gain of every path in every mode |
-| `make check` | Runs the pytest tests of the measurement code, then `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make all` | Netlists the leaves, builds the sequencer's cosimulation view, draws the throw and extracts it |
+| `make demo` | Runs the `frontend` testbench at tt after `make all`, printing the gain of every path in every mode |
+| `make check` | Runs the pytest tests, then `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make crossings` | Runs the shortest testbench of each block at the crossings of the ranges (section 4.3), outside CI |
+| `make layout-png` | Renders the throw layout to doc/sw_throw_layout.png |
 
 `.ci/run` installs what these need (pytest and numpy from PyPI), builds
 everything from source and runs `make check`. While designing, one testbench
@@ -224,13 +228,17 @@ runs at one corner with
 
 ## 7. Files
 
+The tree is laid out as follows.
+
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf cells as xschem schematics |
-| spice/ | Hand-written SPICE above the leaves, up to `nitid_throw` |
+| spice/ | Hand-written SPICE above the leaves, up to `nitid_throw`, and the drawn path resistance that the layout script writes |
+| layout/ | The throw's Magic Tcl script and the finger merge of its extraction |
 | benches/ | ngspice testbenches, one a figure group |
-| rf/ | Tone, compression and mode-walk measurement code |
+| rf/ | Tone, compression, mode-walk and switching measurement code |
 | rtl/ | The sequencer in SystemVerilog |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement code |
-| doc/ | Design review table and failure notes |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
+| corners/ | The crossings configuration, kept out of CI |
+| tests/ | pytest tests, and the planted faults in tests/faults/ |
+| doc/ | Design review table, failure notes, layout picture and its renderer |
