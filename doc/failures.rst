@@ -541,3 +541,40 @@ The extra capacitance to ground kept the wells from following the channel,
 and the extraction lost 1.47 dB at tt. These ports now end at their own
 resistors, since they carry only the isolbox diodes of the level above, and
 each stack's resistors sit beside it, which gave 1.42 dB.
+
+4.7 Finger-by-finger extraction without an operating point
+----------------------------------------------------------
+
+Magic extracts each of the 324 fingers of a throw as its own device and each
+row of a bias resistor as its own rsil. In the whole circuit that netlist
+reached no operating point for ``tx_sp`` at ss_cold (gmin and source stepping
+failed, and the transient operating point had not ended after 10 minutes),
+while tt, ss_hot and ff_hot gave 1.59 dB, 1.69 dB and 1.61 dB. The
+whole-circuit testbenches now simulate a merged extraction that
+``layout/merge_fingers.py`` writes from Magic's netlist: the fingers of each
+device become one device with the summed width, finger count and junction
+areas, and the rows of each resistor one resistor. That netlist reads
+1.83 dB at tt and 1.79 dB at ss_cold, so it is the more pessimistic of the
+two. The 0.24 dB between the two at tt is not traced.
+
+4.8 Sub-femtofarad couplings slowed the transients
+--------------------------------------------------
+
+With every extracted capacitor kept, the first 1.4 us of ``frontend`` took
+480 s of CPU at tt against 17.7 s on the schematic. Of the 1305 capacitors,
+1048 are under 1 fF and hold 7 % of the 2498 fF of wiring. Leaving them out
+gave 27 s but lowered the TX loss by 0.065 dB, so each is now folded into a
+capacitor from its signal nodes to vss instead (29 s). The folded netlist
+reads 1.79 dB at tt against 1.83 dB with every coupling kept, so the
+extracted TX loss figures are about 0.04 dB optimistic.
+
+4.9 ANT inductor detuned by the drawn DC blocks
+-----------------------------------------------
+
+The bottom plates of the drawn DC blocks add about 0.25 pF a throw, so the
+6 nH ANT inductor no longer tuned out the off throws. The extracted TX loss
+read 1.76 dB at tt with a return loss of 9.8 dB. A sweep of the inductor at
+tt (``tx_sp``, ``rx_sp``, ``rx_nf``) gave 1.69 dB at 5 nH, 1.65 dB at
+4.5 nH, 1.59 dB at 3.5 nH and 1.60 dB at 3 nH on the finger-by-finger
+extraction. It is now 3.5 nH, where the TX return loss is 14 dB and the RX
+input match -29.5 dB, with RX gain 17.3 dB and noise figure 3.93 dB.
