@@ -95,11 +95,12 @@ Rbt   bt  vss 50
 Rrxo  rxo vss 50
 Ccmp  cmp vss 5f
 
-* Trapezoidal integration at reltol=1e-3 and 24 points a cycle fits the run
-* time and keeps the small-signal gain within 0.1 dB of tx_sp. At 32 points
-* a cycle trap stalls on the floating wells' diodes (the kit's isolbox) at the
-* 28 dBm ramp, and gear takes half as long again.
-.option reltol=1e-3 method=trap
+* Gear at reltol=1e-3 with loosened absolute tolerances and gmin runs every
+* step. With the drawn throw and its 3.5 nH ANT inductor, trap at 24 or 25
+* points a cycle stalls on the RX throw's well diode (the kit's isolbox) in
+* the 31 dBm ramp, with or without rshunt. Gear reads the small-signal gain
+* 0.12 dB lower than tx_sp, and compression is taken against that gain.
+.option reltol=1e-3 method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-13 gmin=1e-10
 
 .control
 set throw = xsw

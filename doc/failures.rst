@@ -578,3 +578,16 @@ tt (``tx_sp``, ``rx_sp``, ``rx_nf``) gave 1.69 dB at 5 nH, 1.65 dB at
 4.5 nH, 1.59 dB at 3.5 nH and 1.60 dB at 3 nH on the finger-by-finger
 extraction. It is now 3.5 nH, where the TX return loss is 14 dB and the RX
 input match -29.5 dB, with RX gain 17.3 dB and noise figure 3.93 dB.
+
+4.10 Compression run stalled on the drawn throw
+-----------------------------------------------
+
+With the extracted throw and the 3.5 nH ANT inductor, ``tx_p1db`` stopped at
+the 31 dBm ramp (577 ns) at tt with "timestep too small" on the RX throw's
+first well, ``xrx.body_series1``. Trap at 24 and at 25 points a cycle, and
+trap with ``rshunt=1e12``, stalled at the same place, and so did trap with
+loosened abstol, vntol, chgtol and gmin. Gear at reltol 1e-3 with
+``abstol=1e-10 vntol=1e-5 chgtol=1e-13 gmin=1e-10`` runs every step in 301 s
+of CPU and gives P1dB of at least 31 dBm (lower bound), a small-signal gain
+of -1.907 dB, a detector stress margin of 0.68 V and a comparator input
+margin of 1.30 V at 22 dBm. The deck now uses it.
