@@ -13,9 +13,9 @@ selftest: sequencer, detectors and verdict on the whole circuit
 .param twin   = 40n
 .param seq1   = 501n
 .param seq2   = 5901n
-.param rser   = 41.5
-.param rserrx = 55.5
-.param rshunt = 53.6
+.param rser   = 39.5
+.param rserrx = 38
+.param rshunt = 51.5
 
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/sp3t.spice

@@ -7,10 +7,10 @@ selftest_mc: tap, pads, detectors and comparator with the three throws
 .param emf    = 2
 .param tedge  = 2n
 .param tslot  = 200n
-.param rser   = 41.5
-.param rshunt = 53.6
-.param rserrx = 55.5
-.param rshrx  = 74
+.param rser   = 39.5
+.param rshunt = 51.5
+.param rserrx = 38
+.param rshrx  = 49.5
 
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/sp3t.spice
