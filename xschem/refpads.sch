@@ -104,8 +104,8 @@ N 1120 -40 1420 -40 {lab=outb}
 N 1420 -40 1520 -40 {lab=outb}
 C {sg13g2_pr/cap_cmim.sym} 1300 -330 0 0 {name=CBRX model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 1300 -250 0 0 {name=RSRX w=0.5u l=333.4u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 1300 -130 0 0 {name=RPRX w=0.5u l=101.6u model=rsil body=vss spiceprefix=X b=0 m=1}
-T {RX: A = B at 10.85 dB of loss through the bypass} 1320 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1300 -130 0 0 {name=RPRX w=0.5u l=91.2u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {RX: A = B at 11.27 dB of loss through the bypass} 1320 -265 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -100 0 0 {name=l20 sig_type=std_logic lab=bias}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -150 0 0 {name=MSRX l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -150 0 0 {name=l21 sig_type=std_logic lab=ps2}
