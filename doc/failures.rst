@@ -287,6 +287,36 @@ worst). Larger capacitors (18 um and 10 um, 3.83 V) cost 0.035 dB of TX
 insertion loss through the extra capacitance at ANT, so the smaller pair was
 kept for 0.009 dB.
 
+2.7 Bypass loss moved with corner
+---------------------------------
+
+The RX self-test step runs through the bypass, and its loss from the
+available power at RXO to the power in the ANT load spread over 1.9 dB
+(small-signal scratch copy of ``selftest_mc``: 9.66 dB at tt, 9.12 dB at
+ss_cold, 11.06 dB at ss_hot, 9.96 dB at ff_hot), against the 0.5 dB that the
+threshold budget gives a throw. With the two switches and the rsil bar
+replaced by ideal resistors the rest of the path moved only from -0.13 dB to
++0.21 dB, so the bypass itself moved. Its 14 Ohm switches and 48 Ohm bar
+were all in series, and rsil (3100 ppm/K, 6.02 to 7.98 Ohm/sq) and the
+switches rise together at ss_hot.
+
+The bypass is now an L section. The switches are 300 um wide (about 2.5 Ohm
+each), the series bar is 12 Ohm, and a 54 Ohm shunt bar with a 2.4 pF MIM to
+ground sits between the switches. The shunt bar is placed below the loss
+minimum, so that hot, higher-ohm rsil lowers the loss about as much as the
+switches and the RX throw raise it. Large DC blocks alone (7.4 pF) left the
+MIM corner as the main term (+0.17 dB at ff_hot). A 1.8 pF block at RXO and
+the small shunt MIM move the loss in opposite directions with the MIM corner,
+and the -j35 Ohm at RXO keeps the port impedance steady enough for one value
+of each defect resistor. The defect resistors are 39.5 Ohm (TX and BT
+series), 51.5 Ohm (TX and BT shunt), 40.5 Ohm (RX series) and 57.5 Ohm (RX
+shunt).
+
+The table gives the RX nominal loss and the extra losses of the defects
+(``selftest_mc``, nominal case).
+
+TABLE_PLACEHOLDER
+
 3. Control and self-test
 ========================
 
