@@ -309,13 +309,27 @@ MIM corner as the main term (+0.17 dB at ff_hot). A 1.8 pF block at RXO and
 the small shunt MIM move the loss in opposite directions with the MIM corner,
 and the -j35 Ohm at RXO keeps the port impedance steady enough for one value
 of each defect resistor. The defect resistors are 39.5 Ohm (TX and BT
-series), 51.5 Ohm (TX and BT shunt), 40.5 Ohm (RX series) and 57.5 Ohm (RX
+series), 51.5 Ohm (TX and BT shunt), 40 Ohm (RX series) and 56 Ohm (RX
 shunt).
 
 The table gives the RX nominal loss and the extra losses of the defects
 (``selftest_mc``, nominal case).
 
-TABLE_PLACEHOLDER
+=======  =========  ==========  =========  ========  ========  ========
+Corner   RX (dB)    RX before   TX ser.    TX shunt  RX ser.   RX shunt
+=======  =========  ==========  =========  ========  ========  ========
+tt       9.77       9.66        3.19       3.10      3.15      3.19
+ss_cold  9.62       9.12        3.18       3.10      3.28      3.04
+ss_hot   9.98       11.06       3.12       3.13      3.06      3.19
+ff_hot   9.99       9.96        3.15       3.09      3.04      3.27
+=======  =========  ==========  =========  ========  ========  ========
+
+The column before is the old bypass in the small-signal copy, which reads
+the new bypass within 0.025 dB of ``selftest_mc`` at every corner. The RX
+pad's RP went from 101.6 um to 91.2 um, for a threshold of 11.27 dB at tt
+(11.36 dB at ss_cold, 11.14 dB at ss_hot, 11.24 dB at ff_hot, ``pads_ac``).
+The bypass reads -9.77 dB at tt and -9.99 dB at ss_hot in ``frontend``. The
+switches' isolated wells are still drawn at the size of the 100 um devices.
 
 3. Control and self-test
 ========================
