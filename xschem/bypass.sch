@@ -67,12 +67,12 @@ C {lab_pin.sym} 0 470 0 1 {name=l30 lab=vdd}
 C {sg13g2_pr/rsil.sym} 260 440 0 0 {name=R10 w=0.5e-6 l=727.3e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 260 410 0 1 {name=l31 lab=nbl2}
 C {lab_pin.sym} 260 470 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/isolbox.sym} 520 440 0 0 {name=D1 l=16u w=16u model=isolbox spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 520 440 0 0 {name=D1 l=40u w=18u model=isolbox spiceprefix=X}
 C {lab_pin.sym} 520 380 0 1 {name=l33 lab=body1}
 C {lab_pin.sym} 520 440 0 1 {name=l34 lab=nbl1}
 C {lab_pin.sym} 520 500 0 1 {name=l35 lab=vss}
-T {isolated wells, the bypass is not drawn apart} 560 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 780 440 0 0 {name=D2 l=16u w=16u model=isolbox spiceprefix=X}
+T {isolated wells, 30 fingers of 10 um at about 1 um pitch plus margins} 560 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 780 440 0 0 {name=D2 l=40u w=18u model=isolbox spiceprefix=X}
 C {lab_pin.sym} 780 380 0 1 {name=l36 lab=body2}
 C {lab_pin.sym} 780 440 0 1 {name=l37 lab=nbl2}
 C {lab_pin.sym} 780 500 0 1 {name=l38 lab=vss}
