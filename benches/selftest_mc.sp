@@ -131,11 +131,12 @@ xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
 * run uses trap. Both stop now and then with "timestep too small" on a TX
 * well diode as the latch regenerates, and the looser abstol and vntol carry
 * the run through.
-* Keep chgtol well below the few fC on the comparator's logic nodes. At
-* 1e-13 the step control hardly sees them, trap crosses strobe edges in 1 ns
-* steps, rings on a metastable StrongARM and can land the verdict latch in
-* the wrong state.
-.option reltol=1e-3 method=trap abstol=1e-10 chgtol=1e-15 vntol=1e-5
+* chgtol is kept at ngspice's default. At 1e-13 the step control hardly
+* sees the few fC on the comparator's logic nodes, so trap crossed strobe
+* edges in 1 ns steps, rang on a metastable StrongARM and could land the
+* verdict latch in the wrong state. At 1e-15 one sample stopped at a strobe
+* edge.
+.option reltol=1e-3 method=trap abstol=1e-10 chgtol=1e-14 vntol=1e-5
 
 .control
 tran 1n 6.8u
