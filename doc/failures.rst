@@ -482,6 +482,36 @@ On the 20 samples at tt that followed, 17 give no error. Two flip one BT
 verdict with 170 mV at the latch input, which is not yet traced, and one
 stops with "timestep too small" at vddd on a strobe edge.
 
+3.17 Verdict latch lost in one time step
+----------------------------------------
+
+The three failing samples of 3.16 were run again from their decks with the
+comparator's inner nodes saved. These decks still held the throw
+schematics, as the failing runs had. In every case the comparator decided
+correctly and the simulator lost the result. With chgtol at 1e-13, the
+truncation-error check hardly sees the few fC on the comparator's logic
+nodes, so trap took the 1 ns maximum step through the strobes.
+
+- Sample 6: during the storing strobe of the TX shunt case the StrongARM
+  decides a near-zero input, and o1 and o2 swapped sides at every 1 ns
+  step (trap ringing on a regeneration far faster than the step) until the
+  iteration failed at vddd, 17 ns into the strobe.
+- Samples 7 and 14: a single step across the falling edge of the
+  deciding strobe (0.8 ns in sample 7) took the low output from 0 V to
+  0.86 V (0.66 V in sample 14) and left the verdict latch in the other
+  state, although neither of its inputs had been asserted. The latch input was +174 mV (sample 7, BT nominal) and
+  -172 mV (sample 14, BT series).
+
+The bench now keeps chgtol at ngspice's default of 1e-14, with abstol
+1e-10 and vntol 1e-5 as before. The three decks then give no error in
+73 s to 81 s of CPU, against 57 s to 78 s. The tighter step also moved the
+throws' losses by up to 0.1 dB (sample 7, BT series case, 5.04 dB to
+4.94 dB) and the extra losses by up to 0.11 dB, so the loose setting had
+cost accuracy on the tone as well. At chgtol 1e-15 the three decks also
+pass, but sample 9 with the extracted throw stopped with "timestep too
+small" at vdd on the first storing strobe's rising edge, which it passes
+at 1e-14.
+
 4. Layout
 =========
 
