@@ -91,6 +91,10 @@ xdut ant tx bt rxo tref vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
 .option reltol=1e-3
 
 .control
+* Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole
+* circuit. The sequencer's bridges have fixed edges, so trtol is kept at 7
+* as in every other transient testbench, which halves the time points.
+set xtrtol=7
 tran 5n 11.05u
 rusage time
 

@@ -129,14 +129,14 @@ xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
 * sign-off gives every deck. Gear at this tolerance damps the 2.45 GHz tone
 * by about 0.2 dB at ANT (RX loss 9.80 dB against 9.37 dB with trap), so the
 * run uses trap. Both stop now and then with "timestep too small" on a TX
-* well diode as the latch regenerates, and the looser abstol and vntol carry
-* the run through.
-* chgtol is kept at ngspice's default. At 1e-13 the step control hardly
-* sees the few fC on the comparator's logic nodes, so trap crossed strobe
-* edges in 1 ns steps, rang on a metastable StrongARM and could land the
-* verdict latch in the wrong state. At 1e-15 one sample stopped at a strobe
-* edge.
-.option reltol=1e-3 method=trap abstol=1e-10 chgtol=1e-14 vntol=1e-5
+* well diode as the latch regenerates, and the looser vntol carries the run
+* through.
+* chgtol must stay well below the few fC on the comparator's logic nodes.
+* At 1e-13 or 1e-14 the step control hardly sees them, so trap crosses
+* strobe edges in steps of up to 1 ns, rings on a metastable StrongARM and
+* can land the verdict latch in the wrong state. abstol is 1e-11, because
+* at 1e-10 with this chgtol one sample stopped at a strobe edge.
+.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5
 
 .control
 tran 1n 6.8u
