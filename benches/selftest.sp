@@ -87,13 +87,14 @@ xdut ant tx bt rxo tref vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
 +     v(xdut.xst.peaka) v(xdut.xst.peakb) v(xdut.xst.xcmp.gp) v(xdut.xst.xcmp.gn)
 
 * The verdicts need a few mV at the comparator and the losses 0.02 dB, not
-* the 1e-4 that sign-off gives every deck.
-.option reltol=1e-3
+* the 1e-4 that sign-off gives every deck. Trap as in selftest_mc, because
+* gear at this tolerance damps the tone.
+.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5
 
 .control
 * Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole
 * circuit. The sequencer's bridges have fixed edges, so trtol is kept at 7
-* as in every other transient testbench, which halves the time points.
+* as in every other transient testbench.
 set xtrtol=7
 tran 5n 11.05u
 rusage time
