@@ -512,6 +512,26 @@ pass, but sample 9 with the extracted throw stopped with "timestep too
 small" at vdd on the first storing strobe's rising edge, which it passes
 at 1e-14.
 
+3.18 Selftest over its CPU time
+-------------------------------
+
+The whole-circuit ``selftest`` took 454 s of CPU at tt and 683 s at
+ss_cold in its last runs on the throw schematics, with about 27 700 time
+points each. Its sequencer runs under XSPICE, and any XSPICE device makes
+ngspice lower trtol from 7 to 1 for the whole circuit, so every analog node
+had a seven times tighter truncation-error limit than in the other
+testbenches. The bench now sets ``xtrtol`` to 7 before the transient.
+
+With gear, as before, the run at tt then took 303 s (14 148 points), but
+gear's damping of the tone showed in the losses. The TX and RX nominal
+steps read 2.06 dB and 10.04 dB, against 1.81 dB to 1.84 dB and 9.53 dB
+in ``selftest_mc`` (trap, same throw extraction), and the extra losses
+moved to 2.97 dB (TX shunt) and 3.36 dB (BT series). The bench therefore
+runs trap with the tolerances of ``selftest_mc``. At tt it takes 274 s
+(12 049 points), reads 1.81 dB (TX) and 9.56 dB (RX) on the nominal steps
+and gives the six expected verdict bits. Its one error is the BT series
+extra loss of 3.301 dB, set by the series defect's value.
+
 4. Layout
 =========
 
