@@ -502,15 +502,16 @@ nodes, so trap took the 1 ns maximum step through the strobes.
   state, although neither of its inputs had been asserted. The latch input was +174 mV (sample 7, BT nominal) and
   -172 mV (sample 14, BT series).
 
-The bench now keeps chgtol at ngspice's default of 1e-14, with abstol
-1e-10 and vntol 1e-5 as before. The three decks then give no error in
-73 s to 81 s of CPU, against 57 s to 78 s. The tighter step also moved the
-throws' losses by up to 0.1 dB (sample 7, BT series case, 5.04 dB to
-4.94 dB) and the extra losses by up to 0.11 dB, so the loose setting had
-cost accuracy on the tone as well. At chgtol 1e-15 the three decks also
-pass, but sample 9 with the extracted throw stopped with "timestep too
-small" at vdd on the first storing strobe's rising edge, which it passes
-at 1e-14.
+With chgtol at 1e-15 the three decks give no error, in 84 s to 88 s of
+CPU against 57 s to 78 s. The tighter step also moved the throws' losses
+by up to 0.1 dB (sample 7, BT series case, 5.04 dB to 4.94 dB) and the
+extra losses by up to 0.11 dB, so the loose setting had cost accuracy on
+the tone as well. On the extracted throw, chgtol 1e-14 still flipped one
+verdict (sample 2, RX shunt case, -58 mV at the latch), and chgtol 1e-15
+with abstol 1e-10 stopped sample 9 with "timestep too small" at vdd on the
+first storing strobe's rising edge. The bench now runs chgtol 1e-15 and
+abstol 1e-11 (vntol 1e-5 as before). Samples 1 to 6 and 9 then give every
+verdict right, with no stall, in 123 s to 171 s of CPU each.
 
 3.18 Selftest over its CPU time
 -------------------------------
