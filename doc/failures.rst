@@ -532,6 +532,8 @@ runs trap with the tolerances of ``selftest_mc``. At tt it takes 274 s
 (12 049 points), reads 1.81 dB (TX) and 9.56 dB (RX) on the nominal steps
 and gives the six expected verdict bits. Its one error is the BT series
 extra loss of 3.301 dB, set by the series defect's value.
+At ss_cold the trap run had used 631 s of CPU before its end, so the 600 s
+aim is not yet met there.
 
 4. Layout
 =========
