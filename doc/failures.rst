@@ -526,6 +526,59 @@ On the 20 samples at tt that followed, 17 give no error. Two flip one BT
 verdict with 170 mV at the latch input, which is not yet traced, and one
 stops with "timestep too small" at vddd on a strobe edge.
 
+3.17 Verdict latch lost in one time step
+----------------------------------------
+
+The three failing samples of 3.16 were run again from their decks with the
+comparator's inner nodes saved. These decks still held the throw
+schematics, as the failing runs had. In every case the comparator decided
+correctly and the simulator lost the result. With chgtol at 1e-13, the
+truncation-error check hardly sees the few fC on the comparator's logic
+nodes, so trap took the 1 ns maximum step through the strobes.
+
+- Sample 6: during the storing strobe of the TX shunt case the StrongARM
+  decides a near-zero input, and o1 and o2 swapped sides at every 1 ns
+  step (trap ringing on a regeneration far faster than the step) until the
+  iteration failed at vddd, 17 ns into the strobe.
+- Samples 7 and 14: a single step across the falling edge of the
+  deciding strobe (0.8 ns in sample 7) took the low output from 0 V to
+  0.86 V (0.66 V in sample 14) and left the verdict latch in the other
+  state, although neither of its inputs had been asserted. The latch input was +174 mV (sample 7, BT nominal) and
+  -172 mV (sample 14, BT series).
+
+With chgtol at 1e-15 the three decks give no error, in 84 s to 88 s of
+CPU against 57 s to 78 s. The tighter step also moved the throws' losses
+by up to 0.1 dB (sample 7, BT series case, 5.04 dB to 4.94 dB) and the
+extra losses by up to 0.11 dB, so the loose setting had cost accuracy on
+the tone as well. On the extracted throw, chgtol 1e-14 still flipped one
+verdict (sample 2, RX shunt case, -58 mV at the latch), and chgtol 1e-15
+with abstol 1e-10 stopped sample 9 with "timestep too small" at vdd on the
+first storing strobe's rising edge. The bench now runs chgtol 1e-15 and
+abstol 1e-11 (vntol 1e-5 as before). Samples 1 to 6 and 9 then give every
+verdict right, with no stall, in 123 s to 171 s of CPU each.
+
+3.18 Selftest over its CPU time
+-------------------------------
+
+The whole-circuit ``selftest`` took 454 s of CPU at tt and 683 s at
+ss_cold in its last runs on the throw schematics, with about 27 700 time
+points each. Its sequencer runs under XSPICE, and any XSPICE device makes
+ngspice lower trtol from 7 to 1 for the whole circuit, so every analog node
+had a seven times tighter truncation-error limit than in the other
+testbenches. The bench now sets ``xtrtol`` to 7 before the transient.
+
+With gear, as before, the run at tt then took 303 s (14 148 points), but
+gear's damping of the tone showed in the losses. The TX and RX nominal
+steps read 2.06 dB and 10.04 dB, against 1.81 dB to 1.84 dB and 9.53 dB
+in ``selftest_mc`` (trap, same throw extraction), and the extra losses
+moved to 2.97 dB (TX shunt) and 3.36 dB (BT series). The bench therefore
+runs trap with the tolerances of ``selftest_mc``. At tt it takes 274 s
+(12 049 points), reads 1.81 dB (TX) and 9.56 dB (RX) on the nominal steps
+and gives the six expected verdict bits. Its one error is the BT series
+extra loss of 3.301 dB, set by the series defect's value.
+At ss_cold the trap run had used 631 s of CPU before its end, so the 600 s
+aim is not yet met there.
+
 4. Layout
 =========
 
