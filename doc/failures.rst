@@ -687,4 +687,9 @@ loosened abstol, vntol, chgtol and gmin. Gear at reltol 1e-3 with
 ``abstol=1e-10 vntol=1e-5 chgtol=1e-13 gmin=1e-10`` runs every step in 301 s
 of CPU and gives P1dB of at least 31 dBm (lower bound), a small-signal gain
 of -1.907 dB, a detector stress margin of 0.68 V and a comparator input
-margin of 1.30 V at 22 dBm. The deck now uses it.
+margin of 1.30 V at 22 dBm. At ff_hot that setting stalled in the 28 dBm
+step on the TX throw's gate node, and 32 or 48 points a cycle ran it to the
+end. With 32 points, as committed, ss_cold, ss_hot and ff_hot give at least
+31 dBm, but the tt run stalls again in the 31 dBm ramp on the RX throw's
+well. No single setting has yet run every corner, so the row and the two
+stress rows that the run carries stay on the pending list.
