@@ -158,20 +158,20 @@ ss_cold, ss_hot, ff_hot), with the corner that set it.
 | tx_bt_isolation (stretch) | tx_sp.iso_bt_db | ≥ 22 dB | 34.3 | 33.1 (ss_hot) | extracted throw, optimistic | yes |
 | rx_iip3 (stretch) | model.iip3_dbm | ≥ -8 dBm | not built | | model | no |
 | frontend_typical | frontend.errors | 0 | 0 | tt only | extracted throw | yes |
-| frontend_corners | frontend.errors | 0 | 0 | FRONTEND_WORST | extracted throw | FRONTEND_MET |
+| frontend_corners | frontend.errors | 0 | 0 | 0 (all; TX path -1.97 dB at ss_hot) | extracted throw | yes |
 | rx_stability | rx_sp.k_min | > 1 | 4.07 | 3.97 (ss_cold) | extracted throw | yes |
 | bias_startup | startup.t_start_us | ≤ 10 us | 0 (10.52 uA) | 0 (all; 7.64 uA at ss_hot) | schematic | yes |
 | mode_truth_table | truth.errors | 0 | 0 | 0 (all) | schematic | yes |
 | model_agreement | model.gain_err_db | ≤ 0.5 dB | not built | | model | no |
 | sequencer rows | seq_bench, seq_reset, seq_flow | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built | | | no |
-| switching_time (project) | switching.switching_time_us | ≤ 1.0 us | 0.57 | SWITCHING_WORST | extracted throw | SWITCHING_MET |
+| switching_time (project) | switching.switching_time_us | ≤ 1.0 us | 0.57 | 0.93 (ss_hot) | extracted throw | yes |
 | selftest_shunt_leak (project) | selftest_mc.shunt_leak_errors | 0 | 0 | 0 (all) | extracted throw | yes |
 | pad_threshold_tx, _bt (project) | pads_ac.thr_tx_db | 2.99 to 3.49 dB | 3.25 | 3.10 (ss_hot), 3.37 (ss_cold) | schematic | yes |
 | pad_threshold_rx (project) | pads_ac.thr_rx_db | 11.02 to 11.52 dB | 11.27 | 11.14 (ss_hot), 11.36 (ss_cold) | schematic | yes |
 | lna_gate_clamp (project) | frontend.lna_gate_peak_v | ≤ 0.2 V | 0.072 | 0.099 (ss_hot) | extracted throw | yes |
 | comparator_input_stress (project) | tx_p1db.cmp_in_margin_22dbm_v | ≥ 0 V | 1.30, run voided | 1.18 (ss_cold) | extracted throw | no (tt) |
 | detector_stress (project) | tx_p1db.det_stress_margin_22dbm_v | ≥ 0 V | 0.65, run voided | 0.48 (ss_hot) | extracted throw | no (tt) |
-| throw_loss (sw_throw.toml) | sw_throw_sp.il_db | ≤ 2.0 dB | THROW_TT | THROW_WORST | extracted, finger by finger | THROW_MET |
+| throw_loss (sw_throw.toml) | sw_throw_sp.il_db | ≤ 2.0 dB | 1.42 | 1.52 (ss_hot) | extracted, finger by finger | yes |
 
 The TX pads were set from the schematic TX loss of 1.74 dB; the extracted
 typical loss is 1.79 dB, so the TX and BT thresholds sit 0.05 dB below the
@@ -238,7 +238,14 @@ The pads_ac failure and the switching time-out are listed in
 
 ### 4.4 Run time
 
-CI_TIME
+The clean-clone run of `.ci/run` took 57 minutes of wall time on 8 cores
+and 222 CPU minutes, against the aims of 30 minutes and 160 CPU minutes, so
+a 2-core machine would not finish within CI's 120 minutes. Both aims are
+missed. The extracted throw makes every whole-circuit transient slower,
+most of all at ss_cold, where `switching` took 2340 s of CPU, `frontend`
+1217 s and `selftest` 855 s (doc/failures.rst, 4.8). The 20 mismatch
+samples of `selftest_mc` took about 120 s each, `tx_p1db` 450 s to 670 s a
+corner, and the AC, S-parameter and noise testbenches under 2 minutes each.
 
 ## 5. Status
 
