@@ -36,6 +36,10 @@ vstb  strobe 0 0
 
 xst ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss selftest
 
+* The operating point at ff, -40 C and 3.6 V takes more than the default
+* 100 Newton iterations.
+.option itl1=500 itl6=500
+
 .control
 op
 print v(xst.peaka) v(xst.peakb) v(xst.bias) v(xst.xcmp.prep) v(xst.xcmp.prem) v(xst.xcmp.ptail) v(xst.xcmp.vref) v(xst.xcmp.vcm) v(xst.xdeta.rstg) @vvddd[i]

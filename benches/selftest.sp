@@ -14,7 +14,7 @@ selftest: sequencer, detectors and verdict on the whole circuit
 .param seq1   = 501n
 .param seq2   = 5901n
 .param rser   = 39.5
-.param rserrx = 40
+.param rserrx = 38.3
 .param rshunt = 51.5
 
 .include $ROOT/spice/ind_q10.spice

@@ -9,8 +9,8 @@ selftest_mc: tap, pads, detectors and comparator with the three throws
 .param tslot  = 200n
 .param rser   = 39.5
 .param rshunt = 51.5
-.param rserrx = 40
-.param rshrx  = 56
+.param rserrx = 38.3
+.param rshrx  = 50.4
 
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/sp3t.spice

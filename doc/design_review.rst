@@ -238,8 +238,11 @@ cases, with their fixes, are below.
      - breaks function
      - The test conditions of the datasheet: tref arm isolated by 30 dB,
        port return loss of 26 dB, with 0.1 dB and 0.15 dB in the threshold
-       budget.
-     - ``selftest_mc`` with the RX port source 5 % off 50 Ohm
+       budget. The bypass's series bar is rppd, so RXO moves by no more than
+       5 Ohm over the corners (failures 2.8).
+     - ``selftest_mc`` with the RX port source 5 % off 50 Ohm; the RX
+       defects' extra losses in ``selftest`` and ``selftest_mc`` at every
+       corner
    * - R3-3
      - A 50 Ohm rsil termination of tref is 67 Ohm at ss_hot and 45 Ohm at
        ss_cold, which moves every threshold by up to 1.2 dB.

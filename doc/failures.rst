@@ -331,6 +331,32 @@ pad's RP went from 101.6 um to 91.2 um, for a threshold of 11.27 dB at tt
 The bypass reads -9.77 dB at tt and -9.99 dB at ss_hot in ``frontend``. The
 switches' isolated wells are still drawn at the size of the 100 um devices.
 
+2.8 Defect losses moved with the RX port
+----------------------------------------
+
+A fixed defect resistor adds a loss that depends on the impedance at its
+pin. In RX bypass RXO was 25.8-j39.8 Ohm at tt, 23.6-j36.5 Ohm at ss_cold,
+30.4-j38.9 Ohm at ss_hot and 27.0-j43.5 Ohm at ff_hot (small-signal scratch
+copy of ``rx_sp`` in RX bypass). The clean-clone sign-off run therefore
+found the 40 Ohm RX series defect at 2.97 dB in ``selftest`` at ff_hot and
+the 56 Ohm RX shunt leak at 2.95 dB (ss_cold) and 3.31 dB (ss_hot) in
+``selftest_mc``, outside the 3.0 dB to 3.3 dB of both testbenches, so no
+single pair of values could serve every corner. The 12 Ohm rsil series bar
+sets most of RXO, and rsil moves by about half between ss_cold and ss_hot
+(6.3 to 9.4 Ohm/sq). In the scratch copy, ideal resistors and an 8.4 pF
+block at RXO brought the spread of either defect's extra loss down to
+0.08 dB and 0.11 dB, and rsil alone with the large block left it at 0.27 dB
+and 0.35 dB.
+
+The series bar is now rppd (170 ppm/K, 260 Ohm/sq within 10 %), 40 um wide
+and 2.2 um long for 16 Ohm, the block at RXO is 8.4 pF, and the rsil shunt
+bar is 40 Ohm with 3.0 pF, which keeps its loss compensation of 2.7. RXO reads
+31.1-j22.3 Ohm at tt, 30.3-j21.5 Ohm at ss_cold, 34.8-j23.7 Ohm at ss_hot
+and 31.1-j23.1 Ohm at ff_hot, and the RX loss is 9.77 dB at tt (9.68 dB to
+9.97 dB over the corners), so the RX pad and its threshold stay as they
+were. RX high gain did not move (``rx_sp`` 17.12 dB, ``rx_nf`` 4.18 dB at
+tt). The RX defects are now 38.3 Ohm (series) and 50.4 Ohm (shunt).
+
 3. Control and self-test
 ========================
 
@@ -693,3 +719,26 @@ end. With 32 points, as committed, ss_cold, ss_hot and ff_hot give at least
 31 dBm, but the tt run stalls again in the 31 dBm ramp on the RX throw's
 well. No single setting has yet run every corner, so the row and the two
 stress rows that the run carries stay on the pending list.
+
+4.11 Well diodes stalled and slowed the cold transients
+-------------------------------------------------------
+
+After the bypass change of 2.8, ``selftest`` at ss_cold stopped at 2.12 us,
+where the sequencer turns the TX throw off, with "timestep too small" on the
+inner diode of the TX throw's first isolated well
+(``xdut.xsw.xdtx_series1``), and ``gmin=1e-11`` stopped at the same point.
+The kit's well diode has 500 kOhm in series with a junction of 1.5e-19 A and
+no capacitance at the node between them, so at -40 C that node is held by
+almost nothing. The same node made every whole-circuit transient at ss_cold
+about four times slower than at the other corners (``frontend`` 1217 s,
+``switching`` 2340 s, ``selftest`` 855 s of CPU in the clean-clone run).
+
+Every deck of the models configuration now runs with ``rshunt=1e12``, a
+1 Tohm path from each node to ground, 3 pA at 3 V. ``selftest`` at ss_cold
+then completes in 185 s with no error. At tt, with and without it, the
+nominal losses agree within 0.002 dB, the defect losses within 0.017 dB and
+the detector differences within 0.04 mV (176 s against 272 s of CPU).
+``frontend`` at ss_cold completes in 231 s with the same TX and BT gains
+(-1.819 dB and -1.820 dB) and RX gain within 0.01 dB of the clean-clone run.
+The start-up testbench still starts at tt and its planted fault still gives
+no start-up time.

@@ -23,19 +23,19 @@ C {lab_pin.sym} 240 0 0 0 {name=l4 lab=g1}
 C {lab_pin.sym} 280 30 0 1 {name=l5 lab=p2}
 C {lab_pin.sym} 280 0 0 1 {name=l6 lab=body1}
 T {about 2.5 ohm on, small beside RS and RP} 300 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 520 0 0 0 {name=R1 w=4e-6 l=6e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R1 w=40e-6 l=2.2e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 520 -30 0 1 {name=l7 lab=p2}
 C {lab_pin.sym} 520 30 0 1 {name=l8 lab=p3}
-T {RS, 12 ohm series arm} 560 45 0 0 0.2 0.2 {}
+T {RS, 16 ohm series arm in rppd, steady over temperature} 560 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=M2 l=0.45u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=p3}
 C {lab_pin.sym} 760 0 0 0 {name=l10 lab=g2}
 C {lab_pin.sym} 800 30 0 1 {name=l11 lab=p4}
 C {lab_pin.sym} 800 0 0 1 {name=l12 lab=body2}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C2 w=35e-6 l=35e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C2 w=75e-6 l=75e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l13 lab=p4}
 C {lab_pin.sym} 1040 30 0 1 {name=l14 lab=out}
-T {1.8 pF, its -j35 ohm at RXO steadies the defect losses} 1080 45 0 0 0.2 0.2 {}
+T {8.4 pF DC block, -j8 ohm at RXO} 1080 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1300 0 0 0 {name=R2 w=0.5e-6 l=727.3e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1300 -30 0 1 {name=l15 lab=byp}
 C {lab_pin.sym} 1300 30 0 1 {name=l16 lab=g1}
@@ -92,15 +92,16 @@ C {capa.sym} 260 660 0 0 {name=C6 value=20f m=1}
 C {lab_pin.sym} 260 630 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 260 690 0 1 {name=l46 lab=vss}
 T {wire estimate} 300 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 520 660 0 0 {name=R11 w=4e-6 l=30e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} 520 660 0 0 {name=R11 w=4e-6 l=22e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 520 630 0 1 {name=l47 lab=p2}
 C {lab_pin.sym} 520 690 0 1 {name=l48 lab=p5}
-T {RP, 54 ohm shunt arm, sets the loss} 560 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 660 0 0 {name=C7 w=40e-6 l=40e-6 model=cap_cmim spiceprefix=X m=1}
+T {RP, 40 ohm shunt arm, sets the loss} 560 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 660 0 0 {name=C7 w=45e-6 l=45e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 780 630 0 1 {name=l49 lab=p5}
 C {lab_pin.sym} 780 690 0 1 {name=l50 lab=vss}
-T {2.4 pF, keeps the channel at bypb at DC} 820 705 0 0 0.2 0.2 {}
-T {RP sits on the shunt side of the loss minimum, so hot, higher-ohm
-rsil lowers the loss about as much as the switches' and the RX throw's
-on-resistance raise it. The MIM corner moves C2 and C7 the opposite way
-in the loss, so the small C2 and C7 cancel between ss and ff.} 0 800 0 0 0.2 0.2 {}
+T {3.0 pF, keeps the channel at bypb at DC} 820 705 0 0 0.2 0.2 {}
+T {RS sets the impedance at RXO, so it is rppd (170 ppm/K), because an
+rsil arm moves RXO by a third between -40 C and 85 C and with it the
+loss that a fixed defect adds. RP stays rsil and sits on the shunt side
+of the loss minimum, so hot, higher-ohm rsil lowers the loss about as
+much as the switches' and the RX throw's on-resistance raise it.} 0 800 0 0 0.2 0.2 {}
