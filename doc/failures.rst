@@ -681,9 +681,11 @@ areas, and the rows of each resistor one resistor. That netlist reads
 two. The 0.24 dB between the two at tt comes from the off devices. One
 960 um device with ng=96 and the same device as 96 single fingers have the
 same on-resistance (1.455 Ohm at tt), but when off the first takes 1.05 mS
-of real admittance at its drain at 2.45 GHz and the second 0.041 mS, because
-PSP applies its gate-resistance terms once a device, not once a finger
-(plain ngspice runs of the kit's wrapper, tt). On the throw alone
+of real admittance at its drain at 2.45 GHz and the second 0.041 mS (plain
+ngspice runs of the kit's wrapper, tt). That fits the model's gate
+resistance (RGO of 35 Ohm and RSHG of 20 Ohm/sq) being taken once for the
+ng=96 device and once for each single finger; the model's equations were
+not read. On the throw alone
 (``sw_throw_sp``, tt) Magic's fingers read 1.424 dB, the merged netlist
 1.527 dB and the merged netlist written as 96 single fingers 1.400 dB. The
 merged form with ng is kept, so the extracted TX figures carry this margin.
