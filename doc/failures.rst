@@ -693,3 +693,61 @@ end. With 32 points, as committed, ss_cold, ss_hot and ff_hot give at least
 31 dBm, but the tt run stalls again in the 31 dBm ramp on the RX throw's
 well. No single setting has yet run every corner, so the row and the two
 stress rows that the run carries stay on the pending list.
+
+4.11 RX throw's first well at the edge of conduction
+----------------------------------------------------
+
+The stall of 4.10 has a cause in the circuit. With the wells of the off RX
+throw saved, the 31 dBm step of ``tx_p1db`` at tt gives an ANT peak of 9.0 V
+and a drain of the first series device (``a``) that swings from -5.4 V to
+12.2 V. The first well followed the source side of that device rather than
+its middle (4.6 V peak against 6.9 V), so its drain junction was forward by
+1.1 V at every negative peak, and its nBuLay followed the well by 80 % and
+reached -0.25 V against the substrate. The run stopped on the next negative
+peak, at the nBuLay voltage where the kit's isolbox model stops converging
+(1.4), and the 24-point run that completes shows the same waveforms. The well
+sits behind three junctions in series (drain to well, well to nBuLay, nBuLay
+to substrate), each with only the 3.3 V supply as reverse bias, and the swing
+was not shared among them.
+
+A 0.35 pF capacitor from the first well to ``a`` now makes the well follow
+the drain, and a 0.4 pF capacitor from its nBuLay to vss holds the nBuLay to
+about half of the well's swing. The table below gives the smallest reverse
+voltage of each junction in a testbench of the RX throw alone with 9.0 V at
+ANT (a negative value is forward bias).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drain to well, before / after (V)
+     - Well to nBuLay, after (V)
+     - nBuLay to substrate, before / after (V)
+   * - tt
+     - -1.19 / 0.17
+     - 0.42
+     - -0.30 / 0.86
+   * - ss_cold
+     - -1.42 / -0.02
+     - 0.00
+     - -0.67 / 0.61
+   * - ss_hot
+     - -1.50 / -0.06
+     - 0.08
+     - -0.51 / 0.58
+   * - ff_hot
+     - -0.89 / 0.38
+     - 0.85
+     - -0.03 / 1.10
+
+Before the change the well to nBuLay junction kept at least 2.2 V. In the
+whole circuit at ss_cold the three junctions keep 0.01 V, -0.02 V and 0.63 V
+at 31 dBm, and the well to nBuLay junction peaks at 6.3 V, below the model's
+9.7 V breakdown. The capacitors cost 0.022 dB of TX loss (``tx_sp`` at tt,
+1.791 dB to 1.813 dB) and 0.027 dB of RX noise figure (``rx_nf``, 4.184 dB to
+4.210 dB), while RX gain (17.12 dB) and TX-to-BT isolation (34.3 dB) did not
+move. Alone, the well capacitor costs 0.015 dB of TX loss and lowers the
+noise figure by 0.018 dB, and the nBuLay capacitor costs 0.037 dB and 0.107
+dB. Smaller capacitors (0.3 pF and 0.3 pF) saved 0.005 dB of TX loss and left
+the ss_cold nBuLay with 0.24 V, and the nBuLay capacitor returned to the
+quiet end ``r`` instead of vss cost 0.045 dB of TX loss.
