@@ -751,3 +751,54 @@ noise figure by 0.018 dB, and the nBuLay capacitor costs 0.037 dB and 0.107
 dB. Smaller capacitors (0.3 pF and 0.3 pF) saved 0.005 dB of TX loss and left
 the ss_cold nBuLay with 0.24 V, and the nBuLay capacitor returned to the
 quiet end ``r`` instead of vss cost 0.045 dB of TX loss.
+
+With the capacitors, ``tx_p1db`` completes at every corner. At tt, trap at
+24 points a cycle and gear at 32 points both complete and agree within
+0.03 dB of gain at every step and 0.015 V of stress margin, so the testbench
+is back on trap. The KLU solver gives the figures of the sparse solver to
+five digits (tt and ss_cold) in 45 % to 65 % of its CPU. The table below
+gives the results of the committed testbench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB (dBm)
+     - Small-signal gain (dB)
+     - Gain at 31 dBm (dB)
+     - Detector stress margin (V)
+     - Comparator input margin (V)
+     - CPU (s)
+   * - tt
+     - 31, lower bound
+     - -1.884
+     - -2.019
+     - 0.66
+     - 1.30
+     - 260
+   * - ss_cold
+     - 31, lower bound
+     - -1.855
+     - -1.963
+     - 0.62
+     - 1.18
+     - 251
+   * - ss_hot
+     - 31, lower bound
+     - -1.991
+     - -2.301
+     - 0.48
+     - 1.18
+     - 204
+   * - ff_hot
+     - 31, lower bound
+     - -1.888
+     - -2.041
+     - 0.66
+     - 1.42
+     - 195
+
+Note that the gain of the 31 dBm step has not settled by the end of its
+200 cycles. At tt a 50-cycle window ending 100 cycles after the ramp reads
+-1.977 dB and one ending at the step's end -2.029 dB. The steps up to
+25 dBm settle within 50 cycles.
