@@ -98,7 +98,7 @@ Ccmp  cmp vss 5f
 * Trap at 24 points a cycle reads the small-signal gain 0.07 dB below tx_sp
 * at tt. Gear at 32 points gives the same figures within 0.03 dB and 0.015 V
 * there, for 16 % more CPU. KLU gives the figures of the sparse solver to
-* five digits at ss_cold in 40 % of its CPU.
+* five digits at tt and ss_cold in 45 % to 65 % of its CPU.
 .option reltol=1e-3 method=trap klu
 
 .control
