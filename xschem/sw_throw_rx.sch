@@ -192,8 +192,8 @@ T {wire estimate} 560 1585 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 1540 0 0 {name=C14 w=15.2e-6 l=15.2e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 780 1510 0 1 {name=l103 lab=body_series1}
 C {lab_pin.sym} 780 1570 0 1 {name=l104 lab=a}
-T {0.35 pF, first well follows the drain, not the source} 820 1585 0 0 0.2 0.2 {}
+T {0.35 pF, drain junction of M1 stays off at 31 dBm} 820 1585 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 1540 0 0 {name=C15 w=16.3e-6 l=16.3e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1040 1510 0 1 {name=l105 lab=nbl_series1}
 C {lab_pin.sym} 1040 1570 0 1 {name=l106 lab=vss}
-T {0.4 pF, nBuLay takes half the well swing, not 80 %} 1080 1585 0 0 0.2 0.2 {}
+T {0.4 pF, nBuLay swings half the well, stays above vss} 1080 1585 0 0 0.2 0.2 {}
