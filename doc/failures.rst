@@ -750,7 +750,12 @@ move. Alone, the well capacitor costs 0.015 dB of TX loss and lowers the
 noise figure by 0.018 dB, and the nBuLay capacitor costs 0.037 dB and 0.107
 dB. Smaller capacitors (0.3 pF and 0.3 pF) saved 0.005 dB of TX loss and left
 the ss_cold nBuLay with 0.24 V, and the nBuLay capacitor returned to the
-quiet end ``r`` instead of vss cost 0.045 dB of TX loss.
+quiet end ``r`` instead of vss cost 0.045 dB of TX loss. In ``frontend`` at
+tt the TX path moved from -1.855 dB to -1.885 dB and the RX bypass from
+-9.840 dB to -9.918 dB, while RX high gain (16.77 dB) and the RX leakage
+margin (32.6 dB) held. ``selftest`` at ff_hot still misses on its RX series
+defect, which now costs 2.99 dB against 2.97 dB before, with every verdict
+bit right, and ``switching`` at ss_hot gives 0.943 us.
 
 With the capacitors, ``tx_p1db`` completes at every corner. At tt, trap at
 24 points a cycle and gear at 32 points both complete and agree within
