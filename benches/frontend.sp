@@ -71,7 +71,9 @@ Rtref tref 0 50
 * The gains need 0.05 dB, not the 1e-4 that the sign-off options give every
 * deck; at 1e-3 the run takes half the CPU time and moves no gain by more than
 * 0.04 dB.
-.option reltol=1e-3
+* A pivot floor under ngspice's 1e-13 keeps the matrix ordering of tt at
+* ss_cold (switching testbench).
+.option reltol=1e-3 pivtol=1e-20
 
 .control
 * eight mode periods; tones set their own steps through the truncation error

@@ -46,17 +46,30 @@ rrst   rst_s   rst_n 100
 rsdo   sdo 0 1meg
 
 * ---- gated tones ---------------------------------------------------------------
-* A burst train every 100 ns, of which a window keeps those 0.2, 0.4, 0.6 to
-* 1.2 in 0.1 steps, 1.4, 1.6 and 2.4 us after each edge. The last one gives
-* the settled gain. Each tone source takes the bursts of its own steps.
-vtrain g_train 0 pulse(0 1 {t1+100n} 0.5n 0.5n {twin} 100n)
-bphase phase   0 v = (time - {t1}) * 1e6 - {thold * 1e6} * floor((time - {t1}) / {thold})
-bkeep  keep    0 v = (v(phase) > 0.15) * (v(phase) < 0.25) + (v(phase) > 0.35) * (v(phase) < 0.45)
-+                  + (v(phase) > 0.55) * (v(phase) < 1.25) + (v(phase) > 1.35) * (v(phase) < 1.45)
-+                  + (v(phase) > 1.55) * (v(phase) < 1.65) + (v(phase) > 2.35) * (v(phase) < 2.45)
-bg_tx  g_tx  0 v = v(g_train) * v(keep) * (time > {t1}) * (time < {t2})
-bg_bt  g_bt  0 v = v(g_train) * v(keep) * (time > {t3}) * (time < {t4})
-bg_ant g_ant 0 v = v(g_train) * v(keep) * ((time > {t2}) * (time < {t3}) + (time > {t4}))
+* One burst at each delay that the post-processor samples, 0.2 us to 1.6 us
+* and 2.4 us after an edge, the last giving the settled gain. Bursts are
+* placed only where they are read, because each burst edge is a breakpoint.
+.subckt bursts gate edge=0
+vburst gate 0 pwl(0 0
++ {edge+0.2u} 0 {edge+0.2u+0.5n} 1 {edge+0.2u+0.5n+twin} 1 {edge+0.2u+1n+twin} 0
++ {edge+0.4u} 0 {edge+0.4u+0.5n} 1 {edge+0.4u+0.5n+twin} 1 {edge+0.4u+1n+twin} 0
++ {edge+0.6u} 0 {edge+0.6u+0.5n} 1 {edge+0.6u+0.5n+twin} 1 {edge+0.6u+1n+twin} 0
++ {edge+0.7u} 0 {edge+0.7u+0.5n} 1 {edge+0.7u+0.5n+twin} 1 {edge+0.7u+1n+twin} 0
++ {edge+0.8u} 0 {edge+0.8u+0.5n} 1 {edge+0.8u+0.5n+twin} 1 {edge+0.8u+1n+twin} 0
++ {edge+0.9u} 0 {edge+0.9u+0.5n} 1 {edge+0.9u+0.5n+twin} 1 {edge+0.9u+1n+twin} 0
++ {edge+1.0u} 0 {edge+1.0u+0.5n} 1 {edge+1.0u+0.5n+twin} 1 {edge+1.0u+1n+twin} 0
++ {edge+1.1u} 0 {edge+1.1u+0.5n} 1 {edge+1.1u+0.5n+twin} 1 {edge+1.1u+1n+twin} 0
++ {edge+1.2u} 0 {edge+1.2u+0.5n} 1 {edge+1.2u+0.5n+twin} 1 {edge+1.2u+1n+twin} 0
++ {edge+1.4u} 0 {edge+1.4u+0.5n} 1 {edge+1.4u+0.5n+twin} 1 {edge+1.4u+1n+twin} 0
++ {edge+1.6u} 0 {edge+1.6u+0.5n} 1 {edge+1.6u+0.5n+twin} 1 {edge+1.6u+1n+twin} 0
++ {edge+2.4u} 0 {edge+2.4u+0.5n} 1 {edge+2.4u+0.5n+twin} 1 {edge+2.4u+1n+twin} 0)
+.ends bursts
+
+xg_tx   g_tx   bursts edge={t1}
+xg_ant1 g_ant1 bursts edge={t2}
+xg_bt   g_bt   bursts edge={t3}
+xg_ant2 g_ant2 bursts edge={t4}
+bg_ant  g_ant  0 v = v(g_ant1) + v(g_ant2)
 btx   e_tx  0 v = {emf} * v(g_tx)  * sin(2*pi*{freq}*time)
 bbt   e_bt  0 v = {emf} * v(g_bt)  * sin(2*pi*{freq}*time)
 bant  e_ant 0 v = {emf} * v(g_ant) * sin(2*pi*{freq}*time)
@@ -74,7 +87,12 @@ rtref tref 0 50
 
 * Every figure is a gain difference within one run, taken as in the
 * frontend walk at reltol 1e-3.
-.option reltol=1e-3
+* The pivot floor sits below ngspice's 1e-13, because the operating point's
+* failed first Newton pass otherwise leaves the solver a poor ordering at
+* ss_cold and four times the CPU time of tt. A step limit above 2 ns is
+* avoided, since it moves the LNA clamp release that the 0.7 us sample of
+* RX high gain catches at ss_cold.
+.option reltol=1e-3 pivtol=1e-20 abstol=1e-10 vntol=1e-5
 
 .control
 tran 2n 10.5u
