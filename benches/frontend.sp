@@ -71,8 +71,9 @@ Rtref tref 0 50
 * The gains need 0.05 dB, not the 1e-4 that the sign-off options give every
 * deck; at 1e-3 the run takes half the CPU time and moves no gain by more than
 * 0.04 dB.
-* A pivot floor under ngspice's 1e-13 keeps the matrix ordering of tt at
-* ss_cold (switching testbench).
+* The pivot floor is 1e-20 rather than ngspice's 1e-13. With the default,
+* the failed first Newton pass of the operating point left a poor matrix
+* ordering at ss_cold, and the run took four times the CPU time of tt.
 .option reltol=1e-3 pivtol=1e-20
 
 .control

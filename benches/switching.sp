@@ -87,12 +87,10 @@ rtref tref 0 50
 
 * Every figure is a gain difference within one run, taken as in the
 * frontend walk at reltol 1e-3.
-* The pivot floor sits below ngspice's 1e-13, because the operating point's
-* failed first Newton pass otherwise leaves the solver a poor ordering at
-* ss_cold and four times the CPU time of tt. A step limit above 2 ns is
-* avoided, since it moves the LNA clamp release that the 0.7 us sample of
-* RX high gain catches at ss_cold.
-.option reltol=1e-3 pivtol=1e-20 abstol=1e-10 vntol=1e-5
+* The pivot floor is 1e-20 rather than ngspice's 1e-13. With the default,
+* the failed first Newton pass of the operating point left a poor matrix
+* ordering at ss_cold, and the run took four times the CPU time of tt.
+.option reltol=1e-3 pivtol=1e-20
 
 .control
 tran 2n 10.5u

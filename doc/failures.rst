@@ -184,7 +184,7 @@ Whole throw             as drawn                                         1.66   
 ======================  ===============================================  ======  ======
 
 1.10 Compression run stalls at 31 dBm
-------------------------------------
+-------------------------------------
 
 With the throw of 1.9, ``tx_p1db`` at tt stops with "timestep too small" on
 the RX throw's first well (``xrx.body_series1``) as the 31 dBm step reaches
@@ -197,6 +197,92 @@ least 31 dBm, and 3.90 V of largest |Vgd| at 19 dBm on the throw (3.98 V
 before). The stall follows the step sequence rather than the circuit, like
 the RX-well stall of 1.4. The testbench needs a setting that completes with
 this throw; until then the row has no figure at tt.
+
+1.11 Whole-circuit transients four times slower at ss_cold
+----------------------------------------------------------
+
+In the sign-off run on a clean clone, ``switching`` took 2340 s of CPU at
+ss_cold against 608 s to 667 s at the other corners, and ``frontend`` and
+``selftest`` were slower there by the same factor. The first 1.2 us of
+``switching``, run from copies of the sign-off deck, showed that no node
+rang or chattered. Both corners took the same steps, and only the sparse
+solver's work differed, as the table below gives.
+
+=====================  ========  ========
+First 1.2 us           tt        ss_cold
+=====================  ========  ========
+Accepted time points   4210      4215
+Rejected time points   1631      1611
+Newton iterations      13 497    13 695
+Fill-in elements       10 636    36 442
+Load time (s)          52        60
+Factor time (s)        22        226
+CPU time (s)           83        307
+=====================  ========  ========
+
+The fill-in is made in the operating point, which alone leaves the same
+36 442 elements at ss_cold. Its first Newton pass from zero fails at every
+corner before gmin stepping finds the point. At the slow corners that pass
+runs into NaN node voltages (ss at -40 C and at 27 C, while tt at -40 C
+fails without them), and the matrix is ordered on those iterates. ngspice's
+pivot floor of 1e-13 then rules out the diagonal pivots, and the fill-in it
+creates stays in the matrix for the whole transient. Skipping that pass
+(``noopiter``) leaves 3197 elements at ss_cold, and lowering the floor to
+``pivtol=1e-20`` leaves 4353 at ss_cold and 3389 at tt.
+
+``switching`` and ``frontend`` now set ``pivtol=1e-20``. The burst train of
+``switching`` pulsed every 100 ns, and each pulse set breakpoints whether or
+not a window kept it, so the deck now places bursts only at the delays that
+the post-processor reads. The CPU times below are those of the clean-clone
+run and of ``signoff sim`` runs of one testbench at one corner on the shared
+machine.
+
+==========  ========  ==========  =========
+Testbench   Corner    Before (s)  After (s)
+==========  ========  ==========  =========
+switching   tt        667         504
+switching   ss_cold   2340        506
+switching   ss_hot    610         469
+switching   ff_hot    608         FFSW
+frontend    tt        294         256
+frontend    ss_cold   1217        255
+frontend    ss_hot    304         FESH
+frontend    ff_hot    274         FEFH
+==========  ========  ==========  =========
+
+The figures at tt and ss_cold hardly move, as the next table gives (before,
+then after). No ``frontend`` path gain moves by more than 0.01 dB at
+ss_cold, and at tt the largest move is 0.04 dB, on an off path near -65 dB.
+
+==================================  ==============  ==============
+Figure                              tt              ss_cold
+==================================  ==============  ==============
+switching.switching_time_us         0.5743, 0.5738  0.7435, 0.7435
+switching.tx_switching_us           0.3775, 0.3781  0.3774, 0.3770
+switching.bt_switching_us           0.3659, 0.3660  0.3655, 0.3646
+switching.rx_bypass_switching_us    0.2133, 0.2136  0.2114, 0.2122
+switching.tx_settled_db             -1.855, -1.854  -1.824, -1.824
+switching.rx_high_gain_settled_db   16.776, 16.776  16.916, 16.916
+frontend.tx_gain_db                 -1.855, -1.856  -1.819, -1.819
+frontend.rx_gain_db                 16.768, 16.768  16.899, 16.899
+frontend.rx_leak_margin_db          32.559, 32.577  32.581, 32.581
+frontend.lna_gate_peak_v            0.0718, 0.0718  0.0613, 0.0613
+==================================  ==============  ==============
+
+At ss_hot the RX high-gain switching time moved from 0.932 us to 0.919 us.
+Its samples at 0.8 us and 0.9 us lie 0.003 dB to 0.006 dB outside the
+0.1 dB band, so the rounding of a new matrix ordering is enough to move the
+crossing.
+
+Three further settings were tried on ``switching`` and dropped. ``abstol``
+1e-10 with ``vntol`` 1e-5 gave 426 s to 447 s at the four corners, but moved
+the ss_hot figure to 0.874 us, as the 0.9 us sample fell inside the band. A
+step limit of 10 ns gave 452 s at ss_cold, but moved the release of the LNA
+gate clamp that the 0.7 us sample catches there, and the RX high-gain time
+with it from 0.744 us to 0.738 us. An ``xtrtol`` of 2 saved 20 % of the
+iterations in the first 1.2 us at tt, but lowered the TX gain of every
+window there by 0.05 dB through the damping of gear. The 400 s aim is
+therefore not met at these settings.
 
 2. RX chain and bias
 ====================
