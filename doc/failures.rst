@@ -204,8 +204,8 @@ this throw; until then the row has no figure at tt.
 In the sign-off run on a clean clone, ``switching`` took 2340 s of CPU at
 ss_cold against 608 s to 667 s at the other corners, and ``frontend`` and
 ``selftest`` were slower there by the same factor. The first 1.2 us of
-``switching``, run from copies of the sign-off deck, showed that no node
-rang or chattered. Both corners took the same steps, and only the sparse
+``switching``, run from copies of the sign-off deck, showed no node ringing
+or chattering. Both corners took the same steps, and only the sparse
 solver's work differed, as the table below gives.
 
 =====================  ========  ========
@@ -223,10 +223,11 @@ CPU time (s)           83        307
 The fill-in is made in the operating point, which alone leaves the same
 36 442 elements at ss_cold. Its first Newton pass from zero fails at every
 corner before gmin stepping finds the point. At the slow corners that pass
-runs into NaN node voltages (ss at -40 C and at 27 C, while tt at -40 C
-fails without them), and the matrix is ordered on those iterates. ngspice's
-pivot floor of 1e-13 then rules out the diagonal pivots, and the fill-in it
-creates stays in the matrix for the whole transient. Skipping that pass
+runs into NaN node voltages (the ss_cold corner, and the same corner at
+27 C, while tt at -40 C fails without them), and the matrix is ordered on
+those iterates. With ngspice's pivot floor of 1e-13 that ordering passes
+over the small diagonal pivots, and the fill-in it creates stays in the
+matrix for the whole transient. Skipping that pass
 (``noopiter``) leaves 3197 elements at ss_cold, and lowering the floor to
 ``pivtol=1e-20`` leaves 4353 at ss_cold and 3389 at tt.
 
@@ -243,11 +244,11 @@ Testbench   Corner    Before (s)  After (s)
 switching   tt        667         504
 switching   ss_cold   2340        506
 switching   ss_hot    610         469
-switching   ff_hot    608         FFSW
+switching   ff_hot    608         452
 frontend    tt        294         256
 frontend    ss_cold   1217        255
-frontend    ss_hot    304         FESH
-frontend    ff_hot    274         FEFH
+frontend    ss_hot    304         263
+frontend    ff_hot    274         228
 ==========  ========  ==========  =========
 
 The figures at tt and ss_cold hardly move, as the next table gives (before,
@@ -272,7 +273,12 @@ frontend.lna_gate_peak_v            0.0718, 0.0718  0.0613, 0.0613
 At ss_hot the RX high-gain switching time moved from 0.932 us to 0.919 us.
 Its samples at 0.8 us and 0.9 us lie 0.003 dB to 0.006 dB outside the
 0.1 dB band, so the rounding of a new matrix ordering is enough to move the
-crossing.
+crossing. At ff_hot the worst time moved from 0.548 us to 0.551 us, and no
+``frontend`` figure at ss_hot or ff_hot moved by more than 0.005 dB.
+
+The first 0.3 us of ``selftest`` at ss_cold shows the same ordering, with
+33 001 fill-in elements and 13.4 s of factor time by default against 3770
+and 0.4 s with ``pivtol=1e-20``, for the same 193 time points.
 
 Three further settings were tried on ``switching`` and dropped. ``abstol``
 1e-10 with ``vntol`` 1e-5 gave 426 s to 447 s at the four corners, but moved
