@@ -944,16 +944,17 @@ inner diode of the TX throw's first isolated well
 (``xdut.xsw.xdtx_series1``), and ``gmin=1e-11`` stopped at the same point.
 The kit's well diode has 500 kOhm in series with a junction of 1.5e-19 A and
 no capacitance at the node between them, so at -40 C that node is held by
-almost nothing. The same node made every whole-circuit transient at ss_cold
-about four times slower than at the other corners (``frontend`` 1217 s,
-``switching`` 2340 s, ``selftest`` 855 s of CPU in the clean-clone run).
+almost nothing.
 
 Every deck of the models configuration now runs with ``rshunt=1e12``, a
 1 Tohm path from each node to ground, 3 pA at 3 V. ``selftest`` at ss_cold
 then completes in 185 s with no error. At tt, with and without it, the
 nominal losses agree within 0.002 dB, the defect losses within 0.017 dB and
 the detector differences within 0.04 mV (176 s against 272 s of CPU).
-``frontend`` at ss_cold completes in 231 s with the same TX and BT gains
-(-1.819 dB and -1.820 dB) and RX gain within 0.01 dB of the clean-clone run.
+The option also removed the fourfold slowdown of 1.11: ``frontend`` at
+ss_cold completes in 231 s (1217 s in the clean-clone run) with the same TX
+and BT gains (-1.819 dB and -1.820 dB) and RX gain within 0.01 dB, and
+``switching`` at ss_cold in 498 s (2340 s). The two testbenches of 1.11
+keep their pivot floor as well.
 The start-up testbench still starts at tt and its planted fault still gives
 no start-up time.
