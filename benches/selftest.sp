@@ -89,7 +89,9 @@ xdut ant tx bt rxo tref vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
 * The verdicts need a few mV at the comparator and the losses 0.02 dB, not
 * the 1e-4 that sign-off gives every deck. Trap as in selftest_mc, because
 * gear at this tolerance damps the tone.
-.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5
+* KLU in place of the default sparse solver, because the sparse solver took
+* over three times the tt time at ss_cold on this circuit.
+.option klu reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5
 
 .control
 * Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole

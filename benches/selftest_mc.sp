@@ -81,16 +81,16 @@ ccmp    cmp vss 5f
 * Cases, one a slot: TX in slots 8 to 10, BT in 19 to 21, RX in 30 to 33,
 * each nominal, series-lossy, then shunt-leaking. The last RX slot is
 * nominal again with its source 5 % off 50 ohm. The tone of a slot runs
-* from 55 ns to 78 ns, past the verdict that settles 1.7 ns after the
-* deciding edge at 75 ns. The detectors have then reached 99 % of the
-* difference that a tone from 50 ns gives, and the tones take three
-* quarters of the run's time points.
-vg_tx g_tx 0 pwl(0 0 1655n 0 1656n 1 1678n 1 1679n 0
-+                1855n 0 1856n 1 1878n 1 1879n 0 2055n 0 2056n 1 2078n 1 2079n 0)
-vg_bt g_bt 0 pwl(0 0 3855n 0 3856n 1 3878n 1 3879n 0
-+                4055n 0 4056n 1 4078n 1 4079n 0 4255n 0 4256n 1 4278n 1 4279n 0)
-vg_rx g_rx 0 pwl(0 0 6055n 0 6056n 1 6078n 1 6079n 0
-+                6255n 0 6256n 1 6278n 1 6279n 0 6455n 0 6456n 1 6478n 1 6479n 0 6655n 0 6656n 1 6678n 1 6679n 0)
+* from 52 ns to 80 ns, across the deciding edge at 75 ns. The 23 ns before
+* the decision give the detectors at least 98.5 % of the difference that
+* 25 ns give, at ss_hot where they are slowest, and the tones take 70 % of
+* the run's time points.
+vg_tx g_tx 0 pwl(0 0 1652n 0 1653n 1 1680n 1 1681n 0
++                1852n 0 1853n 1 1880n 1 1881n 0 2052n 0 2053n 1 2080n 1 2081n 0)
+vg_bt g_bt 0 pwl(0 0 3852n 0 3853n 1 3880n 1 3881n 0
++                4052n 0 4053n 1 4080n 1 4081n 0 4252n 0 4253n 1 4280n 1 4281n 0)
+vg_rx g_rx 0 pwl(0 0 6052n 0 6053n 1 6080n 1 6081n 0
++                6252n 0 6253n 1 6280n 1 6281n 0 6452n 0 6453n 1 6480n 1 6481n 0 6652n 0 6653n 1 6680n 1 6681n 0)
 btx   e_tx  0 v = {emf} * v(g_tx) * sin(2*pi*{freq}*time)
 bbt   e_bt  0 v = {emf} * v(g_bt) * sin(2*pi*{freq}*time)
 brx   e_rx  0 v = {emf} * v(g_rx) * sin(2*pi*{freq}*time)
@@ -103,16 +103,16 @@ rterm tref  vss    50
 rant  ant   vss    50
 
 * ---- emulated defects at the pins ----
-* One fixed resistor for each kind of defect and throw. It is switched in
-* while the previous tone ramps down and out while its own does, so that
-* its edges add no breakpoints of their own.
-vw_ser_tx w_ser_tx 0 pwl(0 0 1678n 0 1679n 1 1878n 1 1879n 0)
-vw_sh_tx  w_sh_tx  0 pwl(0 0 1878n 0 1879n 1 2078n 1 2079n 0)
-vw_ser_bt w_ser_bt 0 pwl(0 0 3878n 0 3879n 1 4078n 1 4079n 0)
-vw_sh_bt  w_sh_bt  0 pwl(0 0 4078n 0 4079n 1 4278n 1 4279n 0)
-vw_ser_rx w_ser_rx 0 pwl(0 0 6078n 0 6079n 1 6278n 1 6279n 0)
-vw_sh_rx  w_sh_rx  0 pwl(0 0 6278n 0 6279n 1 6478n 1 6479n 0)
-vw_source w_source 0 pwl(0 0 6478n 0 6479n 1)
+* One fixed resistor for each kind of defect and throw, switched in as the
+* previous tone ramps down and out as its own does, so that its edges add
+* no breakpoints.
+vw_ser_tx w_ser_tx 0 pwl(0 0 1680n 0 1681n 1 1880n 1 1881n 0)
+vw_sh_tx  w_sh_tx  0 pwl(0 0 1880n 0 1881n 1 2080n 1 2081n 0)
+vw_ser_bt w_ser_bt 0 pwl(0 0 3880n 0 3881n 1 4080n 1 4081n 0)
+vw_sh_bt  w_sh_bt  0 pwl(0 0 4080n 0 4081n 1 4280n 1 4281n 0)
+vw_ser_rx w_ser_rx 0 pwl(0 0 6080n 0 6081n 1 6280n 1 6281n 0)
+vw_sh_rx  w_sh_rx  0 pwl(0 0 6280n 0 6281n 1 6480n 1 6481n 0)
+vw_source w_source 0 pwl(0 0 6480n 0 6481n 1)
 bser_tx tx_src tx  i = v(tx_src, tx)  / (1m + {rser}   * v(w_ser_tx))
 bser_bt bt_src bt  i = v(bt_src, bt)  / (1m + {rser}   * v(w_ser_bt))
 bser_rx rx_src rxo i = v(rx_src, rxo) / (1m + {rserrx} * v(w_ser_rx))
