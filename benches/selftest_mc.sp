@@ -82,9 +82,10 @@ ccmp    cmp vss 5f
 * each nominal, series-lossy, then shunt-leaking. The last RX slot is
 * nominal again with its source 5 % off 50 ohm. The tone of a slot runs
 * from 52 ns to 80 ns, across the deciding edge at 75 ns. The 23 ns before
-* the decision give the detectors at least 98.5 % of the difference that
+* the decision give the detectors at least 98 % of the difference that
 * 25 ns give, at ss_hot where they are slowest, and the tones take 70 % of
-* the run's time points.
+* the run's time points. The tone must not end before 80 ns, because an end
+* at 78 ns stopped ss_hot on a TX well diode.
 vg_tx g_tx 0 pwl(0 0 1652n 0 1653n 1 1680n 1 1681n 0
 +                1852n 0 1853n 1 1880n 1 1881n 0 2052n 0 2053n 1 2080n 1 2081n 0)
 vg_bt g_bt 0 pwl(0 0 3852n 0 3853n 1 3880n 1 3881n 0
@@ -145,8 +146,9 @@ xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
 .option klu reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5
 
 .control
-* The 20 ns step limit acts only while the throws settle between cases.
-tran 1n 6.8u 0 20n
+* The 5 ns step limit acts only while the throws settle between cases. A
+* 20 ns limit stopped one mismatch sample on a TX well diode.
+tran 1n 6.8u 0 5n
 rusage time
 
 * ---- each case: loss, detector difference and verdict ----

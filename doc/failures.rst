@@ -579,6 +579,106 @@ extra loss of 3.301 dB, set by the series defect's value.
 At ss_cold the trap run had used 631 s of CPU before its end, so the 600 s
 aim is not yet met there.
 
+3.19 Self-test testbenches over the CI time
+-------------------------------------------
+
+The clean-clone sign-off run spent about 3000 s of CPU in the 24 runs of
+``selftest_mc`` and 1560 s in the four of ``selftest``, 855 s of them at
+ss_cold. One run of ``selftest_mc`` (tt, sample 1) took 115 s for 14 832
+time points. The three 1.5 us settling windows took 4800 of these points
+at the 1 ns step limit that the print step sets, and the ten tones about
+6700 at 22 points a nanosecond (9 a cycle). The rest went to the strobe
+edges and defect switches. Device loading took 73 s and the sparse
+solver's factorisation 31 s.
+
+The changes were measured one after another on this run, as the table
+shows. The last row is the present deck.
+
+=================================================  ===========  =======
+Deck                                               Time points  CPU (s)
+=================================================  ===========  =======
+Before                                             14 832       115
+KLU in place of the sparse solver                  14 832       89
+Also a 20 ns step limit                            9 229        67
+Also tones from 52 ns to 80 ns, defect switches    XPTS         XCPU
+on the tone-off ramps
+=================================================  ===========  =======
+
+KLU moved no figure by more than 0.003 dB. The step limit only acts while
+the throws settle. The tones used to start 25 ns before the deciding
+strobe and now start 23 ns before it. The table compares the detector
+differences with the clean-clone run at each corner.
+
+=========  ===================  ===================  ===================
+Corner     TX nominal (mV)      RX nominal (mV)      Smallest (mV)
+=========  ===================  ===================  ===================
+tt         47.14 to 46.92       14.48 to 14.42       11.98 to 11.89
+ss_cold    37.11 to 36.95       18.38 to 18.29       12.91 to 12.94
+ss_hot     26.86 to 26.50       7.74 to 7.59         6.03 to 5.94
+ff_hot     45.91 to 45.66       10.60 to 10.51       8.40 to 8.31
+=========  ===================  ===================  ===================
+
+Every verdict is the same. The extra losses moved by up to 0.04 dB (RX
+series at ss_hot, 3.086 dB to 3.045 dB), which is the spread that any
+change of the step sequence gives. A 5 ns step limit alone moved the RX
+shunt loss of sample 1 by 0.035 dB. Moving the tone start from 50 ns to
+55 ns moved the printed RX series loss by 0.034 dB, while the ANT
+amplitude of the same two runs, taken from waveforms interpolated onto a
+fine grid, agreed within 0.001 dB. The loss read by the integral over the
+simulator's own points, at 9 points a cycle, therefore carries about
+0.03 dB of numerical spread.
+The RX extra losses sit at the edges of the 3.0 dB to 3.3 dB rule away
+from tt, so that spread decides some of its errors there. The clean-clone
+run gave one error at ss_cold (shunt, 2.95 dB) and one at ss_hot (shunt,
+3.31 dB). The present deck gives two at ss_cold (series 3.31 dB, shunt
+2.97 dB) and none at ss_hot or ff_hot.
+
+``selftest`` keeps its timing, which the self-test protocol fixes. With
+KLU it takes the CPU times below.
+
+=========  ==========================  ==========================
+Corner     Before, CPU (s)             KLU, CPU (s)
+=========  ==========================  ==========================
+tt         272 (11 928 points)         175 (12 001 points)
+ss_cold    855                         178 (11 792 points)
+ss_hot     230                         XSH
+ff_hot     220                         XFH
+=========  ==========================  ==========================
+
+The figures stay within 0.004 dB and 0.08 mV of the sparse runs at tt
+and ss_cold, and every verdict bit is the same.
+
+The CPU times above were taken on a machine that ran six to eight other
+simulations at once, and the same deck's time varied by up to half between
+runs (47 s and 70 s for ``selftest_mc`` at tt). Time-point counts compare
+better.
+
+3.20 Runs stopped as a tone ended
+---------------------------------
+
+Tones that ended at 78 ns, 1 ns after the deciding strobe's edge, stopped
+``selftest_mc`` at ss_hot with "timestep too small" on a TX series well
+diode (the kit's isolbox) at 1.678 us, where the first tone ramps down.
+The tones end at 80 ns again, as before. ``selftest`` with KLU and a
+20 ns step limit ran at ss_cold in 155 s, but stopped at tt with the same
+message on the same diode at 1.907 us, as the first TX tone ended, so that
+bench keeps the 5 ns limit of its print step.
+
+3.21 Tolerances and tone gates that lost the verdicts
+-----------------------------------------------------
+
+With reltol at 2e-3, ``selftest_mc`` (tt, sample 1) read the TX nominal
+difference as 45.3 mV against 49.3 mV and stopped with "timestep too
+small" at vdd at 4.276 us, on the deciding edge of the BT shunt case.
+reltol stays at 1e-3.
+
+Tone gates with tanh edges in a behavioural source, which set no
+breakpoints, let a step of several ns carry the start of a tone after the
+20 ns steps between cases. The detector pair then swung by up to 230 mV
+before it recovered, and one verdict at tt and three at ss_hot were
+wrong. The gates stay piecewise linear, so that each tone starts at a
+breakpoint.
+
 4. Layout
 =========
 
