@@ -98,6 +98,8 @@ xdut ant tx bt rxo tref vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
 * circuit. The sequencer's bridges have fixed edges, so trtol is kept at 7
 * as in every other transient testbench.
 set xtrtol=7
+* The step limit stays at the 5 ns print step, because 20 ns stopped the
+* tt run on a TX well diode as the first tone ended.
 tran 5n 11.05u
 rusage time
 

@@ -599,13 +599,14 @@ Deck                                               Time points  CPU (s)
 =================================================  ===========  =======
 Before                                             14 832       115
 KLU in place of the sparse solver                  14 832       89
-Also a 20 ns step limit                            9 229        67
+Also a 5 ns step limit                             9 973        68
 Also tones from 52 ns to 80 ns, defect switches    XPTS         XCPU
 on the tone-off ramps
 =================================================  ===========  =======
 
 KLU moved no figure by more than 0.003 dB. The step limit only acts while
-the throws settle. The tones used to start 25 ns before the deciding
+the throws settle. A 20 ns limit gave 9 229 points, but it stopped a
+mismatch sample (3.20). The tones used to start 25 ns before the deciding
 strobe and now start 23 ns before it. The table compares the detector
 differences with the clean-clone run at each corner.
 
@@ -653,16 +654,24 @@ simulations at once, and the same deck's time varied by up to half between
 runs (47 s and 70 s for ``selftest_mc`` at tt). Time-point counts compare
 better.
 
-3.20 Runs stopped as a tone ended
----------------------------------
+3.20 Runs stopped on a TX well diode
+------------------------------------
 
 Tones that ended at 78 ns, 1 ns after the deciding strobe's edge, stopped
 ``selftest_mc`` at ss_hot with "timestep too small" on a TX series well
 diode (the kit's isolbox) at 1.678 us, where the first tone ramps down.
-The tones end at 80 ns again, as before. ``selftest`` with KLU and a
-20 ns step limit ran at ss_cold in 155 s, but stopped at tt with the same
-message on the same diode at 1.907 us, as the first TX tone ended, so that
-bench keeps the 5 ns limit of its print step.
+The tones end at 80 ns again, as before.
+
+With KLU and a 20 ns step limit, ``selftest_mc`` stopped with the same
+message on the same diode in sample 8 at tt, at 3.801 us on the first
+BT storing strobe, with no tone on. Sample 8 ran through both with a
+5 ns limit and with the sparse solver at 20 ns, so the stop depends on
+the step history rather than on one setting, and the bench takes the
+5 ns limit. ``selftest`` with KLU and a 20 ns limit ran at ss_cold in
+155 s, but stopped at tt on the same diode at 1.907 us as the first TX
+tone ended, so that bench keeps the 5 ns limit of its print step. The
+clean-clone run, with the sparse solver and limits of 1 ns and 5 ns,
+had no stop in its 28 runs of the two benches.
 
 3.21 Tolerances and tone gates that lost the verdicts
 -----------------------------------------------------
