@@ -77,6 +77,25 @@ vstrobe strobe_s 0 pwl(0 0
 rstrobe strobe_s strobe 100
 ccmp    cmp vss 5f
 
+* ---- breakpoints through each deciding strobe's fall ----
+* The step near a breakpoint is at most a tenth of the gap to the next
+* one, so breakpoints every 0.25 ns from the fall of each deciding strobe
+* until the comparator has precharged hold the step near 0.1 ns there.
+* Steps of 0.2 ns to 0.4 ns across the fall flipped the verdict latch of
+* a mismatch sample.
+vbreak brk 0 pwl(0 0
++ 1715n 0 1715.25n 0 1715.5n 0 1715.75n 0 1716n 0 1716.25n 0 1716.5n 0 1716.75n 0 1717n 0 1717.25n 0 1717.5n 0 1717.75n 0 1718n 0 1718.25n 0 1718.5n 0 1718.75n 0 1719n 0
++ 1915n 0 1915.25n 0 1915.5n 0 1915.75n 0 1916n 0 1916.25n 0 1916.5n 0 1916.75n 0 1917n 0 1917.25n 0 1917.5n 0 1917.75n 0 1918n 0 1918.25n 0 1918.5n 0 1918.75n 0 1919n 0
++ 2115n 0 2115.25n 0 2115.5n 0 2115.75n 0 2116n 0 2116.25n 0 2116.5n 0 2116.75n 0 2117n 0 2117.25n 0 2117.5n 0 2117.75n 0 2118n 0 2118.25n 0 2118.5n 0 2118.75n 0 2119n 0
++ 3915n 0 3915.25n 0 3915.5n 0 3915.75n 0 3916n 0 3916.25n 0 3916.5n 0 3916.75n 0 3917n 0 3917.25n 0 3917.5n 0 3917.75n 0 3918n 0 3918.25n 0 3918.5n 0 3918.75n 0 3919n 0
++ 4115n 0 4115.25n 0 4115.5n 0 4115.75n 0 4116n 0 4116.25n 0 4116.5n 0 4116.75n 0 4117n 0 4117.25n 0 4117.5n 0 4117.75n 0 4118n 0 4118.25n 0 4118.5n 0 4118.75n 0 4119n 0
++ 4315n 0 4315.25n 0 4315.5n 0 4315.75n 0 4316n 0 4316.25n 0 4316.5n 0 4316.75n 0 4317n 0 4317.25n 0 4317.5n 0 4317.75n 0 4318n 0 4318.25n 0 4318.5n 0 4318.75n 0 4319n 0
++ 6115n 0 6115.25n 0 6115.5n 0 6115.75n 0 6116n 0 6116.25n 0 6116.5n 0 6116.75n 0 6117n 0 6117.25n 0 6117.5n 0 6117.75n 0 6118n 0 6118.25n 0 6118.5n 0 6118.75n 0 6119n 0
++ 6315n 0 6315.25n 0 6315.5n 0 6315.75n 0 6316n 0 6316.25n 0 6316.5n 0 6316.75n 0 6317n 0 6317.25n 0 6317.5n 0 6317.75n 0 6318n 0 6318.25n 0 6318.5n 0 6318.75n 0 6319n 0
++ 6515n 0 6515.25n 0 6515.5n 0 6515.75n 0 6516n 0 6516.25n 0 6516.5n 0 6516.75n 0 6517n 0 6517.25n 0 6517.5n 0 6517.75n 0 6518n 0 6518.25n 0 6518.5n 0 6518.75n 0 6519n 0
++ 6715n 0 6715.25n 0 6715.5n 0 6715.75n 0 6716n 0 6716.25n 0 6716.5n 0 6716.75n 0 6717n 0 6717.25n 0 6717.5n 0 6717.75n 0 6718n 0 6718.25n 0 6718.5n 0 6718.75n 0 6719n 0)
+rbreak brk 0 1meg
+
 * ---- gated tester tones ----
 * Cases, one a slot: TX in slots 8 to 10, BT in 19 to 21, RX in 30 to 33,
 * each nominal, series-lossy, then shunt-leaking. The last RX slot is
@@ -104,16 +123,17 @@ rterm tref  vss    50
 rant  ant   vss    50
 
 * ---- emulated defects at the pins ----
-* One fixed resistor for each kind of defect and throw, switched in as the
-* previous tone ramps down and out as its own does, so that its edges add
-* no breakpoints.
-vw_ser_tx w_ser_tx 0 pwl(0 0 1680n 0 1681n 1 1880n 1 1881n 0)
-vw_sh_tx  w_sh_tx  0 pwl(0 0 1880n 0 1881n 1 2080n 1 2081n 0)
-vw_ser_bt w_ser_bt 0 pwl(0 0 3880n 0 3881n 1 4080n 1 4081n 0)
-vw_sh_bt  w_sh_bt  0 pwl(0 0 4080n 0 4081n 1 4280n 1 4281n 0)
-vw_ser_rx w_ser_rx 0 pwl(0 0 6080n 0 6081n 1 6280n 1 6281n 0)
-vw_sh_rx  w_sh_rx  0 pwl(0 0 6280n 0 6281n 1 6480n 1 6481n 0)
-vw_source w_source 0 pwl(0 0 6480n 0 6481n 1)
+* One fixed resistor for each kind of defect and throw, switched in 70 ns
+* after the previous tone and out 70 ns after its own. A defect switched
+* as the tone ramps down moves detector A while the deciding strobe is
+* still high, and the StrongARM can then flip as the strobe falls.
+vw_ser_tx w_ser_tx 0 pwl(0 0 1750n 0 1751n 1 1950n 1 1951n 0)
+vw_sh_tx  w_sh_tx  0 pwl(0 0 1950n 0 1951n 1 2150n 1 2151n 0)
+vw_ser_bt w_ser_bt 0 pwl(0 0 3950n 0 3951n 1 4150n 1 4151n 0)
+vw_sh_bt  w_sh_bt  0 pwl(0 0 4150n 0 4151n 1 4350n 1 4351n 0)
+vw_ser_rx w_ser_rx 0 pwl(0 0 6150n 0 6151n 1 6350n 1 6351n 0)
+vw_sh_rx  w_sh_rx  0 pwl(0 0 6350n 0 6351n 1 6550n 1 6551n 0)
+vw_source w_source 0 pwl(0 0 6550n 0 6551n 1)
 bser_tx tx_src tx  i = v(tx_src, tx)  / (1m + {rser}   * v(w_ser_tx))
 bser_bt bt_src bt  i = v(bt_src, bt)  / (1m + {rser}   * v(w_ser_bt))
 bser_rx rx_src rxo i = v(rx_src, rxo) / (1m + {rserrx} * v(w_ser_rx))
