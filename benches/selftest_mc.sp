@@ -124,9 +124,7 @@ rant  ant   vss    50
 
 * ---- emulated defects at the pins ----
 * One fixed resistor for each kind of defect and throw, switched in 70 ns
-* after the previous tone and out 70 ns after its own. A defect switched
-* as the tone ramps down moves detector A while the deciding strobe is
-* still high, and the StrongARM can then flip as the strobe falls.
+* after the previous tone and out 70 ns after its own.
 vw_ser_tx w_ser_tx 0 pwl(0 0 1750n 0 1751n 1 1950n 1 1951n 0)
 vw_sh_tx  w_sh_tx  0 pwl(0 0 1950n 0 1951n 1 2150n 1 2151n 0)
 vw_ser_bt w_ser_bt 0 pwl(0 0 3950n 0 3951n 1 4150n 1 4151n 0)
