@@ -77,40 +77,17 @@ vstrobe strobe_s 0 pwl(0 0
 rstrobe strobe_s strobe 100
 ccmp    cmp vss 5f
 
-* ---- breakpoints through each deciding strobe's fall ----
-* The step near a breakpoint is at most a tenth of the gap to the next
-* one, so breakpoints every 0.25 ns from the fall of each deciding strobe
-* until the comparator has precharged hold the step near 0.1 ns there.
-* Steps of 0.2 ns to 0.4 ns across the fall flipped the verdict latch of
-* a mismatch sample.
-vbreak brk 0 pwl(0 0
-+ 1715n 0 1715.25n 0 1715.5n 0 1715.75n 0 1716n 0 1716.25n 0 1716.5n 0 1716.75n 0 1717n 0 1717.25n 0 1717.5n 0 1717.75n 0 1718n 0 1718.25n 0 1718.5n 0 1718.75n 0 1719n 0
-+ 1915n 0 1915.25n 0 1915.5n 0 1915.75n 0 1916n 0 1916.25n 0 1916.5n 0 1916.75n 0 1917n 0 1917.25n 0 1917.5n 0 1917.75n 0 1918n 0 1918.25n 0 1918.5n 0 1918.75n 0 1919n 0
-+ 2115n 0 2115.25n 0 2115.5n 0 2115.75n 0 2116n 0 2116.25n 0 2116.5n 0 2116.75n 0 2117n 0 2117.25n 0 2117.5n 0 2117.75n 0 2118n 0 2118.25n 0 2118.5n 0 2118.75n 0 2119n 0
-+ 3915n 0 3915.25n 0 3915.5n 0 3915.75n 0 3916n 0 3916.25n 0 3916.5n 0 3916.75n 0 3917n 0 3917.25n 0 3917.5n 0 3917.75n 0 3918n 0 3918.25n 0 3918.5n 0 3918.75n 0 3919n 0
-+ 4115n 0 4115.25n 0 4115.5n 0 4115.75n 0 4116n 0 4116.25n 0 4116.5n 0 4116.75n 0 4117n 0 4117.25n 0 4117.5n 0 4117.75n 0 4118n 0 4118.25n 0 4118.5n 0 4118.75n 0 4119n 0
-+ 4315n 0 4315.25n 0 4315.5n 0 4315.75n 0 4316n 0 4316.25n 0 4316.5n 0 4316.75n 0 4317n 0 4317.25n 0 4317.5n 0 4317.75n 0 4318n 0 4318.25n 0 4318.5n 0 4318.75n 0 4319n 0
-+ 6115n 0 6115.25n 0 6115.5n 0 6115.75n 0 6116n 0 6116.25n 0 6116.5n 0 6116.75n 0 6117n 0 6117.25n 0 6117.5n 0 6117.75n 0 6118n 0 6118.25n 0 6118.5n 0 6118.75n 0 6119n 0
-+ 6315n 0 6315.25n 0 6315.5n 0 6315.75n 0 6316n 0 6316.25n 0 6316.5n 0 6316.75n 0 6317n 0 6317.25n 0 6317.5n 0 6317.75n 0 6318n 0 6318.25n 0 6318.5n 0 6318.75n 0 6319n 0
-+ 6515n 0 6515.25n 0 6515.5n 0 6515.75n 0 6516n 0 6516.25n 0 6516.5n 0 6516.75n 0 6517n 0 6517.25n 0 6517.5n 0 6517.75n 0 6518n 0 6518.25n 0 6518.5n 0 6518.75n 0 6519n 0
-+ 6715n 0 6715.25n 0 6715.5n 0 6715.75n 0 6716n 0 6716.25n 0 6716.5n 0 6716.75n 0 6717n 0 6717.25n 0 6717.5n 0 6717.75n 0 6718n 0 6718.25n 0 6718.5n 0 6718.75n 0 6719n 0)
-rbreak brk 0 1meg
-
 * ---- gated tester tones ----
 * Cases, one a slot: TX in slots 8 to 10, BT in 19 to 21, RX in 30 to 33,
 * each nominal, series-lossy, then shunt-leaking. The last RX slot is
 * nominal again with its source 5 % off 50 ohm. The tone of a slot runs
-* from 52 ns to 80 ns, across the deciding edge at 75 ns. The 23 ns before
-* the decision give the detectors at least 98 % of the difference that
-* 25 ns give, at ss_hot where they are slowest, and the tones take 70 % of
-* the run's time points. The tone must not end before 80 ns, because an end
-* at 78 ns stopped ss_hot on a TX well diode.
-vg_tx g_tx 0 pwl(0 0 1652n 0 1653n 1 1680n 1 1681n 0
-+                1852n 0 1853n 1 1880n 1 1881n 0 2052n 0 2053n 1 2080n 1 2081n 0)
-vg_bt g_bt 0 pwl(0 0 3852n 0 3853n 1 3880n 1 3881n 0
-+                4052n 0 4053n 1 4080n 1 4081n 0 4252n 0 4253n 1 4280n 1 4281n 0)
-vg_rx g_rx 0 pwl(0 0 6052n 0 6053n 1 6080n 1 6081n 0
-+                6252n 0 6253n 1 6280n 1 6281n 0 6452n 0 6453n 1 6480n 1 6481n 0 6652n 0 6653n 1 6680n 1 6681n 0)
+* from 50 ns to 80 ns, across the deciding edge at 75 ns.
+vg_tx g_tx 0 pwl(0 0 1650n 0 1651n 1 1680n 1 1681n 0
++                1850n 0 1851n 1 1880n 1 1881n 0 2050n 0 2051n 1 2080n 1 2081n 0)
+vg_bt g_bt 0 pwl(0 0 3850n 0 3851n 1 3880n 1 3881n 0
++                4050n 0 4051n 1 4080n 1 4081n 0 4250n 0 4251n 1 4280n 1 4281n 0)
+vg_rx g_rx 0 pwl(0 0 6050n 0 6051n 1 6080n 1 6081n 0
++                6250n 0 6251n 1 6280n 1 6281n 0 6450n 0 6451n 1 6480n 1 6481n 0 6650n 0 6651n 1 6680n 1 6681n 0)
 btx   e_tx  0 v = {emf} * v(g_tx) * sin(2*pi*{freq}*time)
 bbt   e_bt  0 v = {emf} * v(g_bt) * sin(2*pi*{freq}*time)
 brx   e_rx  0 v = {emf} * v(g_rx) * sin(2*pi*{freq}*time)
@@ -123,8 +100,8 @@ rterm tref  vss    50
 rant  ant   vss    50
 
 * ---- emulated defects at the pins ----
-* One fixed resistor for each kind of defect and throw, switched in 70 ns
-* after the previous tone and out 70 ns after its own.
+* One fixed resistor for each kind of defect and throw, switched in 50 ns
+* after the previous tone and out 50 ns after its own.
 vw_ser_tx w_ser_tx 0 pwl(0 0 1750n 0 1751n 1 1950n 1 1951n 0)
 vw_sh_tx  w_sh_tx  0 pwl(0 0 1950n 0 1951n 1 2150n 1 2151n 0)
 vw_ser_bt w_ser_bt 0 pwl(0 0 3950n 0 3951n 1 4150n 1 4151n 0)
@@ -158,15 +135,15 @@ xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
 * At 1e-13 or 1e-14 the step control hardly sees them, so trap crosses
 * strobe edges in steps of up to 1 ns, rings on a metastable StrongARM and
 * can land the verdict latch in the wrong state. abstol is 1e-11, because
-* at 1e-10 with this chgtol one sample stopped at a strobe edge. reltol
-* stays at 1e-3, because 2e-3 stopped the run at a deciding edge.
-* KLU in place of the default sparse solver, for a quarter less CPU time.
+* at 1e-10 with this chgtol one sample stopped at a strobe edge.
+* reltol 2e-3 stopped a run at a deciding edge. KLU replaces the default
+* sparse solver, for a quarter less CPU time at the same time points.
+* Step limits of 2 ns to 20 ns stopped runs on a TX well diode or flipped a
+* verdict as a deciding strobe fell, so the 1 ns of the print step stays.
 .option klu reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5
 
 .control
-* The 5 ns step limit acts only while the throws settle between cases. A
-* 20 ns limit stopped one mismatch sample on a TX well diode.
-tran 1n 6.8u 0 5n
+tran 1n 6.8u
 rusage time
 
 * ---- each case: loss, detector difference and verdict ----

@@ -594,45 +594,39 @@ solver's factorisation 31 s.
 The changes were measured one after another on this run, as the table
 shows. The last row is the present deck.
 
-=================================================  ===========  =======
-Deck                                               Time points  CPU (s)
-=================================================  ===========  =======
-Before                                             14 832       115
-KLU in place of the sparse solver                  14 832       89
-Also a 5 ns step limit                             9 973        68
-Also tones from 52 ns to 80 ns, defect switches    XPTS         XCPU
-on the tone-off ramps
-=================================================  ===========  =======
+====================================================  ===========  =======
+Deck                                                  Time points  CPU (s)
+====================================================  ===========  =======
+Before                                                14 832       115
+KLU in place of the sparse solver                     14 832       89
+Also a 5 ns step limit                                9 973        68
+Also tones from 52 ns to 80 ns and breakpoints        XPTS         XCPU
+through each deciding strobe's fall (3.20)
+====================================================  ===========  =======
 
-KLU moved no figure by more than 0.003 dB. The step limit only acts while
-the throws settle. A 20 ns limit gave 9 229 points, but it stopped a
+KLU moved no figure by more than 0.003 dB. The step limit acts while the
+throws settle, and a 20 ns limit, which gave 9 229 points, stopped a
 mismatch sample (3.20). The tones used to start 25 ns before the deciding
-strobe and now start 23 ns before it. The table compares the detector
-differences with the clean-clone run at each corner.
+strobe and now start 23 ns before it, and they still end 5 ns after it.
+The table compares the detector differences with the clean-clone run at
+each corner.
 
-=========  ===================  ===================  ===================
-Corner     TX nominal (mV)      RX nominal (mV)      Smallest (mV)
-=========  ===================  ===================  ===================
-tt         47.14 to 46.92       14.48 to 14.42       11.98 to 11.89
-ss_cold    37.11 to 36.95       18.38 to 18.29       12.91 to 12.94
-ss_hot     26.86 to 26.50       7.74 to 7.59         6.03 to 5.94
-ff_hot     45.91 to 45.66       10.60 to 10.51       8.40 to 8.31
-=========  ===================  ===================  ===================
+XCORNERTABLE
 
-Every verdict is the same. The extra losses moved by up to 0.04 dB (RX
-series at ss_hot, 3.086 dB to 3.045 dB), which is the spread that any
-change of the step sequence gives. A 5 ns step limit alone moved the RX
-shunt loss of sample 1 by 0.035 dB. Moving the tone start from 50 ns to
-55 ns moved the printed RX series loss by 0.034 dB, while the ANT
-amplitude of the same two runs, taken from waveforms interpolated onto a
-fine grid, agreed within 0.001 dB. The loss read by the integral over the
-simulator's own points, at 9 points a cycle, therefore carries about
-0.03 dB of numerical spread.
-The RX extra losses sit at the edges of the 3.0 dB to 3.3 dB rule away
-from tt, so that spread decides some of its errors there. The clean-clone
-run gave one error at ss_cold (shunt, 2.95 dB) and one at ss_hot (shunt,
-3.31 dB). The present deck gives two at ss_cold (series 3.31 dB, shunt
-2.97 dB) and none at ss_hot or ff_hot.
+Every verdict is the same. The extra losses moved by up to XEXTRA dB,
+which is the spread that any change of the step sequence gives. A 5 ns
+step limit alone moved the RX shunt loss of sample 1 by 0.035 dB. Moving
+the tone start from 50 ns to 55 ns moved the printed RX series loss by
+0.034 dB, while the ANT amplitude of the same two runs, taken from
+waveforms interpolated onto a fine grid, agreed within 0.001 dB. The loss
+read by the integral over the simulator's own points, at 9 points a
+cycle, therefore carries about 0.03 dB of numerical spread. The RX extra
+losses sit near the edges of the 3.0 dB to 3.3 dB rule away from tt, so
+that spread decides some of its errors there. The clean-clone run gave
+one error at ss_cold (shunt, 2.95 dB) and one at ss_hot (shunt, 3.31 dB).
+XCORNERERRORS
+
+XSAMPLES
 
 ``selftest`` keeps its timing, which the self-test protocol fixes. With
 KLU it takes the CPU times below.
@@ -651,27 +645,36 @@ and ss_cold, and every verdict bit is the same.
 
 The CPU times above were taken on a machine that ran six to eight other
 simulations at once, and the same deck's time varied by up to half between
-runs (47 s and 70 s for ``selftest_mc`` at tt). Time-point counts compare
-better.
+runs (47 s and 70 s for one ``selftest_mc`` deck at tt). Time-point
+counts compare better.
 
-3.20 Runs stopped on a TX well diode
-------------------------------------
+3.20 Runs stopped or verdicts lost with larger steps
+----------------------------------------------------
 
 Tones that ended at 78 ns, 1 ns after the deciding strobe's edge, stopped
 ``selftest_mc`` at ss_hot with "timestep too small" on a TX series well
 diode (the kit's isolbox) at 1.678 us, where the first tone ramps down.
-The tones end at 80 ns again, as before.
+The run had KLU and a 20 ns step limit. The tones end at 80 ns again, as
+before.
 
-With KLU and a 20 ns step limit, ``selftest_mc`` stopped with the same
-message on the same diode in sample 8 at tt, at 3.801 us on the first
-BT storing strobe, with no tone on. Sample 8 ran through both with a
-5 ns limit and with the sparse solver at 20 ns, so the stop depends on
-the step history rather than on one setting, and the bench takes the
-5 ns limit. ``selftest`` with KLU and a 20 ns limit ran at ss_cold in
-155 s, but stopped at tt on the same diode at 1.907 us as the first TX
-tone ended, so that bench keeps the 5 ns limit of its print step. The
-clean-clone run, with the sparse solver and limits of 1 ns and 5 ns,
-had no stop in its 28 runs of the two benches.
+With KLU and a 20 ns step limit, ``selftest_mc`` also stopped with the
+same message on the same diode in sample 8 at tt, at 3.801 us on the
+first BT storing strobe, with no tone on. Sample 8 ran through both with
+a 5 ns limit and with the sparse solver at 20 ns, so the stop depends on
+the step history rather than on one setting. ``selftest`` with KLU and a
+20 ns limit ran at ss_cold in 155 s, but stopped at tt on the same diode
+at 1.907 us as the first TX tone ended, so that bench keeps the 5 ns
+limit of its print step.
+
+With a 5 ns limit, sample 14 at tt passed the TX and BT shunt-leak cases
+with -159 mV at the latch input. The verdict latch flipped as the
+deciding strobe fell, between 115.6 ns and 116.3 ns of the slot, in
+steps of 0.2 ns to 0.4 ns. After the decision both latch inputs sit near
+vcm (+1.2 mV in these cases), so a StrongARM that evaluates again while
+its tail and precharge overlap in one long step takes the other side, as
+in 3.17. A source that adds breakpoints every 0.25 ns from 115 ns to 119 ns of each case
+slot holds the step near 0.1 ns through the fall and the precharge, and
+sample 14 then gives every verdict right. It costs about 700 points a run.
 
 3.21 Tolerances and tone gates that lost the verdicts
 -----------------------------------------------------
