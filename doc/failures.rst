@@ -591,90 +591,92 @@ at the 1 ns step limit that the print step sets, and the ten tones about
 edges and defect switches. Device loading took 73 s and the sparse
 solver's factorisation 31 s.
 
-The changes were measured one after another on this run, as the table
-shows. The last row is the present deck.
+The table gives the decks that were tried on sample 1 and what they gave
+on the other runs. Only KLU is kept, for the reasons in 3.20.
 
-====================================================  ===========  =======
-Deck                                                  Time points  CPU (s)
-====================================================  ===========  =======
-Before                                                14 832       115
-KLU in place of the sparse solver                     14 832       89
-Also a 5 ns step limit                                9 973        68
-Also tones from 52 ns to 80 ns and breakpoints        XPTS         XCPU
-through each deciding strobe's fall (3.20)
-====================================================  ===========  =======
+======================================  ===========  =======  ==============================
+Deck                                    Time points  CPU (s)  Other runs
+======================================  ===========  =======  ==============================
+Before                                  14 832       115      24 runs, no stop or flip
+KLU in place of the sparse solver       14 832       89       XKLU
+KLU, 20 ns step limit                   9 229        67       sample 8 and ss_hot stopped
+KLU, 5 ns step limit                    9 973        68       sample 14 flipped two verdicts
+KLU, 5 ns, tones from 52 ns, extra      10 325 [1]_           samples 5, 9 and 13 stopped
+breakpoints through the strobes' falls
+======================================  ===========  =======  ==============================
 
-KLU moved no figure by more than 0.003 dB. The step limit acts while the
-throws settle, and a 20 ns limit, which gave 9 229 points, stopped a
-mismatch sample (3.20). The tones used to start 25 ns before the deciding
-strobe and now start 23 ns before it, and they still end 5 ns after it.
-The table compares the detector differences with the clean-clone run at
-each corner.
+.. [1] Sample 14.
 
-XCORNERTABLE
+KLU moved no figure by more than 0.003 dB. With the step limit above
+1 ns the tones take most of the run, so the tone windows were measured
+too. Tones from 52 ns in place of 50 ns, still ending 5 ns after the
+deciding edge, kept the detector differences within 1.5 % at every
+corner (smallest at ss_hot 6.03 mV against 5.94 mV) and cut about
+440 points. With the present 1 ns limit that saving is 3 %, so the tones
+keep their first timing.
 
-Every verdict is the same. The extra losses moved by up to XEXTRA dB,
-which is the spread that any change of the step sequence gives. A 5 ns
-step limit alone moved the RX shunt loss of sample 1 by 0.035 dB. Moving
-the tone start from 50 ns to 55 ns moved the printed RX series loss by
-0.034 dB, while the ANT amplitude of the same two runs, taken from
-waveforms interpolated onto a fine grid, agreed within 0.001 dB. The loss
-read by the integral over the simulator's own points, at 9 points a
+The printed losses move by up to about 0.04 dB whenever the step sequence
+changes. A 5 ns step limit alone moved the RX shunt loss of sample 1 by
+0.035 dB. Moving the tone start from 50 ns to 55 ns moved the printed RX
+series loss by 0.034 dB, while the ANT amplitude of the same two runs,
+taken from waveforms interpolated onto a fine grid, agreed within
+0.001 dB. The integral over the simulator's own points, at 9 points a
 cycle, therefore carries about 0.03 dB of numerical spread. The RX extra
-losses sit near the edges of the 3.0 dB to 3.3 dB rule away from tt, so
-that spread decides some of its errors there. The clean-clone run gave
-one error at ss_cold (shunt, 2.95 dB) and one at ss_hot (shunt, 3.31 dB).
-XCORNERERRORS
+losses sit near the edges of the 3.0 dB to 3.3 dB rule away from tt (the
+clean-clone run gave 2.95 dB at ss_cold and 3.31 dB at ss_hot for the
+shunt), so that spread decides whether those corners count an error.
 
-XSAMPLES
+XMCRESULTS
 
-``selftest`` keeps its timing, which the self-test protocol fixes. With
-KLU it takes the CPU times below.
+``selftest`` keeps its timing, which the self-test protocol fixes, and
+its 5 ns step limit. With KLU it takes the CPU times below.
 
 =========  ==========================  ==========================
 Corner     Before, CPU (s)             KLU, CPU (s)
 =========  ==========================  ==========================
 tt         272 (11 928 points)         175 (12 001 points)
 ss_cold    855                         178 (11 792 points)
-ss_hot     230                         XSH
-ff_hot     220                         XFH
+ss_hot     230                         169
+ff_hot     220                         168
 =========  ==========================  ==========================
 
-The figures stay within 0.004 dB and 0.08 mV of the sparse runs at tt
-and ss_cold, and every verdict bit is the same.
+The figures stay within 0.02 dB and 0.08 mV of the sparse runs at every
+corner, and every verdict bit is the same. At ff_hot both solvers give
+the one error of the RX extra loss (2.968 dB), which the series defect's
+value sets.
 
-The CPU times above were taken on a machine that ran six to eight other
-simulations at once, and the same deck's time varied by up to half between
+The CPU times were taken on a machine that ran six to eight other
+simulations at once, and one deck's time varied by up to half between
 runs (47 s and 70 s for one ``selftest_mc`` deck at tt). Time-point
 counts compare better.
 
-3.20 Runs stopped or verdicts lost with larger steps
-----------------------------------------------------
+3.20 Runs stopped or verdicts flipped with longer steps
+-------------------------------------------------------
 
-Tones that ended at 78 ns, 1 ns after the deciding strobe's edge, stopped
-``selftest_mc`` at ss_hot with "timestep too small" on a TX series well
-diode (the kit's isolbox) at 1.678 us, where the first tone ramps down.
-The run had KLU and a 20 ns step limit. The tones end at 80 ns again, as
-before.
-
-With KLU and a 20 ns step limit, ``selftest_mc`` also stopped with the
-same message on the same diode in sample 8 at tt, at 3.801 us on the
-first BT storing strobe, with no tone on. Sample 8 ran through both with
-a 5 ns limit and with the sparse solver at 20 ns, so the stop depends on
-the step history rather than on one setting. ``selftest`` with KLU and a
-20 ns limit ran at ss_cold in 155 s, but stopped at tt on the same diode
-at 1.907 us as the first TX tone ended, so that bench keeps the 5 ns
-limit of its print step.
+With KLU and a 20 ns step limit, ``selftest_mc`` stopped with "timestep
+too small" on a TX series well diode (the kit's isolbox) in sample 8 at
+tt, at 3.801 us on the first BT storing strobe with no tone on, and at
+ss_hot at 1.678 us as the first tone ramped down (tones then ended at
+78 ns). Sample 8 ran through both with a 5 ns limit and with the sparse
+solver at 20 ns, so a stop depends on the step history rather than on one
+setting. ``selftest`` with KLU and a 20 ns limit ran at ss_cold in 155 s
+but stopped at tt on the same diode at 1.907 us as the first TX tone
+ended.
 
 With a 5 ns limit, sample 14 at tt passed the TX and BT shunt-leak cases
 with -159 mV at the latch input. The verdict latch flipped as the
 deciding strobe fell, between 115.6 ns and 116.3 ns of the slot, in
 steps of 0.2 ns to 0.4 ns. After the decision both latch inputs sit near
 vcm (+1.2 mV in these cases), so a StrongARM that evaluates again while
-its tail and precharge overlap in one long step takes the other side, as
-in 3.17. A source that adds breakpoints every 0.25 ns from 115 ns to 119 ns of each case
-slot holds the step near 0.1 ns through the fall and the precharge, and
-sample 14 then gives every verdict right. It costs about 700 points a run.
+its tail and precharge overlap within one step takes the other side, as
+in 3.17. A source that added breakpoints every 0.25 ns from 115 ns to
+119 ns of each case slot held the step near 0.1 ns there, and sample 14
+then gave every verdict right, but samples 5, 9 and 13 stopped, at a
+storing strobe's fall (vddd) or on the TX well diode. With the sparse
+solver sample 13 stopped at the same point. Both benches therefore keep
+their step limits of 1 ns and 5 ns. A robust longer step needs the
+comparator's precharge and the isolbox diodes to converge with fewer
+points, which is a change of the circuit or of its models.
 
 3.21 Tolerances and tone gates that lost the verdicts
 -----------------------------------------------------
