@@ -136,11 +136,11 @@ xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
 * strobe edges in steps of up to 1 ns, rings on a metastable StrongARM and
 * can land the verdict latch in the wrong state. abstol is 1e-11, because
 * at 1e-10 with this chgtol one sample stopped at a strobe edge.
-* reltol 2e-3 stopped a run at a deciding edge. KLU replaces the default
-* sparse solver, for a quarter less CPU time at the same time points.
-* Step limits of 2 ns to 20 ns stopped runs on a TX well diode or flipped a
-* verdict as a deciding strobe fell, so the 1 ns of the print step stays.
-.option klu reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5
+* KLU, reltol 2e-3 and step limits of 2 ns to 20 ns all ran faster, but
+* each stopped some mismatch sample on a throw well diode or flipped a
+* verdict as a deciding strobe fell, so the sparse solver and the 1 ns of
+* the print step stay.
+.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5
 
 .control
 tran 1n 6.8u

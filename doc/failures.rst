@@ -592,28 +592,30 @@ edges and defect switches. Device loading took 73 s and the sparse
 solver's factorisation 31 s.
 
 The table gives the decks that were tried on sample 1 and what they gave
-on the other runs. Only KLU is kept, for the reasons in 3.20.
+on the other runs. None of them is kept, for the reasons in 3.20.
 
 ======================================  ===========  =======  ==============================
 Deck                                    Time points  CPU (s)  Other runs
 ======================================  ===========  =======  ==============================
 Before                                  14 832       115      24 runs, no stop or flip
-KLU in place of the sparse solver       14 832       89       XKLU
+KLU in place of the sparse solver       14 832       89       sample 2 stopped
 KLU, 20 ns step limit                   9 229        67       sample 8 and ss_hot stopped
 KLU, 5 ns step limit                    9 973        68       sample 14 flipped two verdicts
-KLU, 5 ns, tones from 52 ns, extra      10 325 [1]_           samples 5, 9 and 13 stopped
-breakpoints through the strobes' falls
+KLU, 5 ns, breakpoints at the falls     10 325 [1]_           samples 5, 9 and 13 stopped
 ======================================  ===========  =======  ==============================
 
 .. [1] Sample 14.
 
-KLU moved no figure by more than 0.003 dB. With the step limit above
-1 ns the tones take most of the run, so the tone windows were measured
-too. Tones from 52 ns in place of 50 ns, still ending 5 ns after the
+The runs with a step limit had the tones from 52 ns to 80 ns (55 ns to
+78 ns in the ss_hot run). The KLU run had the first timing.
+
+On sample 1, KLU moved no figure by more than 0.003 dB. With a step
+limit above 1 ns the tones take most of the run, so the tone windows were
+measured too. Tones from 52 ns in place of 50 ns, still ending 5 ns after the
 deciding edge, kept the detector differences within 1.5 % at every
 corner (smallest at ss_hot 6.03 mV against 5.94 mV) and cut about
-440 points. With the present 1 ns limit that saving is 3 %, so the tones
-keep their first timing.
+440 points. With the 1 ns limit that saving is 3 %, so the tones keep
+their first timing.
 
 The printed losses move by up to about 0.04 dB whenever the step sequence
 changes. A 5 ns step limit alone moved the RX shunt loss of sample 1 by
@@ -626,7 +628,8 @@ losses sit near the edges of the 3.0 dB to 3.3 dB rule away from tt (the
 clean-clone run gave 2.95 dB at ss_cold and 3.31 dB at ss_hot for the
 shunt), so that spread decides whether those corners count an error.
 
-XMCRESULTS
+``selftest_mc`` therefore keeps its deck, and its 24 runs still take
+about 3000 s of CPU.
 
 ``selftest`` keeps its timing, which the self-test protocol fixes, and
 its 5 ns step limit. With KLU it takes the CPU times below.
@@ -673,10 +676,18 @@ in 3.17. A source that added breakpoints every 0.25 ns from 115 ns to
 119 ns of each case slot held the step near 0.1 ns there, and sample 14
 then gave every verdict right, but samples 5, 9 and 13 stopped, at a
 storing strobe's fall (vddd) or on the TX well diode. With the sparse
-solver sample 13 stopped at the same point. Both benches therefore keep
-their step limits of 1 ns and 5 ns. A robust longer step needs the
-comparator's precharge and the isolbox diodes to converge with fewer
-points, which is a change of the circuit or of its models.
+solver sample 13 stopped at the same point.
+
+KLU alone, with the first timing and the 1 ns limit, stopped sample 2 at
+3.840 us, on the fall of the first BT storing strobe, on a BT series well
+diode. Only the KLU runs printed "singular matrix" warnings at the
+operating point, before gmin stepping completed it. ``selftest_mc``
+therefore keeps the sparse solver and the 1 ns limit, with which its 24
+runs have not stopped. ``selftest`` keeps its 5 ns limit and takes KLU,
+with which its four corners run through. A longer step in
+``selftest_mc`` needs the comparator's precharge and the isolbox diodes
+to converge in fewer points, which is a change of the circuit or of its
+models.
 
 3.21 Tolerances and tone gates that lost the verdicts
 -----------------------------------------------------
