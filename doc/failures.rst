@@ -697,6 +697,131 @@ extra loss of 3.301 dB, set by the series defect's value.
 At ss_cold the trap run had used 631 s of CPU before its end, so the 600 s
 aim is not yet met there.
 
+3.19 Self-test testbenches over the CI time
+-------------------------------------------
+
+The clean-clone sign-off run spent about 3000 s of CPU in the 24 runs of
+``selftest_mc`` and 1560 s in the four of ``selftest``, 855 s of them at
+ss_cold. One run of ``selftest_mc`` (tt, sample 1) took 115 s for 14 832
+time points. The three 1.5 us settling windows took 4800 of these points
+at the 1 ns step limit that the print step sets, and the ten tones about
+6700 at 22 points a nanosecond (9 a cycle). The rest went to the strobe
+edges and defect switches. Device loading took 73 s and the sparse
+solver's factorisation 31 s.
+
+The table gives the decks that were tried on sample 1 and what they gave
+on the other runs. None of them is kept, for the reasons in 3.20.
+
+======================================  ===========  =======  ==============================
+Deck                                    Time points  CPU (s)  Other runs
+======================================  ===========  =======  ==============================
+Before                                  14 832       115      24 runs, no stop or flip
+KLU in place of the sparse solver       14 832       89       sample 2 stopped
+KLU, 20 ns step limit                   9 229        67       sample 8 and ss_hot stopped
+KLU, 5 ns step limit                    9 973        68       sample 14 flipped two verdicts
+KLU, 5 ns, breakpoints at the falls     10 325 [1]_           samples 5, 9 and 13 stopped
+======================================  ===========  =======  ==============================
+
+.. [1] Sample 14.
+
+The runs with a step limit had the tones from 52 ns to 80 ns (55 ns to
+78 ns in the ss_hot run). The KLU run had the first timing.
+
+On sample 1, KLU moved no figure by more than 0.003 dB. With a step
+limit above 1 ns the tones take most of the run, so the tone windows were
+measured too. Tones from 52 ns in place of 50 ns, still ending 5 ns after the
+deciding edge, kept the detector differences within 1.5 % at every
+corner (smallest at ss_hot 6.03 mV against 5.94 mV) and cut about
+440 points. With the 1 ns limit that saving is 3 %, so the tones keep
+their first timing.
+
+The printed losses move by up to about 0.04 dB whenever the step sequence
+changes. A 5 ns step limit alone moved the RX shunt loss of sample 1 by
+0.035 dB. Moving the tone start from 50 ns to 55 ns moved the printed RX
+series loss by 0.034 dB, while the ANT amplitude of the same two runs,
+taken from waveforms interpolated onto a fine grid, agreed within
+0.001 dB. The integral over the simulator's own points, at 9 points a
+cycle, therefore carries about 0.03 dB of numerical spread. The RX extra
+losses sit near the edges of the 3.0 dB to 3.3 dB rule away from tt (the
+clean-clone run gave 2.95 dB at ss_cold and 3.31 dB at ss_hot for the
+shunt), so that spread decides whether those corners count an error.
+
+``selftest_mc`` therefore keeps its deck, and its 24 runs still take
+about 3000 s of CPU.
+
+``selftest`` keeps its timing, which the self-test protocol fixes, and
+its 5 ns step limit. With KLU it takes the CPU times below.
+
+=========  ==========================  ==========================
+Corner     Before, CPU (s)             KLU, CPU (s)
+=========  ==========================  ==========================
+tt         272 (11 928 points)         175 (12 001 points)
+ss_cold    855                         178 (11 792 points)
+ss_hot     230                         169
+ff_hot     220                         168
+=========  ==========================  ==========================
+
+The figures stay within 0.02 dB and 0.08 mV of the sparse runs at every
+corner, and every verdict bit is the same. At ff_hot both solvers give
+the one error of the RX extra loss (2.968 dB), which the series defect's
+value sets.
+
+The CPU times were taken on a machine that ran six to eight other
+simulations at once, and one deck's time varied by up to half between
+runs (47 s and 70 s for one ``selftest_mc`` deck at tt). Time-point
+counts compare better.
+
+3.20 Runs stopped or verdicts flipped with longer steps
+-------------------------------------------------------
+
+With KLU and a 20 ns step limit, ``selftest_mc`` stopped with "timestep
+too small" on a TX series well diode (the kit's isolbox) in sample 8 at
+tt, at 3.801 us on the first BT storing strobe with no tone on, and at
+ss_hot at 1.678 us as the first tone ramped down (tones then ended at
+78 ns). Sample 8 ran through both with a 5 ns limit and with the sparse
+solver at 20 ns, so a stop depends on the step history rather than on one
+setting. ``selftest`` with KLU and a 20 ns limit ran at ss_cold in 155 s
+but stopped at tt on the same diode at 1.907 us as the first TX tone
+ended.
+
+With a 5 ns limit, sample 14 at tt passed the TX and BT shunt-leak cases
+with -159 mV at the latch input. The verdict latch flipped as the
+deciding strobe fell, between 115.6 ns and 116.3 ns of the slot, in
+steps of 0.2 ns to 0.4 ns. After the decision both latch inputs sit near
+vcm (+1.2 mV in these cases), so a StrongARM that evaluates again while
+its tail and precharge overlap within one step takes the other side, as
+in 3.17. A source that added breakpoints every 0.25 ns from 115 ns to
+119 ns of each case slot held the step near 0.1 ns there, and sample 14
+then gave every verdict right, but samples 5, 9 and 13 stopped, at a
+storing strobe's fall (vddd) or on the TX well diode. With the sparse
+solver sample 13 stopped at the same point.
+
+KLU alone, with the first timing and the 1 ns limit, stopped sample 2 at
+3.840 us, on the fall of the first BT storing strobe, on a BT series well
+diode. Only the KLU runs printed "singular matrix" warnings at the
+operating point, before gmin stepping completed it. ``selftest_mc``
+therefore keeps the sparse solver and the 1 ns limit, with which its 24
+runs have not stopped. ``selftest`` keeps its 5 ns limit and takes KLU,
+with which its four corners run through. A longer step in
+``selftest_mc`` needs the comparator's precharge and the isolbox diodes
+to converge in fewer points, which is a change of the circuit or of its
+models.
+
+3.21 Tolerances and tone gates that lost the verdicts
+-----------------------------------------------------
+
+With reltol at 2e-3, ``selftest_mc`` (tt, sample 1) read the TX nominal
+difference as 45.3 mV against 49.3 mV and stopped with "timestep too
+small" at vdd at 4.276 us, on the deciding edge of the BT shunt case.
+reltol stays at 1e-3.
+
+Tone gates with tanh edges in a behavioural source, which set no
+breakpoints, let a step of several ns carry the start of a tone after the
+20 ns steps between cases. The detector pair then swung by up to 230 mV
+before it recovered, and one verdict at tt and three at ss_hot were
+wrong. The gates stay piecewise linear, so that each tone starts at a
+breakpoint.
+
 4. Layout
 =========
 
