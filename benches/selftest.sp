@@ -91,7 +91,10 @@ xdut ant tx bt rxo tref vdd 0 vddd m2 m1 m0 test clk rst_n sdo nitid_throw
 * gear at this tolerance damps the tone.
 * KLU in place of the default sparse solver, because the sparse solver took
 * over three times the tt time at ss_cold on this circuit.
-.option klu reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5
+* A throw well diode's inner node, which has no capacitance, can need more
+* than the default 10 Newton iterations in a time step at ss_cold, and the
+* step then shrinks to nothing, so itl4 is 50.
+.option klu reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50
 
 .control
 * Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole

@@ -10,7 +10,7 @@ selftest_mc: tap, pads, detectors and comparator with the three throws
 .param rser   = 39.5
 .param rshunt = 51.5
 .param rserrx = 38.3
-.param rshrx  = 50.4
+.param rshrx  = 50.0
 
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/sp3t.spice
@@ -140,7 +140,10 @@ xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
 * each stopped some mismatch sample on a throw well diode or flipped a
 * verdict as a deciding strobe fell, so the sparse solver and the 1 ns of
 * the print step stay.
-.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5
+* The storing strobe fires the StrongARM from equal inputs. At the default
+* trtol of 7 trap took steps across that edge that no Newton iteration
+* could close at ss_hot and in one mismatch sample, so trtol is 3.
+.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50 trtol=3
 
 .control
 tran 1n 6.8u

@@ -441,13 +441,17 @@ block at RXO brought the spread of either defect's extra loss down to
 and 0.35 dB.
 
 The series bar is now rppd (170 ppm/K, 260 Ohm/sq within 10 %), 40 um wide
-and 2.2 um long for 16 Ohm, the block at RXO is 8.4 pF, and the rsil shunt
-bar is 40 Ohm with 3.0 pF, which keeps its loss compensation of 2.7. RXO reads
-31.1-j22.3 Ohm at tt, 30.3-j21.5 Ohm at ss_cold, 34.8-j23.7 Ohm at ss_hot
-and 31.1-j23.1 Ohm at ff_hot, and the RX loss is 9.77 dB at tt (9.68 dB to
-9.97 dB over the corners), so the RX pad and its threshold stay as they
-were. RX high gain did not move (``rx_sp`` 17.12 dB, ``rx_nf`` 4.18 dB at
-tt). The RX defects are now 38.3 Ohm (series) and 50.4 Ohm (shunt).
+and 2.2 um long for 16 Ohm, and the block at RXO is 8.4 pF. With the shunt
+bar still all rsil (40 Ohm with 3.0 pF), the transient testbenches found
+the RX shunt leak at 2.98 dB to 2.99 dB on mismatch samples at ss_cold, so
+the shunt bar is now half rsil (11 um) and half rppd (20 um by 1.3 um), with
+a 3.0 pF MIM. It keeps half of its loss compensation of 2.7. RXO reads
+31-j23 Ohm at tt, 31-j22 Ohm at ss_cold, 34-j24 Ohm at ss_hot and 31-j23 Ohm
+at ff_hot (small-signal scratch copy), and the RX loss is 9.77 dB at tt
+(9.72 dB to 10.20 dB over the corners), so the RX pad and its threshold stay
+as they were. RX high gain reads 17.12 dB and 4.21 dB of noise figure at tt
+(``rx_sp``, ``rx_nf``, with the well capacitors of 4.11). The RX defects are now 38.3 Ohm (series) and 50.0 Ohm
+(shunt).
 
 3. Control and self-test
 ========================
@@ -1060,26 +1064,32 @@ Note that the gain of the 31 dBm step has not settled by the end of its
 200 cycles. At tt a 50-cycle window ending 100 cycles after the ramp reads
 -1.977 dB and one ending at the step's end -2.029 dB. The steps up to
 25 dBm settle within 50 cycles.
-4.12 Well diodes stalled and slowed the cold transients
--------------------------------------------------------
+4.12 Self-test runs stopped at strobe edges and well diodes
+------------------------------------------------------------
 
 After the bypass change of 2.8, ``selftest`` at ss_cold stopped at 2.12 us,
 where the sequencer turns the TX throw off, with "timestep too small" on the
 inner diode of the TX throw's first isolated well
 (``xdut.xsw.xdtx_series1``), and ``gmin=1e-11`` stopped at the same point.
 The kit's well diode has 500 kOhm in series with a junction of 1.5e-19 A and
-no capacitance at the node between them, so at -40 C that node is held by
-almost nothing.
+no capacitance at the node between them. A saved run up to the stop showed
+every node of that throw quiet (well at 0 V, nBuLay at 3.0 V), so the stop
+is numerical, not a junction in conduction.
 
-Every deck of the models configuration now runs with ``rshunt=1e12``, a
-1 Tohm path from each node to ground, 3 pA at 3 V. ``selftest`` at ss_cold
-then completes in 185 s with no error. At tt, with and without it, the
-nominal losses agree within 0.002 dB, the defect losses within 0.017 dB and
-the detector differences within 0.04 mV (176 s against 272 s of CPU).
-The option also removed the fourfold slowdown of 1.11: ``frontend`` at
-ss_cold completes in 231 s (1217 s in the clean-clone run) with the same TX
-and BT gains (-1.819 dB and -1.820 dB) and RX gain within 0.01 dB, and
-``switching`` at ss_cold in 498 s (2340 s). The two testbenches of 1.11
-keep their pivot floor as well.
-The start-up testbench still starts at tt and its planted fault still gives
-no start-up time.
+``rshunt=1e12`` on every deck completed that run in 185 s and also removed
+the fourfold slowdown of 1.11 (``frontend`` at ss_cold 231 s, ``switching``
+498 s), with the nominal losses at tt within 0.002 dB of the runs without
+it. It then stopped other runs, ``selftest_mc`` at ss_hot at 4.2007 us and
+``selftest`` at ff_hot at 2.116 us, so it was taken out again. The two
+self-test testbenches now allow 50 Newton iterations a time step
+(``itl4=50``), which carries ``selftest`` through at every corner.
+
+``selftest_mc`` at ss_hot, and one mismatch sample at 6.6007 us, still
+stopped 0.7 ns into a storing strobe's edge, where the StrongARM fires from
+equal inputs, naming the vddd or vdd node or the same well diode. That stop
+stayed with rshunt at 1e12 or off, ``itl4=200``, ``gmin=1e-11`` and a 4.5 pF
+decoupling MIM on the comparator's supply. Tighter truncation control
+completed it: trtol of 1, 2 and 3 took 201 s, 156 s and 134 s at ss_hot,
+with RX extra losses within 0.02 dB of one another. ``selftest_mc`` runs at
+trtol 3. The decoupling MIM stays in the self-test block, because the
+StrongARM's strobe current would otherwise come through the vddd pin.

@@ -17,4 +17,9 @@ cwire_b peakb vss 10f
 * ---- verdict ----
 xcmp peaka peakb strobe cmp vddd vss cmp_sa
 
+* ---- comparator supply decoupling ----
+* The StrongARM draws its strobe current edge from here rather than through
+* the vddd pin's bond wire and the supply's own resistance.
+xdecap vddd vss cap_cmim w=55e-6 l=55e-6 m=1
+
 .ends selftest

@@ -92,16 +92,21 @@ C {capa.sym} 260 660 0 0 {name=C6 value=20f m=1}
 C {lab_pin.sym} 260 630 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 260 690 0 1 {name=l46 lab=vss}
 T {wire estimate} 300 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 520 660 0 0 {name=R11 w=4e-6 l=22e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} 520 660 0 0 {name=R11 w=4e-6 l=11e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 520 630 0 1 {name=l47 lab=p2}
-C {lab_pin.sym} 520 690 0 1 {name=l48 lab=p5}
-T {RP, 40 ohm shunt arm, sets the loss} 560 705 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 690 0 1 {name=l48 lab=p6}
+T {RP, rsil half of the 40 ohm shunt arm} 560 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 660 0 0 {name=C7 w=45e-6 l=45e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 780 630 0 1 {name=l49 lab=p5}
 C {lab_pin.sym} 780 690 0 1 {name=l50 lab=vss}
 T {3.0 pF, keeps the channel at bypb at DC} 820 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 660 0 0 {name=R12 w=20e-6 l=1.3e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 1040 630 0 1 {name=l51 lab=p6}
+C {lab_pin.sym} 1040 690 0 1 {name=l52 lab=p5}
+T {RP, rppd half, steady over temperature} 1080 705 0 0 0.2 0.2 {}
 T {RS sets the impedance at RXO, so it is rppd (170 ppm/K), because an
 rsil arm moves RXO by a third between -40 C and 85 C and with it the
-loss that a fixed defect adds. RP stays rsil and sits on the shunt side
-of the loss minimum, so hot, higher-ohm rsil lowers the loss about as
-much as the switches' and the RX throw's on-resistance raise it.} 0 800 0 0 0.2 0.2 {}
+loss that a fixed defect adds. RP sits on the shunt side of the loss
+minimum, so hot, higher-ohm rsil lowers the loss about as much as the
+switches' and the RX throw's on-resistance raise it. Half of RP is rppd,
+which halves what RP moves RXO.} 0 800 0 0 0.2 0.2 {}

@@ -264,7 +264,9 @@ list. In short:
 Architecture deviations: the RX throw sits in `rx_chain` rather than in
 `sp3t`, which joins the TX and BT throws at ANT together with a 3.5 nH shunt
 inductor (Q of 10, outside the drawn core) that tunes out the off throws'
-capacitance. Each mode is given 1.2 us before its first tone in
+capacitance. The bypass's series bar is rppd rather than rsil, because it
+sets the impedance at RXO, which must stay put over temperature for the RX
+self-test step (doc/failures.rst, 2.8). Each mode is given 1.2 us before its first tone in
 `frontend`, and the worst mode change settles within 0.1 dB in under 1 us
 (`switching`).
 
