@@ -140,10 +140,10 @@ xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
 * each stopped some mismatch sample on a throw well diode or flipped a
 * verdict as a deciding strobe fell, so the sparse solver and the 1 ns of
 * the print step stay.
-* The storing strobe fires the StrongARM from equal inputs. At the default
-* trtol of 7 trap took steps across that edge that no Newton iteration
-* could close at ss_hot and in one mismatch sample, so trtol is 3.
-.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50 trtol=3
+* Runs stopped a fraction of a nanosecond into a strobe edge, where the
+* StrongARM switches, at the default trtol of 7 (ss_hot, one mismatch
+* sample) and at 3 (ss_cold, another sample), so trtol is 2.
+.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50 trtol=2
 
 .control
 tran 1n 6.8u

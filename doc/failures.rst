@@ -1090,6 +1090,17 @@ equal inputs, naming the vddd or vdd node or the same well diode. That stop
 stayed with rshunt at 1e12 or off, ``itl4=200``, ``gmin=1e-11`` and a 4.5 pF
 decoupling MIM on the comparator's supply. Tighter truncation control
 completed it: trtol of 1, 2 and 3 took 201 s, 156 s and 134 s at ss_hot,
-with RX extra losses within 0.02 dB of one another. ``selftest_mc`` runs at
-trtol 3. The decoupling MIM stays in the self-test block, because the
-StrongARM's strobe current would otherwise come through the vddd pin.
+with RX extra losses within 0.02 dB of one another. At trtol 3, ss_cold
+stopped at 6.3157 us, 0.7 ns into a deciding strobe's falling edge, on the
+nBuLay diode of an RX well, whose nodes a saved run showed quiet, and one
+mismatch sample stopped at 1.716 us. Gear completed tt, ss_cold and ss_hot
+but damped the RX loss by 0.45 dB (10.23 dB against 9.77 dB at tt). Trtol 2
+completed ss_cold in 309 s and trtol 1 in 395 s, with RX extra losses
+within 0.005 dB of each other, so ``selftest_mc`` runs at trtol 2, at about
+twice its former CPU time.
+
+Every stop fell within a nanosecond of a strobe edge, where the StrongARM
+switches. The cause, in the comparator's switching or in the well diodes'
+model, is not found, so a change to the circuit or to a defect value can
+stop a run again. The decoupling MIM stays in the self-test block, because
+the StrongARM's strobe current would otherwise come through the vddd pin.
