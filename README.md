@@ -254,21 +254,22 @@ the self-test takes its reference from `tref`. What is not met or not built
 stands in `signoff/pending`, each row with its reason, and CI prints that
 list. In short:
 
-- The compression run at tt stops in the 31 dBm ramp (doc/failures.rst,
-  4.10), which voids tx_p1db and the two stress rows there.
-- At ff_hot the RX series defect of the self-test costs 2.97 dB, below the
-  3.0 dB that the testbench's own rule asks, although every verdict is right.
+- The self-test mismatch testbench passes every run, but its runs stopped
+  near strobe edges at every integration setting but the one in use, and
+  the cause is not found (doc/failures.rst, 4.12).
+- CI_TIME_LINE
 - The Python model, the sequencer's bench, reset test and flow, and their
   planted faults are not built.
 
 Architecture deviations: the RX throw sits in `rx_chain` rather than in
 `sp3t`, which joins the TX and BT throws at ANT together with a 3.5 nH shunt
 inductor (Q of 10, outside the drawn core) that tunes out the off throws'
-capacitance. The bypass's series bar is rppd rather than rsil, because it
-sets the impedance at RXO, which must stay put over temperature for the RX
-self-test step (doc/failures.rst, 2.8). Each mode is given 1.2 us before its first tone in
-`frontend`, and the worst mode change settles within 0.1 dB in under 1 us
-(`switching`).
+capacitance. The bypass's series bar and half of its shunt bar are rppd
+rather than rsil, because they set the impedance at RXO, which must stay
+put over temperature for the RX self-test step (doc/failures.rst, 2.8).
+The self-test block carries a 4.5 pF MIM on vddd for the comparator. Each
+mode is given 1.2 us before its first tone in `frontend`, and the worst
+mode change settles within 0.1 dB in under 1 us (`switching`).
 
 ## 6. Use
 
