@@ -450,8 +450,16 @@ a 3.0 pF MIM. It keeps half of its loss compensation of 2.7. RXO reads
 at ff_hot (small-signal scratch copy), and the RX loss is 9.77 dB at tt
 (9.72 dB to 10.20 dB over the corners), so the RX pad and its threshold stay
 as they were. RX high gain reads 17.12 dB and 4.21 dB of noise figure at tt
-(``rx_sp``, ``rx_nf``, with the well capacitors of 4.11). The RX defects are now 38.3 Ohm (series) and 50.0 Ohm
-(shunt).
+(``rx_sp``, ``rx_nf``, with the well capacitors of 4.11). The RX defects
+are now 38.3 Ohm (series) and 50.0 Ohm (shunt).
+
+The larger block at RXO slowed the RX modes at ss_hot: the sign-off run of
+that state gave a switching time of 1.13 us (RX high gain; RX bypass
+0.50 us), against 0.92 us with the former bypass. The bypass's channel
+nodes, which carry both 8.4 pF blocks, charge from bypb through R6. Runs of
+``switching`` at ss_hot: R5 at 1 kOhm alone 1.14 us, a 3.7 pF block 0.99 us,
+R6 at 1 kOhm 0.78 us (R6 and R5 0.78 us, R4, R5 and R6 0.75 us). R6 is now
+1 kOhm.
 
 3. Control and self-test
 ========================

@@ -50,10 +50,10 @@ T {channel bias across the switch} 300 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 520 220 0 0 {name=R5 w=0.5e-6 l=363.0e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 520 190 0 1 {name=l21 lab=p3}
 C {lab_pin.sym} 520 250 0 1 {name=l22 lab=p4}
-C {sg13g2_pr/rsil.sym} 780 220 0 0 {name=R6 w=0.5e-6 l=363.0e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} 780 220 0 0 {name=R6 w=0.5e-6 l=77e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 780 190 0 1 {name=l23 lab=bypb}
 C {lab_pin.sym} 780 250 0 1 {name=l24 lab=p2}
-T {channel set to bypb} 820 265 0 0 0.2 0.2 {}
+T {channel set to bypb, 1 kohm charges the 8.4 pF blocks within the switching time} 820 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1040 220 0 0 {name=R7 w=0.5e-6 l=727.3e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1040 190 0 1 {name=l25 lab=body1}
 C {lab_pin.sym} 1040 250 0 1 {name=l26 lab=vss}
