@@ -459,7 +459,8 @@ that state gave a switching time of 1.13 us (RX high gain; RX bypass
 nodes, which carry both 8.4 pF blocks, charge from bypb through R6. Runs of
 ``switching`` at ss_hot: R5 at 1 kOhm alone 1.14 us, a 3.7 pF block 0.99 us,
 R6 at 1 kOhm 0.78 us (R6 and R5 0.78 us, R4, R5 and R6 0.75 us). R6 is now
-1 kOhm.
+1 kOhm. The bypass then reads -9.91 dB at tt and -10.31 dB at ss_hot in
+``frontend``, and RX high gain 17.12 dB at tt (clean-clone sign-off run).
 
 3. Control and self-test
 ========================
@@ -1106,6 +1107,10 @@ but damped the RX loss by 0.45 dB (10.23 dB against 9.77 dB at tt). Trtol 2
 completed ss_cold in 309 s and trtol 1 in 395 s, with RX extra losses
 within 0.005 dB of each other, so ``selftest_mc`` runs at trtol 2, at about
 twice its former CPU time.
+
+After the bypass's channel feed went to 1 kOhm (2.8), mismatch sample 4
+at tt stopped the same way at 6.4008 us (node vdd) in the clean-clone
+sign-off run, while the other 19 samples and every corner ran through.
 
 Every stop fell within a nanosecond of a strobe edge, where the StrongARM
 switches. The cause, in the comparator's switching or in the well diodes'
