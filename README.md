@@ -237,13 +237,13 @@ at slow transistors with best-case passives, 1.98 dB against the limit of
 
 ### 4.4 Run time
 
-The clean-clone run of section 4.1 took WALL of wall time on 8 cores
-and CPUMIN CPU minutes (user and system time of `.ci/run` as a whole),
+The clean-clone run of section 4.1 took 17 minutes 46 seconds of wall time on 8 cores
+and 120 CPU minutes (user and system time of `.ci/run` as a whole),
 within the aims of 30 minutes and 160 CPU minutes, so a 2-core machine
 should finish within CI's 120 minutes. The 24 runs of `selftest_mc` take
-about half of it, at trtol 2 (doc/failures.rst, 4.12), then `switching`,
-`frontend`, `tx_p1db` and `selftest`; the AC, S-parameter and noise
-testbenches take under 2 minutes each.
+3585 s of it, at trtol 2 (doc/failures.rst, 4.12), `switching` 1257 s,
+`tx_p1db` 736 s, `frontend` 704 s and `selftest` 474 s. The AC,
+S-parameter and noise testbenches take under 2 minutes each.
 
 ## 5. Status
 
