@@ -63,17 +63,39 @@ rps2    ps2_s    ps2    1k
 * ---- strobes ----
 * Each case slot carries a storing strobe at its start and a deciding one
 * 75 ns later, from a 100 ohm logic driver. Slots without a case have none.
-vstrobe strobe_s 0 pwl(0 0
-+ 1600n 0 1602n {vddd} 1640n {vddd} 1642n 0 1675n 0 1677n {vddd} 1715n {vddd} 1717n 0
-+ 1800n 0 1802n {vddd} 1840n {vddd} 1842n 0 1875n 0 1877n {vddd} 1915n {vddd} 1917n 0
-+ 2000n 0 2002n {vddd} 2040n {vddd} 2042n 0 2075n 0 2077n {vddd} 2115n {vddd} 2117n 0
-+ 3800n 0 3802n {vddd} 3840n {vddd} 3842n 0 3875n 0 3877n {vddd} 3915n {vddd} 3917n 0
-+ 4000n 0 4002n {vddd} 4040n {vddd} 4042n 0 4075n 0 4077n {vddd} 4115n {vddd} 4117n 0
-+ 4200n 0 4202n {vddd} 4240n {vddd} 4242n 0 4275n 0 4277n {vddd} 4315n {vddd} 4317n 0
-+ 6000n 0 6002n {vddd} 6040n {vddd} 6042n 0 6075n 0 6077n {vddd} 6115n {vddd} 6117n 0
-+ 6200n 0 6202n {vddd} 6240n {vddd} 6242n 0 6275n 0 6277n {vddd} 6315n {vddd} 6317n 0
-+ 6400n 0 6402n {vddd} 6440n {vddd} 6442n 0 6475n 0 6477n {vddd} 6515n {vddd} 6517n 0
-+ 6600n 0 6602n {vddd} 6640n {vddd} 6642n 0 6675n 0 6677n {vddd} 6715n {vddd} 6717n 0)
+* A slot is one source; the ten slots' sources sit in series and each is
+* 0 V outside its slot. Every 2 ns edge is the same straight ramp written
+* in eight 0.25 ns pieces, with four flat points after it, so that ngspice
+* takes a time point at least every 0.25 ns from the start of an edge to
+* 3 ns after it, while the comparator's clock inverters switch and the
+* StrongARM regenerates. A step across the whole switching of those
+* inverters gave a Newton iterate of NaN (failure notes, self-test runs
+* stopped at strobe edges).
+.subckt strobe_slot p n t0=0
+vslot p n pwl(0 0
++ {t0+0e-9} 0 {t0+0.25e-9} {0.125*vddd} {t0+0.5e-9} {0.25*vddd} {t0+0.75e-9} {0.375*vddd}
++ {t0+1e-9} {0.5*vddd} {t0+1.25e-9} {0.625*vddd} {t0+1.5e-9} {0.75*vddd} {t0+1.75e-9} {0.875*vddd}
++ {t0+2e-9} {vddd} {t0+2.25e-9} {vddd} {t0+2.5e-9} {vddd} {t0+2.75e-9} {vddd} {t0+3e-9} {vddd}
++ {t0+40e-9} {vddd} {t0+40.25e-9} {0.875*vddd} {t0+40.5e-9} {0.75*vddd} {t0+40.75e-9} {0.625*vddd}
++ {t0+41e-9} {0.5*vddd} {t0+41.25e-9} {0.375*vddd} {t0+41.5e-9} {0.25*vddd} {t0+41.75e-9} {0.125*vddd}
++ {t0+42e-9} 0 {t0+42.25e-9} 0 {t0+42.5e-9} 0 {t0+42.75e-9} 0 {t0+43e-9} 0
++ {t0+75e-9} 0 {t0+75.25e-9} {0.125*vddd} {t0+75.5e-9} {0.25*vddd} {t0+75.75e-9} {0.375*vddd}
++ {t0+76e-9} {0.5*vddd} {t0+76.25e-9} {0.625*vddd} {t0+76.5e-9} {0.75*vddd} {t0+76.75e-9} {0.875*vddd}
++ {t0+77e-9} {vddd} {t0+77.25e-9} {vddd} {t0+77.5e-9} {vddd} {t0+77.75e-9} {vddd} {t0+78e-9} {vddd}
++ {t0+115e-9} {vddd} {t0+115.25e-9} {0.875*vddd} {t0+115.5e-9} {0.75*vddd} {t0+115.75e-9} {0.625*vddd}
++ {t0+116e-9} {0.5*vddd} {t0+116.25e-9} {0.375*vddd} {t0+116.5e-9} {0.25*vddd} {t0+116.75e-9} {0.125*vddd}
++ {t0+117e-9} 0 {t0+117.25e-9} 0 {t0+117.5e-9} 0 {t0+117.75e-9} 0 {t0+118e-9} 0)
+.ends strobe_slot
+xslot1  strobe_s sl1 strobe_slot t0=1600n
+xslot2  sl1      sl2 strobe_slot t0=1800n
+xslot3  sl2      sl3 strobe_slot t0=2000n
+xslot4  sl3      sl4 strobe_slot t0=3800n
+xslot5  sl4      sl5 strobe_slot t0=4000n
+xslot6  sl5      sl6 strobe_slot t0=4200n
+xslot7  sl6      sl7 strobe_slot t0=6000n
+xslot8  sl7      sl8 strobe_slot t0=6200n
+xslot9  sl8      sl9 strobe_slot t0=6400n
+xslot10 sl9      0   strobe_slot t0=6600n
 rstrobe strobe_s strobe 100
 ccmp    cmp vss 5f
 
@@ -141,9 +163,9 @@ xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
 * verdict as a deciding strobe fell, so the sparse solver and the 1 ns of
 * the print step stay.
 * Runs stopped a fraction of a nanosecond into a strobe edge, where the
-* StrongARM switches, at the default trtol of 7 (ss_hot, one mismatch
-* sample) and at 3 (ss_cold, another sample), so trtol is 2.
-.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50 trtol=2
+* StrongARM switches, at trtol 7, 3 and 2, until the strobe edges were
+* written in 0.25 ns pieces (strobes, above); trtol is back at its default.
+.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50
 
 .control
 tran 1n 6.8u

@@ -1112,8 +1112,30 @@ After the bypass's channel feed went to 1 kOhm (2.8), mismatch sample 4
 at tt stopped the same way at 6.4008 us (node vdd) in the clean-clone
 sign-off run, while the other 19 samples and every corner ran through.
 
-Every stop fell within a nanosecond of a strobe edge, where the StrongARM
-switches. The cause, in the comparator's switching or in the well diodes'
-model, is not found, so a change to the circuit or to a defect value can
-stop a run again. The decoupling MIM stays in the self-test block, because
-the StrongARM's strobe current would otherwise come through the vddd pin.
+Cause. The run of sample 4 was repeated from its own deck with every node
+saved from 6.399 us and with ngspice's debug flag set. The stop cut the
+step to 1.25e-21 s, and at that step every node with capacitance is held,
+and vdd is held besides by its 0.2 Ohm supply resistor, so no true
+non-convergence can name vdd; the debug flag reports the solution as NaN,
+on vdd because it is the first node that no source fixes. The same deck's
+operating point gives NaN iterates too, before gmin stepping finds it, and
+so does the comparator alone, where removing almost any one of its devices
+clears them: the NaN comes from a Newton iterate that overshoots, not from
+one faulty device. The kit's PSP model, compiled for OSDI, has no voltage
+limiting ($limit), so nothing bounds such an iterate. The saved steps
+before the stop were 0.07, 0.14, 0.27 and 0.31 ns, with the strobe at
+0.47 V and the first clock inverter just starting to switch: the step that
+failed spanned the switching of the comparator's clock inverters, and no
+smaller step recovered from it.
+
+Fix. Every strobe edge of ``selftest_mc`` is written as the same 2 ns ramp
+in eight 0.25 ns pieces, with four flat points after it, so that ngspice
+takes a time point at least every 0.25 ns from the start of an edge to
+3 ns after it. The stimulus is unchanged. With this, sample 4 runs through
+with 0 errors, and trtol is back at its default of 7: at tt, on the 20
+samples and at the three other corners every run completes with 0 errors
+(``signoff sim`` at tt, and the corners' decks run alone). Twenty-one runs
+at tt, seven at a time, took 273 s each on average, against 258 s at
+trtol 2 without the pieces and 323 s at trtol 2 with them. The decoupling MIM stays in the self-test
+block, because the StrongARM's strobe current would otherwise come through
+the vddd pin.

@@ -183,10 +183,11 @@ centre of their band.
 The self-test differences at tt are 46.0 mV (TX and BT nominal), 13.8 mV
 (RX nominal), -45.5 mV (TX shunt leak), -47.6 mV (BT series) and -15.4 mV
 (RX series), with extra losses of 3.11 dB, 3.19 dB and 3.13 dB. In
-`selftest_mc` every verdict is right at every corner and in 19 of the 20
-mismatch samples. Sample 4 stops with "timestep too small" 0.8 ns into a
-strobe edge, so the locked mismatch row has no value and stands in
-`signoff/pending` (doc/failures.rst, 4.12).
+`selftest_mc` every verdict is right at every corner and in all 20
+mismatch samples. Its strobe edges are written in 0.25 ns pieces of the
+same ramp, so that no time step spans the switching of the comparator's
+clock inverters, where a step had given a NaN Newton iterate and stopped
+a sample (design failures, 4.12).
 
 ### 4.2 Drawn throw
 
@@ -201,7 +202,7 @@ whole-circuit testbenches simulate a merged extraction
 rows are joined and the couplings under 1 fF are folded to vss. The merged
 netlist with every coupling kept reads 1.83 dB of TX loss at tt and the
 folded one 1.79 dB, so the extracted TX loss figures are about 0.04 dB
-optimistic (doc/failures.rst, 4.7 and 4.8).
+optimistic (design failures, 4.7 and 4.8).
 
 ### 4.3 Crossings of the ranges
 
@@ -214,7 +215,7 @@ and 3.0 V with best-case passives (x_ss_bcs), and fast transistors at
 -40 °C and 3.6 V with worst-case passives (x_ff_wcs). The runs were made on
 commit ccd2566 (run folders build/crossings/spec/BENCH/CORNER), with the
 throw simulated from its merged extraction, before the bypass's channel
-feed went to 1 kOhm (doc/failures.rst, 2.8), so they were not repeated on
+feed went to 1 kOhm (design failures, 2.8), so they were not repeated on
 the circuit of section 4.1. The table gives every result.
 
 | Testbench | Figure | x_ss_cold_3v0 | x_ff_hot_3v0 | x_ss_bcs | x_ff_wcs |
@@ -241,7 +242,7 @@ The clean-clone run of section 4.1 took 17 minutes 46 seconds of wall time on 8 
 and 120 CPU minutes (user and system time of `.ci/run` as a whole),
 within the aims of 30 minutes and 160 CPU minutes, so a 2-core machine
 should finish within CI's 120 minutes. The 24 runs of `selftest_mc` take
-3585 s of it, at trtol 2 (doc/failures.rst, 4.12), `switching` 1257 s,
+3585 s of it, at trtol 2 (design failures, 4.12), `switching` 1257 s,
 `tx_p1db` 736 s, `frontend` 704 s and `selftest` 474 s. The AC,
 S-parameter and noise testbenches take under 2 minutes each.
 
@@ -252,11 +253,6 @@ the self-test takes its reference from `tref`. What is not met or not built
 stands in `signoff/pending`, each row with its reason, and CI prints that
 list. In short:
 
-- One of the 20 mismatch samples of `selftest_mc` stops with "timestep too
-  small" 0.8 ns into a strobe edge, so the locked mismatch row has no value.
-  Such stops met every integration setting tried at some corner or sample,
-  and their cause, in the comparator's switching or the well diodes' model,
-  is not found (doc/failures.rst, 4.12).
 - The Python model, the sequencer's bench, reset test and flow, and their
   planted faults are not built.
 
@@ -265,7 +261,7 @@ Architecture deviations: the RX throw sits in `rx_chain` rather than in
 inductor (Q of 10, outside the drawn core) that tunes out the off throws'
 capacitance. The bypass's series bar and half of its shunt bar are rppd
 rather than rsil, because they set the impedance at RXO, which must stay
-put over temperature for the RX self-test step (doc/failures.rst, 2.8).
+put over temperature for the RX self-test step (design failures, 2.8).
 The self-test block carries a 4.5 pF MIM on vddd for the comparator. Each
 mode is given 1.2 us before its first tone in `frontend`, and the worst
 mode change settles within 0.1 dB in under 1 us (`switching`).
