@@ -161,7 +161,10 @@ xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
 * KLU, reltol 2e-3 and step limits of 2 ns to 20 ns all ran faster, but
 * each stopped some mismatch sample on a throw well diode or flipped a
 * verdict as a deciding strobe fell, so the sparse solver and the 1 ns of
-* the print step stay.
+* the print step stay. With the strobe edges in pieces (strobes, above),
+* KLU ran in about half the time, but two of the 20 mismatch samples
+* stopped 3 ns after a storing strobe's falling edge, and stopped there
+* again with the pieces run on to 7 ns after each edge.
 * Runs stopped a fraction of a nanosecond into a strobe edge, where the
 * StrongARM switches, at trtol 7, 3 and 2, until the strobe edges were
 * written in 0.25 ns pieces (strobes, above); trtol is back at its default.
