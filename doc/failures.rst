@@ -835,6 +835,27 @@ before it recovered, and one verdict at tt and three at ss_hot were
 wrong. The gates stay piecewise linear, so that each tone starts at a
 breakpoint.
 
+3.22 CI over its time on a slower machine
+-----------------------------------------
+
+The clean-clone run of commit 9dea035 took 31 minutes 48 seconds of wall
+time and 203 CPU minutes, against 17 minutes 46 seconds and 120 CPU
+minutes for commit 184fb40, on another machine. The testbenches that did
+not change between the two took 1.9 to 2.2 times their CPU time (``truth``
+271 s against 121 s, ``frontend`` 1418 s against 704 s, ``switching``
+2352 s against 1257 s, ``tx_p1db`` 1434 s against 736 s), and one run of
+``truth`` at tt alone on an idle machine took 59 s, so the machine runs the
+same work at about half the speed. ``selftest_mc`` took 5365 s against
+3585 s, 1.5 times, because its strobe edges now run at the default trtol
+(4.12). In both runs sign-off started the runs of ``switching`` last, and
+in this one its four runs of about 10 minutes each ran alone on four
+cores for the last 7 minutes of the simulations. Solver changes
+gave little: KLU took ``switching`` at tt from 700 s to 634 s, where
+device loading is 525 s of the 700 s, stopped two ``selftest_mc`` samples
+(4.12) and found no operating point in ``frontend``. Both aims stay
+unmet on this machine; the largest share left is the 1 ns step limit
+of the settling windows in ``selftest_mc`` (3.19).
+
 4. Layout
 =========
 
@@ -1136,6 +1157,11 @@ with 0 errors, and trtol is back at its default of 7: at tt, on the 20
 samples and at the three other corners every run completes with 0 errors
 (``signoff sim`` at tt, and the corners' decks run alone). Twenty-one runs
 at tt, seven at a time, took 273 s each on average, against 258 s at
-trtol 2 without the pieces and 323 s at trtol 2 with them. The decoupling MIM stays in the self-test
+trtol 2 without the pieces and 323 s at trtol 2 with them. KLU took the
+same time points in about half the time (119 s against 215 s for the
+nominal run alone), but two of the 20 mismatch samples stopped 3 ns after
+the storing strobe's falling edge at 3.843 us, on a BT well diode, and
+stopped there again with the pieces run on to 7 ns after each edge, so the
+testbench keeps the sparse solver. The decoupling MIM stays in the self-test
 block, because the StrongARM's strobe current would otherwise come through
 the vddd pin.

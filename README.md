@@ -135,7 +135,7 @@ field where the bench clock does not run.
 ### 4.1 Sign-off figures
 
 The figures below come from one whole sign-off run on a clean clone of
-commit 184fb40 (`.ci/run`, which runs `signoff run signoff/nitid_throw.toml` and
+commit 9dea035 (`.ci/run`, which runs `signoff run signoff/nitid_throw.toml` and
 `signoff run signoff/sw_throw.toml`), with the kit's corner models. Its run
 folders are build/signoff/nitid_throw/spec/BENCH/CORNER. The TX and BT throw
 is simulated from its merged-finger extraction (section 4.2) in every
@@ -154,7 +154,7 @@ ss_cold, ss_hot, ff_hot), with the corner that set it.
 | supply_rejection_100mhz | rx_psrr.rej_100mhz_db | ≥ 20 dB | 36.9 | 35.6 (ss_hot) | extracted throw | yes |
 | rx_supply_power | rx_power.power_mw | ≤ 28 mW at tt | 22.02 | tt only | extracted throw | yes |
 | selftest_verdict | selftest.errors | 0 | 0 | 0 (all) | extracted throw | yes |
-| selftest_verdict_mismatch | selftest_mc.errors, 20 samples | 0 | 0 in 19 samples; sample 4 stops | tt only | extracted throw | not measured |
+| selftest_verdict_mismatch | selftest_mc.errors, 20 samples | 0 | 0 in all 20 samples | tt only | extracted throw | yes |
 | tx_bt_isolation (stretch) | tx_sp.iso_bt_db | ≥ 22 dB | 34.3 | 33.2 (ss_hot) | extracted throw, optimistic | yes |
 | rx_iip3 (stretch) | model.iip3_dbm | ≥ -8 dBm | not built | | model | no |
 | frontend_typical | frontend.errors | 0 | 0 | tt only | extracted throw | yes |
@@ -238,13 +238,19 @@ at slow transistors with best-case passives, 1.98 dB against the limit of
 
 ### 4.4 Run time
 
-The clean-clone run of section 4.1 took 17 minutes 46 seconds of wall time on 8 cores
-and 120 CPU minutes (user and system time of `.ci/run` as a whole),
-within the aims of 30 minutes and 160 CPU minutes, so a 2-core machine
-should finish within CI's 120 minutes. The 24 runs of `selftest_mc` take
-3585 s of it, at trtol 2 (design failures, 4.12), `switching` 1257 s,
-`tx_p1db` 736 s, `frontend` 704 s and `selftest` 474 s. The AC,
-S-parameter and noise testbenches take under 2 minutes each.
+The clean-clone run of section 4.1 took 31 minutes 48 seconds of wall time
+on 8 cores and 203 CPU minutes (12 198 s, user and system time of `.ci/run`
+as a whole). Both miss the aims of 30 minutes and 160 CPU minutes. The 24
+runs of `selftest_mc` took 5365 s of it, `switching` 2352 s, `tx_p1db`
+1434 s, `frontend` 1418 s, `selftest` 886 s and `truth` 271 s; the AC,
+S-parameter and noise testbenches take under 2 minutes each. The machine
+of this run is slower than that of the run before (commit 184fb40, 17
+minutes 46 seconds and 120 CPU minutes): the testbenches that did not
+change took 1.9 to 2.2 times their CPU time there (`truth` 271 s against
+121 s, `switching` 2352 s against 1257 s), while `selftest_mc`, which
+changed, took 1.5 times (design failures, 3.22). On a 2-core machine of
+this speed the simulations alone would take about 100 minutes of CI's
+120.
 
 ## 5. Status
 
@@ -255,6 +261,9 @@ list. In short:
 
 - The Python model, the sequencer's bench, reset test and flow, and their
   planted faults are not built.
+- CI took 31 minutes 48 seconds and 203 CPU minutes on the machine of
+  section 4.4, over the aims of 30 minutes and 160 CPU minutes (design
+  failures, 3.22).
 
 Architecture deviations: the RX throw sits in `rx_chain` rather than in
 `sp3t`, which joins the TX and BT throws at ANT together with a 3.5 nH shunt
