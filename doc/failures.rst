@@ -852,9 +852,15 @@ in this one its four runs of about 10 minutes each ran alone on four
 cores for the last 7 minutes of the simulations. Solver changes
 gave little: KLU took ``switching`` at tt from 700 s to 634 s, where
 device loading is 525 s of the 700 s, stopped two ``selftest_mc`` samples
-(4.12) and found no operating point in ``frontend``. Both aims stay
-unmet on this machine; the largest share left is the 1 ns step limit
-of the settling windows in ``selftest_mc`` (3.19).
+(4.12) and found no operating point in ``frontend``. The largest share
+left is the 1 ns step limit of the settling windows in ``selftest_mc``
+(3.19). With the strobe pieces, a 5 ns limit ran all 24 runs with 0 errors
+in a quarter fewer time points, but moved the RX shunt extra loss at
+ss_hot from 3.253 dB to 3.286 dB, 0.014 dB from the 3.3 dB edge of the
+testbench's own rule, inside the step-history spread of 3.19, so the
+1 ns limit stays. The row ``switching_time`` now comes first of the
+project's rows, so that sign-off starts the runs of ``switching`` before
+those of ``pads_ac`` and the corners of ``selftest_mc``.
 
 4. Layout
 =========
