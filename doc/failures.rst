@@ -847,20 +847,25 @@ not change between the two took 1.9 to 2.2 times their CPU time (``truth``
 ``truth`` at tt alone on an idle machine took 59 s, so the machine runs the
 same work at about half the speed. ``selftest_mc`` took 5365 s against
 3585 s, 1.5 times, because its strobe edges now run at the default trtol
-(4.12). In both runs sign-off started the runs of ``switching`` last, and
-in this one its four runs of about 10 minutes each ran alone on four
-cores for the last 7 minutes of the simulations. Solver changes
-gave little: KLU took ``switching`` at tt from 700 s to 634 s, where
-device loading is 525 s of the 700 s, stopped two ``selftest_mc`` samples
-(4.12) and found no operating point in ``frontend``. The largest share
-left is the 1 ns step limit of the settling windows in ``selftest_mc``
-(3.19). With the strobe pieces, a 5 ns limit ran all 24 runs with 0 errors
-in a quarter fewer time points, but moved the RX shunt extra loss at
-ss_hot from 3.253 dB to 3.286 dB, 0.014 dB from the 3.3 dB edge of the
-testbench's own rule, inside the step-history spread of 3.19, so the
-1 ns limit stays. The row ``switching_time`` now comes first of the
-project's rows, so that sign-off starts the runs of ``switching`` before
-those of ``pads_ac`` and the corners of ``selftest_mc``.
+(4.12). Sign-off started the runs of ``switching`` last, and its four
+runs of about 10 minutes each ran alone on four cores for the last
+7 minutes of the simulations. In the runs seen here, sign-off starts the
+runs in the order of the rows that read them, so the row
+``switching_time`` now comes first of the project's rows, ahead of those
+that read ``pads_ac`` and the corners of ``selftest_mc``. The clean-clone
+run of commit 6dc63d5, with the same testbenches, then took 27 minutes
+25 seconds and 186 CPU minutes.
+
+Solver changes gave little: KLU took ``switching`` at tt from 700 s to
+634 s, where device loading is 525 s of the 700 s, stopped two
+``selftest_mc`` samples (4.12) and found no operating point in
+``frontend``. The largest share left is the 1 ns step limit of the
+settling windows in ``selftest_mc`` (3.19). With the strobe pieces, a 5 ns
+limit ran all 24 runs with 0 errors in about a quarter fewer time points
+(13 535 against 18 239 at tt), but moved the RX shunt extra loss at ss_hot
+from 3.253 dB to 3.286 dB, 0.014 dB from the 3.3 dB edge of the
+testbench's own rule and inside the step-history spread of 3.19, so the
+1 ns limit stays. The aim of 160 CPU minutes stays unmet on this machine.
 
 4. Layout
 =========

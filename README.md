@@ -135,7 +135,7 @@ field where the bench clock does not run.
 ### 4.1 Sign-off figures
 
 The figures below come from one whole sign-off run on a clean clone of
-commit 9dea035 (`.ci/run`, which runs `signoff run signoff/nitid_throw.toml` and
+commit 6dc63d5 (`.ci/run`, which runs `signoff run signoff/nitid_throw.toml` and
 `signoff run signoff/sw_throw.toml`), with the kit's corner models. Its run
 folders are build/signoff/nitid_throw/spec/BENCH/CORNER. The TX and BT throw
 is simulated from its merged-finger extraction (section 4.2) in every
@@ -238,18 +238,18 @@ at slow transistors with best-case passives, 1.98 dB against the limit of
 
 ### 4.4 Run time
 
-The clean-clone run of section 4.1 took 31 minutes 48 seconds of wall time
-on 8 cores and 203 CPU minutes (12 198 s, user and system time of `.ci/run`
-as a whole). Both miss the aims of 30 minutes and 160 CPU minutes. The 24
-runs of `selftest_mc` took 5365 s of it, `switching` 2352 s, `tx_p1db`
-1434 s, `frontend` 1418 s, `selftest` 886 s and `truth` 271 s; the AC,
-S-parameter and noise testbenches take under 2 minutes each. The machine
-of this run is slower than that of the run before (commit 184fb40, 17
-minutes 46 seconds and 120 CPU minutes): the testbenches that did not
-change took 1.9 to 2.2 times their CPU time there (`truth` 271 s against
-121 s, `switching` 2352 s against 1257 s), while `selftest_mc`, which
-changed, took 1.5 times (design failures, 3.22). On a 2-core machine of
-this speed the simulations alone would take about 100 minutes of CI's
+The clean-clone run of section 4.1 took 27 minutes 25 seconds of wall time
+on 8 cores, within the aim of 30 minutes, and 186 CPU minutes (11 135 s,
+user and system time of `.ci/run` as a whole), over the aim of 160 CPU
+minutes. The 24 runs of `selftest_mc` took 4683 s of it, `switching`
+2330 s, `tx_p1db` 1312 s, `frontend` 1210 s, `selftest` 836 s and `truth`
+255 s; the AC, S-parameter and noise testbenches take under 2 minutes
+each. The machine of this run is slower than that of the run at commit
+184fb40 (17 minutes 46 seconds and 120 CPU minutes): the testbenches that
+did not change took 1.7 to 2.1 times their CPU time there (`truth` 255 s
+against 121 s, `switching` 2330 s against 1257 s), while `selftest_mc`,
+which changed, took 1.3 times (design failures, 3.22). On a 2-core machine
+of this speed the simulations alone would take about 95 minutes of CI's
 120.
 
 ## 5. Status
@@ -261,9 +261,8 @@ list. In short:
 
 - The Python model, the sequencer's bench, reset test and flow, and their
   planted faults are not built.
-- CI took 31 minutes 48 seconds and 203 CPU minutes on the machine of
-  section 4.4, over the aims of 30 minutes and 160 CPU minutes (design
-  failures, 3.22).
+- CI took 186 CPU minutes on the machine of section 4.4, over the aim of
+  160 CPU minutes (design failures, 3.22).
 
 Architecture deviations: the RX throw sits in `rx_chain` rather than in
 `sp3t`, which joins the TX and BT throws at ANT together with a 3.5 nH shunt
