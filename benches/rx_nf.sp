@@ -49,11 +49,20 @@ Rload   rxo 0 50 noisy=0
 .option sparse
 
 .control
-noise v(rxo) Vsource lin 1 2.45e9 2.45e9
+* One sweep, 1.5 GHz to 3.5 GHz in 50 MHz steps, because the sequencer's
+* cosimulation runs once a deck. Point 19 is 2.45 GHz.
+noise v(rxo) Vsource lin 41 1.5e9 3.5e9
 setplot noise1
 let source_noise = 4*1.380649e-23*290*50
-let nf = 10*log10(1 + inoise_spectrum^2/source_noise)
+let nf_sweep = 10*log10(1 + inoise_spectrum^2/source_noise)
+let nf = nf_sweep[19]
+let f_centre = frequency[19]
+if abs(f_centre - 2.45e9) gt 1e6
+  echo "error: point 19 of the sweep is not 2.45 GHz"
+  quit 1
+end
 echo "nf_db = $&nf"
+wrdata nf_sweep.dat nf_sweep
 .endc
 
 .end

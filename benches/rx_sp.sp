@@ -60,6 +60,7 @@ echo "s11_db = $&s11_db"
 echo "s22_db = $&s22_db"
 echo "k_min = $&k_min"
 echo "delta_max = $&delta_max"
+wrdata rx_sweep.dat s21 rollett
 .endc
 
 .end

@@ -45,21 +45,30 @@ Vport2 ant 0 dc 0 ac 1 portnum 2 z0 50
 Vport3 bt  0 dc 0 ac 1 portnum 3 z0 50
 
 .control
-* band edges and centre: 2.40, 2.45 and 2.50 GHz
-sp lin 3 2.40e9 2.50e9
-let il_band = -db(s_2_1)
-let il_low  = il_band[0]
-let il_high = il_band[2]
-let il  = il_band[1]
-let iso = -db(s_3_1[1])
-let rl  = -db(s_1_1[1])
-let rl_ant = -db(s_2_2[1])
+* One sweep, 1 GHz to 4 GHz in 50 MHz steps, because the sequencer's
+* cosimulation runs once a deck. Points 28 to 30 are the band edges and
+* centre, 2.40, 2.45 and 2.50 GHz.
+sp lin 61 1e9 4e9
+let il_sweep  = -db(s_2_1)
+let iso_sweep = -db(s_3_1)
+let il_low  = il_sweep[28]
+let il      = il_sweep[29]
+let il_high = il_sweep[30]
+let iso     = iso_sweep[29]
+let rl      = -db(s_1_1[29])
+let rl_ant  = -db(s_2_2[29])
+let f_centre = frequency[29]
+if abs(f_centre - 2.45e9) gt 1e6
+  echo "error: point 29 of the sweep is not 2.45 GHz"
+  quit 1
+end
 echo "il_db = $&il"
 echo "il_2g40_db = $&il_low"
 echo "il_2g50_db = $&il_high"
 echo "iso_bt_db = $&iso"
 echo "rl_db = $&rl"
 echo "rl_ant_db = $&rl_ant"
+wrdata tx_sweep.dat il_sweep iso_sweep
 .endc
 
 .end
