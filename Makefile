@@ -87,3 +87,29 @@ demo: netlists cosim layout extract
 
 clean:
 	rm -rf build
+
+# ---- sequencer testbenches and flow ------------------------------------------
+
+SEQ_FLOW := build/flow
+SEQ_GDS  := $(SEQ_FLOW)/results/ihp-sg13g2/seq/base/6_final.gds
+
+.PHONY: seq-bench seq-reset seq-flow seq-png
+
+seq-bench:
+	@mkdir -p build/tb
+	iverilog -g2012 -o build/tb/seq_tb.vvp rtl/seq.sv tb/seq_model.sv tb/seq_tb.sv
+	vvp -n build/tb/seq_tb.vvp
+
+seq-reset:
+	@mkdir -p build/tb
+	iverilog -g2012 -o build/tb/seq_reset.vvp rtl/seq.sv tb/seq_reset_tb.sv
+	vvp -n build/tb/seq_reset.vvp
+
+seq-flow:
+	$(PYTHON) flow/seq_flow.py --work $(SEQ_FLOW) --cores 2
+
+$(SEQ_GDS):
+	$(MAKE) seq-flow
+
+seq-png: $(SEQ_GDS)
+	$(PYTHON_EXE) doc/render_seq.py $(SEQ_GDS) doc/seq_layout.png

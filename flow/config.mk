@@ -23,7 +23,7 @@ export SLOW_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES   = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES       = $(TYP_LIB_FILES)
-export HOLD_SLACK_MARGIN  = 0.1
+export HOLD_SLACK_MARGIN  = 0.2
 export SETUP_SLACK_MARGIN = 0.1
 
 # ---- floorplan and placement ------------------------------------------------

@@ -70,7 +70,8 @@ def unchecked_endpoints(sta_log):
             continue
         if heading and line.startswith("  ") and line.strip():
             if line.strip() not in CLOCK_PORTS:
-                listed.append(f"{heading.split(' ', 5)[-1].rstrip('.')}: {line.strip()}")
+                kind = re.sub(r"^Warning: There (?:is|are) \d+ ", "", heading).rstrip(".")
+                listed.append(f"{kind}: {line.strip()}")
             continue
         heading = None
     return listed
