@@ -13,8 +13,7 @@ module seq_model (
     output logic [1:0] ts,
     output logic       strobe_window,
     output logic       sdo,
-    output int         age,
-    output logic [2:0] verdict
+    output int         age
 );
 
     // protocol counts, in rising edges
@@ -29,6 +28,9 @@ module seq_model (
 
     // test as seen by the last three rising edges, newest first
     logic [2:0] seen;
+
+    // verdict bits, TX in bit 0
+    logic [2:0] verdict;
 
     // Edge n starts a sequence when edge n-2 was the first to see test high,
     // so a two-clock pulse starts on the third edge. The edge that drives sdo

@@ -16,7 +16,6 @@ module seq_tb;
 
     logic       want_tm, want_strobe_window, want_sdo;
     logic [1:0] want_ts;
-    logic [2:0] model_verdict;
     int         age;
 
     int failures  = 0;
@@ -37,7 +36,7 @@ module seq_tb;
     seq_model model (
         .clk(clk), .rst_n(rst_n), .test(test), .cmp(cmp),
         .tm(want_tm), .ts(want_ts), .strobe_window(want_strobe_window),
-        .sdo(want_sdo), .age(age), .verdict(model_verdict)
+        .sdo(want_sdo), .age(age)
     );
 
     // ---- failures -----------------------------------------------------------
