@@ -6,8 +6,8 @@ Path settling after mode changes of the whole circuit
 .param freq    = 2.45e9
 .param emf     = 20m
 .param tedge   = 2n
-.param twin    = 6n
-.param thold   = 2.6u
+.param twin    = 5n
+.param thold   = 1.7u
 .param t1      = 100n
 .param t2      = {t1 + thold}
 .param t3      = {t2 + thold}
@@ -46,9 +46,10 @@ rrst   rst_s   rst_n 100
 rsdo   sdo 0 1meg
 
 * ---- gated tones ---------------------------------------------------------------
-* One burst at each delay that the post-processor samples, 0.2 us to 1.6 us
-* and 2.4 us after an edge, the last giving the settled gain. Bursts are
-* placed only where they are read, because each burst edge is a breakpoint.
+* One burst at each delay that the post-processor samples, 0.2 us to 1.2 us
+* and 1.6 us after an edge, the last giving the settled gain. Bursts are
+* placed only where they are read, because each burst's tone sets the time
+* step: the bursts hold about two thirds of the run's time points.
 .subckt bursts gate edge=0
 vburst gate 0 pwl(0 0
 + {edge+0.2u} 0 {edge+0.2u+0.5n} 1 {edge+0.2u+0.5n+twin} 1 {edge+0.2u+1n+twin} 0
@@ -58,11 +59,8 @@ vburst gate 0 pwl(0 0
 + {edge+0.8u} 0 {edge+0.8u+0.5n} 1 {edge+0.8u+0.5n+twin} 1 {edge+0.8u+1n+twin} 0
 + {edge+0.9u} 0 {edge+0.9u+0.5n} 1 {edge+0.9u+0.5n+twin} 1 {edge+0.9u+1n+twin} 0
 + {edge+1.0u} 0 {edge+1.0u+0.5n} 1 {edge+1.0u+0.5n+twin} 1 {edge+1.0u+1n+twin} 0
-+ {edge+1.1u} 0 {edge+1.1u+0.5n} 1 {edge+1.1u+0.5n+twin} 1 {edge+1.1u+1n+twin} 0
 + {edge+1.2u} 0 {edge+1.2u+0.5n} 1 {edge+1.2u+0.5n+twin} 1 {edge+1.2u+1n+twin} 0
-+ {edge+1.4u} 0 {edge+1.4u+0.5n} 1 {edge+1.4u+0.5n+twin} 1 {edge+1.4u+1n+twin} 0
-+ {edge+1.6u} 0 {edge+1.6u+0.5n} 1 {edge+1.6u+0.5n+twin} 1 {edge+1.6u+1n+twin} 0
-+ {edge+2.4u} 0 {edge+2.4u+0.5n} 1 {edge+2.4u+0.5n+twin} 1 {edge+2.4u+1n+twin} 0)
++ {edge+1.6u} 0 {edge+1.6u+0.5n} 1 {edge+1.6u+0.5n+twin} 1 {edge+1.6u+1n+twin} 0)
 .ends bursts
 
 xg_tx   g_tx   bursts edge={t1}
@@ -93,7 +91,7 @@ rtref tref 0 50
 .option reltol=1e-3 pivtol=1e-20
 
 .control
-tran 2n 10.5u
+tran 2n 6.9u
 wrdata switching.dat v(e_tx) v(e_bt) v(e_ant) v(g_tx) v(g_bt) v(g_ant) v(m2) v(m1) v(m0) v(ant) v(tx) v(bt) v(rxo)
 rusage time
 .endc

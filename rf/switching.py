@@ -27,7 +27,7 @@ PATHS = {
 }
 TOLERANCE_DB = 0.1
 MIN_SAMPLES = 4
-MIN_SETTLED_US = 2.0
+MIN_SETTLED_US = 1.5
 
 
 class SwitchingError(ValueError):
