@@ -6,7 +6,7 @@ Path settling after mode changes of the whole circuit
 .param freq    = 2.45e9
 .param emf     = 20m
 .param tedge   = 2n
-.param twin    = 5n
+.param twin    = 4.5n
 .param thold   = 1.7u
 .param t1      = 100n
 .param t2      = {t1 + thold}
@@ -91,7 +91,7 @@ rtref tref 0 50
 .option reltol=1e-3 pivtol=1e-20
 
 .control
-tran 2n 6.9u
+tran 4n 6.9u
 wrdata switching.dat v(e_tx) v(e_bt) v(e_ant) v(g_tx) v(g_bt) v(g_ant) v(m2) v(m1) v(m0) v(ant) v(tx) v(bt) v(rxo)
 rusage time
 .endc
