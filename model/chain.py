@@ -1,0 +1,185 @@
+# ----------------------------------------------------------------------------
+# chain.py           RX gain, noise figure and IIP3 at 2.45 GHz
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from .parameters import OMEGA
+
+Z0 = 50.0
+Q_INDUCTOR = 10.0
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+# amplifier nodes
+GATE, SOURCE, MID, DRAIN, CASCODE_GATE = range(5)
+
+
+def inductor(inductance, omega=OMEGA):
+    """Lumped inductor with Q of 10 at 2.45 GHz, its loss fixed as in ind_q10."""
+    return OMEGA * inductance / Q_INDUCTOR + 1j * omega * inductance
+
+
+def device_matrix(device, omega=OMEGA):
+    """Y of a hybrid-pi device between gate, drain and source, bulk at AC ground."""
+    jw = 1j * omega
+    d = device
+    return np.array([
+        [jw * (d.cgs + d.cgd), -jw * d.cgd,                 -jw * d.cgs],
+        [d.gm - jw * d.cgd,    d.gds + jw * (d.cgd + d.cdb), -(d.gm + d.gmb + d.gds)],
+        [-(d.gm + jw * d.cgs), -d.gds,                       d.gm + d.gmb + d.gds + jw * (d.cgs + d.csb)],
+    ])
+
+
+def transconductance(p):
+    return p.input_device[1, 0].real
+
+
+# ============================================================================
+# Antenna node and RX throw
+# ============================================================================
+
+def throw_source(p):
+    """Thevenin source at the throw's LNA side, per volt of emf at ANT."""
+    y_source = 1 / Z0 + p.y_ant
+    (y11, y12), (y21, y22) = p.throw
+    y_out = y22 - y12 * y21 / (y11 + y_source)
+    i_short = -y21 * (1 / Z0) / (y11 + y_source)
+    return i_short / y_out, 1 / y_out
+
+
+# ============================================================================
+# Output network
+# ============================================================================
+
+def output_branch(p):
+    """Admittance of Cout into RXO, and RXO volts per drain volt."""
+    z_rxo = 1 / (1 / Z0 + p.y_rxo)
+    return 1 / (p.z_cout + z_rxo), z_rxo / (p.z_cout + z_rxo)
+
+
+def drain_load(p):
+    y_branch, _ = output_branch(p)
+    return 1 / inductor(p.ld) + p.y_rd + p.y_drain + y_branch
+
+
+# ============================================================================
+# Amplifier: gate, source, cascode source and drain nodes
+# ============================================================================
+
+def amplifier_matrix(p, z_series):
+    """Nodal admittance of the LNA fed through z_series ahead of Lg."""
+    y = np.zeros((5, 5), dtype=complex)
+
+    # gate feed, gate loads, source inductor, drain load
+    y[GATE, GATE] += 1 / (z_series + inductor(p.lg)) + p.y_gate
+    y[SOURCE, SOURCE] += 1 / inductor(p.ls)
+    y[DRAIN, DRAIN] += drain_load(p)
+    y[CASCODE_GATE, CASCODE_GATE] += 1 / p.z_cascode_gate
+
+    # input device, drain at MID
+    nodes = [GATE, MID, SOURCE]
+    y[np.ix_(nodes, nodes)] += p.input_device
+
+    # cascode, source at MID
+    nodes = [CASCODE_GATE, DRAIN, MID]
+    y[np.ix_(nodes, nodes)] += p.cascode
+    return y
+
+
+def solve(p, z_series, v_series=0.0, currents=None):
+    """Node voltages for a series source ahead of Lg and currents into nodes."""
+    drive = np.zeros(5, dtype=complex)
+    drive[GATE] = v_series / (z_series + inductor(p.lg))
+    if currents:
+        for node, current in currents.items():
+            drive[node] += current
+    return np.linalg.solve(amplifier_matrix(p, z_series), drive)
+
+
+def input_impedance(p):
+    """Impedance into Lg, the gate loads included."""
+    volts = solve(p, z_series=1e12, currents={GATE: 1.0})
+    return inductor(p.lg) + volts[GATE]
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def stages(p):
+    """Signal through each block per volt of emf at ANT."""
+    v_source, z_source = throw_source(p)
+    volts = solve(p, z_source, v_series=v_source)
+    v_gs = volts[GATE] - volts[SOURCE]
+    i_input = transconductance(p) * v_gs
+    y_branch, divider = output_branch(p)
+    v_rxo = volts[DRAIN] * divider
+    i_out = volts[DRAIN] * drain_load(p)
+    return {"v_source": v_source, "z_source": z_source, "v_gs": v_gs, "i_input": i_input,
+            "i_out": i_out, "v_rxo": v_rxo}
+
+
+def gain_db(p):
+    """S21 from ANT to RXO, both in 50 ohm."""
+    return 20 * math.log10(abs(2 * stages(p)["v_rxo"]))
+
+
+def shares_db(p):
+    """Each block's part of the gain; they add up to gain_db."""
+    s = stages(p)
+    return {
+        "throw": 20 * math.log10(abs(2 * s["v_source"])),
+        "input_network": 20 * math.log10(abs(s["v_gs"] / s["v_source"])),
+        "input_device": 20 * math.log10(transconductance(p) * Z0),
+        "cascode": 20 * math.log10(abs(s["i_out"] / s["i_input"])),
+        "output_network": 20 * math.log10(abs(s["v_rxo"] / (s["i_out"] * Z0))),
+    }
+
+
+def noise_figure_db(p):
+    """Noise figure at ANT with the source at 290 K and the circuit at its temperature."""
+    k_t = 4 * BOLTZMANN * p.temp_k
+    v_source, z_source = throw_source(p)
+    _, divider = output_branch(p)
+
+    def rxo(**drive):
+        return solve(p, z_source, **drive)[DRAIN] * divider
+
+    # output noise power density of each source, V^2/Hz at RXO
+    signal = abs(rxo(v_series=v_source)) ** 2
+    source = signal * 4 * BOLTZMANN * T0 * Z0
+    throw_loss = k_t * (z_source.real - Z0 * abs(v_source) ** 2)
+    added = abs(rxo(v_series=1.0)) ** 2 * (throw_loss + k_t * inductor(p.lg).real)
+    added += abs(rxo(currents={GATE: 1.0})) ** 2 * k_t * p.y_gate.real
+    added += abs(rxo(currents={SOURCE: 1 / inductor(p.ls)})) ** 2 * k_t * inductor(p.ls).real
+    added += abs(rxo(currents={MID: -1.0, SOURCE: 1.0})) ** 2 * p.drain_noise
+    drain_conductance = (1 / inductor(p.ld)).real + p.y_rd.real + p.y_drain.real
+    added += abs(rxo(currents={DRAIN: 1.0})) ** 2 * k_t * drain_conductance
+    return 10 * math.log10(1 + added / source)
+
+
+def feedback_impedance(p, omega):
+    """Drain current to gate-source voltage through the source inductor alone."""
+    z_source = inductor(p.ls, omega)
+    return z_source / (1 + transconductance(p) * z_source)
+
+
+def iip3_dbm(p):
+    """Input IP3 at ANT as available power, from gm1 to gm3 and the degeneration."""
+    epsilon = p.gm3 - (2 / 3) * p.gm2**2 * (2 * feedback_impedance(p, 0.0)
+                                            + feedback_impedance(p, 2 * OMEGA))
+    if epsilon == 0:
+        return math.inf
+
+    v_source, z_source = throw_source(p)
+    volts = solve(p, z_source, v_series=v_source)
+    gate_gain = abs(volts[GATE] - volts[SOURCE])
+    through_device = abs(volts[DRAIN])
+    through_channel = abs(solve(p, z_source, currents={MID: -1.0, SOURCE: 1.0})[DRAIN])
+
+    # fundamental and third-order products equal at the RXO
+    emf_squared = through_device / (through_channel * 0.75 * abs(epsilon) * gate_gain**3)
+    return 10 * math.log10(emf_squared / (8 * Z0) / 1e-3)
