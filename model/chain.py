@@ -167,19 +167,29 @@ def feedback_impedance(p, omega):
     return z_source / (1 + transconductance(p) * z_source)
 
 
-def iip3_dbm(p):
-    """Input IP3 at ANT as available power, from gm1 to gm3 and the degeneration."""
-    epsilon = p.gm3 - (2 / 3) * p.gm2**2 * (2 * feedback_impedance(p, 0.0)
-                                            + feedback_impedance(p, 2 * OMEGA))
+def third_order(gm2, gm3, feedback_low, feedback_double):
+    """Third-order coefficient with the second-order products fed back to the gate."""
+    return gm3 - (2 / 3) * gm2**2 * (2 * feedback_low + feedback_double)
+
+
+def intercept_amplitude(gm1, epsilon, loop):
+    """Gate-source amplitude at IIP3; loop is the feedback's suppression of in-loop products."""
     if epsilon == 0:
         return math.inf
+    return math.sqrt(4 / 3 * gm1 * abs(loop) / abs(epsilon))
+
+
+def iip3_dbm(p):
+    """Input IP3 at ANT as available power, from gm1 to gm3 and the degeneration."""
+    gm1 = transconductance(p)
+    epsilon = third_order(p.gm2, p.gm3, feedback_impedance(p, 0.0),
+                          feedback_impedance(p, 2 * OMEGA))
 
     v_source, z_source = throw_source(p)
     volts = solve(p, z_source, v_series=v_source)
     gate_gain = abs(volts[GATE] - volts[SOURCE])
-    through_device = abs(volts[DRAIN])
-    through_channel = abs(solve(p, z_source, currents={MID: -1.0, SOURCE: 1.0})[DRAIN])
+    through_channel = solve(p, z_source, currents={MID: -1.0, SOURCE: 1.0})[DRAIN]
+    loop = volts[DRAIN] / (gm1 * (volts[GATE] - volts[SOURCE]) * through_channel)
 
-    # fundamental and third-order products equal at the RXO
-    emf_squared = through_device / (through_channel * 0.75 * abs(epsilon) * gate_gain**3)
-    return 10 * math.log10(emf_squared / (8 * Z0) / 1e-3)
+    emf = intercept_amplitude(gm1, epsilon, loop) / gate_gain
+    return 10 * math.log10(emf**2 / (8 * Z0) / 1e-3)
