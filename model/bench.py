@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -20,8 +21,14 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def simulate(root, env):
     folder = Path(env["SIGNOFF_DIR"])
+    start = child_seconds()
 
     # whole circuit first: its operating point biases every part
     chain_deck = folder / "model_chain.sp"
@@ -38,6 +45,8 @@ def simulate(root, env):
     detector_deck = folder / "model_detector.sp"
     detector_deck.write_text(decks.detector_deck(root, env))
     figures.update(spice.run(detector_deck, decks.detector_names()))
+
+    (folder / "model_cpu.txt").write_text(f"ngspice CPU seconds: {child_seconds() - start:.1f}\n")
     return bias, figures, inductors
 
 
