@@ -87,3 +87,16 @@ demo: netlists cosim layout extract
 
 clean:
 	rm -rf build
+
+# ---- model against transistors, outside CI ------------------------------------
+
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+.PHONY: model-check
+
+model-check: netlists cosim layout extract
+	signoff sim corners/model_check.toml model rx_nf --corner $(MODEL_CORNERS) \
+	    --out build/model_check
+	signoff sim corners/model_check.toml model_two_tone --corner tt \
+	    --out build/model_check_two_tone
+	$(PYTHON) -m model.check build/model_check build/model_check_two_tone

@@ -42,6 +42,10 @@ def simulate(root, env):
     parts_deck.write_text(decks.parts_deck(root, env, bias, library, input_device, cascode))
     figures = spice.run(parts_deck, decks.parts_names())
 
+    antenna_deck = folder / "model_antenna.sp"
+    antenna_deck.write_text(decks.antenna_deck(root, env))
+    figures.update(spice.run(antenna_deck, decks.antenna_names()))
+
     detector_deck = folder / "model_detector.sp"
     detector_deck.write_text(decks.detector_deck(root, env))
     figures.update(spice.run(detector_deck, decks.detector_names()))

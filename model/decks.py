@@ -178,7 +178,7 @@ def split_chain(root, cells_text):
     return library, inductors, input_device, cascode
 
 
-PARTS_FIXTURE = """
+CONTROL_FIXTURE = """
 * ---- supplies ----
 Vsupply         vdd_source  0    {{vdd}}
 Rsupply         vdd_source  vdd  0.2
@@ -198,7 +198,9 @@ Rts0 ts0 0 100
 Xdec m2 m1 m0 tm ts1 ts0 vddd tx_en tx_enb bt_en bt_enb rx_en rx_enb
 +    lna_en byp bypb det_en ps0 ps1 ps2 vdd 0 decoder
 Xbias lna_en det_en vdd 0 vb vcas ibias bias_cgm
+"""
 
+ANTENNA_FIXTURE = CONTROL_FIXTURE + """
 * ---- ANT node: TX and BT throws, shunt inductor, self-test tap ----
 Xsw  ant tx bt tx_en tx_enb bt_en bt_enb vdd 0 sp3t
 Xst  ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd 0 selftest
@@ -206,8 +208,10 @@ Rtx     tx     0 50
 Rbt     bt     0 50
 Rtref   tref   0 50
 Rstrobe strobe 0 100
-Vant    ant    0 dc {v_ant} ac 0
+Vant    ant    0 dc 0 ac 1
+"""
 
+PARTS_FIXTURE = CONTROL_FIXTURE + """
 * ---- RX throw with its wells and the bypass, three ports ----
 Xthrow throw_ant throw_rxn throw_rxo rx_en rx_enb byp bypb vdd 0 rx_throw
 Vthrow_ant throw_ant 0 dc {v_ant} ac 0
@@ -259,7 +263,7 @@ Vsweep_source sweep_source 0 dc {v_source}
 # Every source driven in one AC run feeds a circuit of its own, so each run
 # gives one column of every admittance matrix.
 AC_RUNS = (
-    ("vant", "vthrow_ant", "vbeside_gate", "vrd_drain", "vcout_drain", "vin_gate", "vcas_gate"),
+    ("vthrow_ant", "vbeside_gate", "vrd_drain", "vcout_drain", "vin_gate", "vcas_gate"),
     ("vthrow_rxn", "vbeside_drain", "vin_drain", "vcas_drain"),
     ("vthrow_rxo", "vin_source", "vcas_source", "ibeside_cas"),
 )
@@ -267,7 +271,6 @@ DEVICE_TERMINALS = ("gate", "drain", "source")
 
 ADMITTANCES = {
     # name: (run, source whose current is read)
-    "y_ant":        (0, "vant"),
     "y_throw_11":   (0, "vthrow_ant"),
     "y_throw_21":   (0, "vthrow_rxn"),
     "y_throw_31":   (0, "vthrow_rxo"),
@@ -327,13 +330,28 @@ def parts_deck(root, environment, bias, library, input_device, cascode):
     return "\n".join([
         header("model_parts: RX chain parts at the chain's operating point, high-gain mode",
                root, environment),
-        f".include {root}/spice/sw_throw_path.spice",
-        f".include {root}/spice/sp3t.spice",
-        f".include {root}/spice/selftest.spice",
         ".include parts_lib.spice",
         fixture,
         ".control", *control, ".endc", ".end", "",
     ])
+
+
+def antenna_deck(root, environment):
+    """Shunt admittance at ANT of everything but the RX chain, high-gain mode."""
+    fixture = ANTENNA_FIXTURE.format()
+    control = ["ac lin 1 2.45e9 2.45e9", *echo_complex("y_ant", "-vant#branch")]
+    return "\n".join([
+        header("model_antenna: shunt admittance at ANT in RX high-gain mode", root, environment),
+        f".include {root}/spice/sw_throw_path.spice",
+        f".include {root}/spice/sp3t.spice",
+        f".include {root}/spice/selftest.spice",
+        fixture,
+        ".control", *control, ".endc", ".end", "",
+    ])
+
+
+def antenna_names():
+    return ["y_ant_re", "y_ant_im"]
 
 
 def parts_names():
