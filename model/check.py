@@ -26,7 +26,7 @@ def main(corners_folder, two_tone_folder):
         print(f"| {corner} | {model:.2f} | {circuit:.2f} | {model - circuit:+.2f} |")
 
     model = figures(corners_folder, "model", "tt", "command.log", ["iip3_dbm"])["iip3_dbm"]
-    tones = figures(two_tone_folder, "model_two_tone", "tt", "run.log",
+    tones = figures(two_tone_folder, "model_two_tone", "tt", "post.log",
                     ["two_tone_iip3_dbm", "two_tone_gain_db", "two_tone_im3_dbc"])
     print()
     print("| Corner | Model IIP3 (dBm) | Two-tone IIP3 (dBm) | Difference (dB) | Two-tone gain (dB) | IM3 (dBc) |")
