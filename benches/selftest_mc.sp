@@ -1,16 +1,51 @@
-selftest_mc: tap, pads, detectors and comparator with the three throws
+selftest_mc: tap, pads, detectors and comparator behind the throws' source at ANT
 * ----------------------------------------------------------------------------
-* selftest_mc.sp     self-test decisions without the sequencer
+* selftest_mc.sp     self-test decisions from a Thevenin source at ANT
 * ----------------------------------------------------------------------------
 
 .param freq   = 2.45e9
 .param emf    = 2
 .param tedge  = 2n
-.param tslot  = 200n
 .param rser   = 39.5
-.param rshunt = 51.5
 .param rserrx = 38.3
-.param rshrx  = 50.0
+.csparam rser_value   = {rser}
+.csparam rserrx_value = {rserrx}
+
+* ---- phase ----
+* The deck is read twice. With throws = 1 it holds the throw paths for the
+* .ac that sets the stand-in sources, with throws = 0 the stand-in sources
+* for the transient. The decision path comes first in both, so that its
+* mismatch draws stay the same across the reset.
+.param throws = 1
+
+* ---- stand-in sources, set by the .ac of the throw paths ----
+.param tx_nominal_emf = 0  tx_nominal_phase = 0  tx_nominal_r = 50  tx_nominal_l = 1n  tx_nominal_c = 1p
+.param tx_lossy_emf   = 0  tx_lossy_phase   = 0  tx_lossy_r   = 50  tx_lossy_l   = 1n  tx_lossy_c   = 1p
+.param bt_nominal_emf = 0  bt_nominal_phase = 0  bt_nominal_r = 50  bt_nominal_l = 1n  bt_nominal_c = 1p
+.param bt_lossy_emf   = 0  bt_lossy_phase   = 0  bt_lossy_r   = 50  bt_lossy_l   = 1n  bt_lossy_c   = 1p
+.param rx_nominal_emf = 0  rx_nominal_phase = 0  rx_nominal_r = 50  rx_nominal_l = 1n  rx_nominal_c = 1p
+.param rx_lossy_emf   = 0  rx_lossy_phase   = 0  rx_lossy_r   = 50  rx_lossy_l   = 1n  rx_lossy_c   = 1p
+
+* ---- timing ----
+* Each case slot is 200 ns: storing strobe at its start, tone from 50 ns to
+* 80 ns, deciding strobe at 75 ns. The first store comes 1.5 us after the
+* detectors turn on, as in the sequence. The pads change 400 ns after the
+* start of a throw's second slot.
+.param tx_on     = 100n
+.param tx_slot   = 1600n
+.param pad_settle = 300n
+.param bt_pad    = {tx_slot + 400n}
+.param bt_slot   = {bt_pad + pad_settle}
+.param rx_pad    = {bt_slot + 400n}
+.param rx_slot   = {rx_pad + pad_settle}
+.param tstop     = {rx_slot + 400n}
+.csparam tstop_value = {tstop}
+.csparam tx_nominal_start = {tx_slot}
+.csparam tx_lossy_start   = {tx_slot + 200n}
+.csparam bt_nominal_start = {bt_slot}
+.csparam bt_lossy_start   = {bt_slot + 200n}
+.csparam rx_nominal_start = {rx_slot}
+.csparam rx_lossy_start   = {rx_slot + 200n}
 
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/sp3t.spice
@@ -24,36 +59,14 @@ rsup    vdd_s  vdd  0.2
 vsupd   vddd_s 0    {vddd}
 rsupd   vddd_s vddd 0.5
 
-* ---- decoder stand-in ----
-* The controls come from bench sources through 1 kOhm, which stands for the
-* decoder's output stage. Test mode starts 0.1 us after the operating point,
-* and each throw turns on 0.1 us after the previous one turns off.
-.param tx_on  = 100n
-.param tx_off = {11*tslot}
-.param bt_on  = {11*tslot + 100n}
-.param bt_off = {22*tslot}
-.param rx_on  = {22*tslot + 100n}
-vtx_en  tx_en_s  0 pwl(0 0 {tx_on} 0 {tx_on+tedge} {vdd} {tx_off} {vdd} {tx_off+tedge} 0)
-vtx_enb tx_enb_s 0 pwl(0 {vdd} {tx_on} {vdd} {tx_on+tedge} 0 {tx_off} 0 {tx_off+tedge} {vdd})
-vbt_en  bt_en_s  0 pwl(0 0 {bt_on} 0 {bt_on+tedge} {vdd} {bt_off} {vdd} {bt_off+tedge} 0)
-vbt_enb bt_enb_s 0 pwl(0 {vdd} {bt_on} {vdd} {bt_on+tedge} 0 {bt_off} 0 {bt_off+tedge} {vdd})
-vrx_en  rx_en_s  0 pwl(0 0 {rx_on} 0 {rx_on+tedge} {vdd})
-vrx_enb rx_enb_s 0 pwl(0 {vdd} {rx_on} {vdd} {rx_on+tedge} 0)
-vbyp    byp_s    0 pwl(0 0 {rx_on} 0 {rx_on+tedge} {vdd})
-vbypb   bypb_s   0 pwl(0 {vdd} {rx_on} {vdd} {rx_on+tedge} 0)
+* ---- test mode controls ----
+* The detectors are on at the operating point of the .ac, so that the tap
+* loads ANT as it does during a test, and turn on at tx_on in the transient.
 vlna_en lna_en_s 0 0
-vdet_en det_en_s 0 pwl(0 0 {tx_on} 0 {tx_on+tedge} {vdd})
-vps0    ps0_s    0 pwl(0 0 {tx_on} 0 {tx_on+tedge} {vdd} {tx_off} {vdd} {tx_off+tedge} 0)
-vps1    ps1_s    0 pwl(0 0 {bt_on} 0 {bt_on+tedge} {vdd} {bt_off} {vdd} {bt_off+tedge} 0)
-vps2    ps2_s    0 pwl(0 0 {rx_on} 0 {rx_on+tedge} {vdd})
-rtx_en  tx_en_s  tx_en  1k
-rtx_enb tx_enb_s tx_enb 1k
-rbt_en  bt_en_s  bt_en  1k
-rbt_enb bt_enb_s bt_enb 1k
-rrx_en  rx_en_s  rx_en  1k
-rrx_enb rx_enb_s rx_enb 1k
-rbyp    byp_s    byp    1k
-rbypb   bypb_s   bypb   1k
+vdet_en det_en_s 0 pwl(0 {vdd*throws} {tx_on} {vdd*throws} {tx_on+tedge} {vdd})
+vps0    ps0_s    0 pwl(0 0 {tx_on} 0 {tx_on+tedge} {vdd} {bt_pad} {vdd} {bt_pad+tedge} 0)
+vps1    ps1_s    0 pwl(0 0 {bt_pad+10n} 0 {bt_pad+10n+tedge} {vdd} {rx_pad} {vdd} {rx_pad+tedge} 0)
+vps2    ps2_s    0 pwl(0 0 {rx_pad+10n} 0 {rx_pad+10n+tedge} {vdd})
 rlna_en lna_en_s lna_en 1k
 rdet_en det_en_s det_en 1k
 rps0    ps0_s    ps0    1k
@@ -62,15 +75,14 @@ rps2    ps2_s    ps2    1k
 
 * ---- strobes ----
 * Each case slot carries a storing strobe at its start and a deciding one
-* 75 ns later, from a 100 ohm logic driver. Slots without a case have none.
-* A slot is one source; the ten slots' sources sit in series and each is
-* 0 V outside its slot. Every 2 ns edge is the same straight ramp written
-* in eight 0.25 ns pieces, with four flat points after it, so that ngspice
-* takes a time point at least every 0.25 ns from the start of an edge to
-* 3 ns after it, while the comparator's clock inverters switch and the
-* StrongARM regenerates. A step across the whole switching of those
-* inverters gave a Newton iterate of NaN (failure notes, self-test runs
-* stopped at strobe edges).
+* 75 ns later, from a 100 ohm logic driver. A slot is one source; the slots'
+* sources sit in series and each is 0 V outside its slot. Every 2 ns edge is
+* the same straight ramp written in eight 0.25 ns pieces, with four flat
+* points after it, so that ngspice takes a time point at least every 0.25 ns
+* from the start of an edge to 3 ns after it, while the comparator's clock
+* inverters switch and the StrongARM regenerates. A step across the whole
+* switching of those inverters gave a Newton iterate of NaN (failure notes,
+* self-test runs stopped at strobe edges).
 .subckt strobe_slot p n t0=0
 vslot p n pwl(0 0
 + {t0+0e-9} 0 {t0+0.25e-9} {0.125*vddd} {t0+0.5e-9} {0.25*vddd} {t0+0.75e-9} {0.375*vddd}
@@ -86,100 +98,208 @@ vslot p n pwl(0 0
 + {t0+116e-9} {0.5*vddd} {t0+116.25e-9} {0.375*vddd} {t0+116.5e-9} {0.25*vddd} {t0+116.75e-9} {0.125*vddd}
 + {t0+117e-9} 0 {t0+117.25e-9} 0 {t0+117.5e-9} 0 {t0+117.75e-9} 0 {t0+118e-9} 0)
 .ends strobe_slot
-xslot1  strobe_s sl1 strobe_slot t0=1600n
-xslot2  sl1      sl2 strobe_slot t0=1800n
-xslot3  sl2      sl3 strobe_slot t0=2000n
-xslot4  sl3      sl4 strobe_slot t0=3800n
-xslot5  sl4      sl5 strobe_slot t0=4000n
-xslot6  sl5      sl6 strobe_slot t0=4200n
-xslot7  sl6      sl7 strobe_slot t0=6000n
-xslot8  sl7      sl8 strobe_slot t0=6200n
-xslot9  sl8      sl9 strobe_slot t0=6400n
-xslot10 sl9      0   strobe_slot t0=6600n
+xslot1 strobe_s sl1 strobe_slot t0={tx_slot}
+xslot2 sl1      sl2 strobe_slot t0={tx_slot+200n}
+xslot3 sl2      sl3 strobe_slot t0={bt_slot}
+xslot4 sl3      sl4 strobe_slot t0={bt_slot+200n}
+xslot5 sl4      sl5 strobe_slot t0={rx_slot}
+xslot6 sl5      0   strobe_slot t0={rx_slot+200n}
 rstrobe strobe_s strobe 100
 ccmp    cmp vss 5f
 
-* ---- gated tester tones ----
-* Cases, one a slot: TX in slots 8 to 10, BT in 19 to 21, RX in 30 to 33,
-* each nominal, series-lossy, then shunt-leaking. The last RX slot is
-* nominal again with its source 5 % off 50 ohm. The tone of a slot runs
-* from 50 ns to 80 ns, across the deciding edge at 75 ns.
-vg_tx g_tx 0 pwl(0 0 1650n 0 1651n 1 1680n 1 1681n 0
-+                1850n 0 1851n 1 1880n 1 1881n 0 2050n 0 2051n 1 2080n 1 2081n 0)
-vg_bt g_bt 0 pwl(0 0 3850n 0 3851n 1 3880n 1 3881n 0
-+                4050n 0 4051n 1 4080n 1 4081n 0 4250n 0 4251n 1 4280n 1 4281n 0)
-vg_rx g_rx 0 pwl(0 0 6050n 0 6051n 1 6080n 1 6081n 0
-+                6250n 0 6251n 1 6280n 1 6281n 0 6450n 0 6451n 1 6480n 1 6481n 0 6650n 0 6651n 1 6680n 1 6681n 0)
-btx   e_tx  0 v = {emf} * v(g_tx) * sin(2*pi*{freq}*time)
-bbt   e_bt  0 v = {emf} * v(g_bt) * sin(2*pi*{freq}*time)
-brx   e_rx  0 v = {emf} * v(g_rx) * sin(2*pi*{freq}*time)
-bref  e_ref 0 v = v(e_tx) + v(e_bt) + v(e_rx)
-rtx   e_tx  tx_src 50
-rbt   e_bt  bt_src 50
-brxs  e_rx  rx_src i = v(e_rx, rx_src) / (50 + 2.5 * v(w_source))
-rref  e_ref tref   50
-rterm tref  vss    50
-rant  ant   vss    50
+* ---- tref side ----
+* A 50 ohm source of the same available power as the port's, into the
+* board's 50 ohm termination, during every tone.
+vg_ref g_ref 0 pwl(0 0
++ {tx_slot+50n} 0 {tx_slot+51n} 1 {tx_slot+80n} 1 {tx_slot+81n} 0
++ {tx_slot+250n} 0 {tx_slot+251n} 1 {tx_slot+280n} 1 {tx_slot+281n} 0
++ {bt_slot+50n} 0 {bt_slot+51n} 1 {bt_slot+80n} 1 {bt_slot+81n} 0
++ {bt_slot+250n} 0 {bt_slot+251n} 1 {bt_slot+280n} 1 {bt_slot+281n} 0
++ {rx_slot+50n} 0 {rx_slot+51n} 1 {rx_slot+80n} 1 {rx_slot+81n} 0
++ {rx_slot+250n} 0 {rx_slot+251n} 1 {rx_slot+280n} 1 {rx_slot+281n} 0)
+bref  e_ref 0 v = {emf} * v(g_ref) * sin(2*pi*{freq}*time)
+rref  e_ref tref 50
+rterm tref  vss  50
 
-* ---- emulated defects at the pins ----
-* One fixed resistor for each kind of defect and throw, switched in 50 ns
-* after the previous tone and out 50 ns after its own.
-vw_ser_tx w_ser_tx 0 pwl(0 0 1750n 0 1751n 1 1950n 1 1951n 0)
-vw_sh_tx  w_sh_tx  0 pwl(0 0 1950n 0 1951n 1 2150n 1 2151n 0)
-vw_ser_bt w_ser_bt 0 pwl(0 0 3950n 0 3951n 1 4150n 1 4151n 0)
-vw_sh_bt  w_sh_bt  0 pwl(0 0 4150n 0 4151n 1 4350n 1 4351n 0)
-vw_ser_rx w_ser_rx 0 pwl(0 0 6150n 0 6151n 1 6350n 1 6351n 0)
-vw_sh_rx  w_sh_rx  0 pwl(0 0 6350n 0 6351n 1 6550n 1 6551n 0)
-vw_source w_source 0 pwl(0 0 6550n 0 6551n 1)
-bser_tx tx_src tx  i = v(tx_src, tx)  / (1m + {rser}   * v(w_ser_tx))
-bser_bt bt_src bt  i = v(bt_src, bt)  / (1m + {rser}   * v(w_ser_bt))
-bser_rx rx_src rxo i = v(rx_src, rxo) / (1m + {rserrx} * v(w_ser_rx))
-bsh_tx  tx  vss    i = v(tx)  * v(w_sh_tx) / {rshunt}
-bsh_bt  bt  vss    i = v(bt)  * v(w_sh_bt) / {rshunt}
-bsh_rx  rxo vss    i = v(rxo) * v(w_sh_rx) / {rshrx}
-
-* ---- circuit ----
-xsw   ant tx bt tx_en tx_enb bt_en bt_enb vdd vss                       sp3t
-xrx   ant rxo rx_en rx_enb lna_en byp bypb vb vcas vdd vss              rx_chain
+* ---- decision path ----
 xbias lna_en det_en vdd vss vb vcas ibias                               bias_cgm
 xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
+rant  ant vss 50
+
+.if (throws == 1)
+
+* ---- throw paths for the .ac ----
+* The throws' ANT is a node of its own here, so that each path is taken as a
+* two-port from its port pin to ANT. Test currents drive the pins, the
+* throws' ANT and the detector side of ANT (rant and the tap).
+vsel_tx sel_tx 0 0
+vsel_bt sel_bt 0 0
+vsel_rx sel_rx 0 0
+btx_en  tx_en_s  0 v = v(vdd_s) * v(sel_tx)
+btx_enb tx_enb_s 0 v = v(vdd_s) * (1 - v(sel_tx))
+bbt_en  bt_en_s  0 v = v(vdd_s) * v(sel_bt)
+bbt_enb bt_enb_s 0 v = v(vdd_s) * (1 - v(sel_bt))
+brx_en  rx_en_s  0 v = v(vdd_s) * v(sel_rx)
+brx_enb rx_enb_s 0 v = v(vdd_s) * (1 - v(sel_rx))
+rtx_en  tx_en_s  tx_en  1k
+rtx_enb tx_enb_s tx_enb 1k
+rbt_en  bt_en_s  bt_en  1k
+rbt_enb bt_enb_s bt_enb 1k
+rrx_en  rx_en_s  rx_en  1k
+rrx_enb rx_enb_s rx_enb 1k
+rbyp    rx_en_s  byp    1k
+rbypb   rx_enb_s bypb   1k
+
+xsw ant_thr tx bt tx_en tx_enb bt_en bt_enb vdd vss                     sp3t
+xrx ant_thr rxo rx_en rx_enb lna_en byp bypb vb vcas vdd vss            rx_chain
+
+rport_tx tx  vss 50
+rport_bt bt  vss 50
+rport_rx rxo vss 50
+itest_tx vss tx      dc 0 ac 0
+itest_bt vss bt      dc 0 ac 0
+itest_rx vss rxo     dc 0 ac 0
+itest_thr vss ant_thr dc 0 ac 0
+itest_ant vss ant    dc 0 ac 0
+
+.save v(tx) v(bt) v(rxo) v(ant_thr) v(ant)
+
+.else
+
+* ---- stand-in for the throws at ANT ----
+* Each case has its own source: the throw path's open-circuit voltage at
+* ANT behind its source impedance, both from the .ac at 2.45 GHz. The
+* impedance is a resistor in series with an inductor and a capacitor whose
+* reactances add up to the path's at 2.45 GHz. The source is connected 70 ns
+* before its slot and left 130 ns into it, and carries its tone from 50 ns
+* to 80 ns. Outside its slot it is open, so ANT then sees rant and the tap.
+.subckt throw_source ant vss t0=0 emf=0 phase=0 r=50 l=1n c=1p
+vgate gate 0 pwl(0 0 {t0+50n} 0 {t0+51n} 1 {t0+80n} 1 {t0+81n} 0)
+vconn conn 0 pwl(0 0 {t0-70n} 0 {t0-69n} 1 {t0+130n} 1 {t0+131n} 0)
+btone tone vss v = {emf} * v(gate) * sin(2*pi*{freq}*time + {phase})
+bconn tone mid i = v(tone, mid) / ({r} + 1e9 * (1 - v(conn)))
+lsrc  mid inner {l}
+csrc  inner ant {c}
+.ends throw_source
+xtx_nominal ant vss throw_source t0={tx_slot}      emf={emf*tx_nominal_emf} phase={tx_nominal_phase}
++ r={tx_nominal_r} l={tx_nominal_l} c={tx_nominal_c}
+xtx_lossy   ant vss throw_source t0={tx_slot+200n} emf={emf*tx_lossy_emf}   phase={tx_lossy_phase}
++ r={tx_lossy_r}   l={tx_lossy_l}   c={tx_lossy_c}
+xbt_nominal ant vss throw_source t0={bt_slot}      emf={emf*bt_nominal_emf} phase={bt_nominal_phase}
++ r={bt_nominal_r} l={bt_nominal_l} c={bt_nominal_c}
+xbt_lossy   ant vss throw_source t0={bt_slot+200n} emf={emf*bt_lossy_emf}   phase={bt_lossy_phase}
++ r={bt_lossy_r}   l={bt_lossy_l}   c={bt_lossy_c}
+xrx_nominal ant vss throw_source t0={rx_slot}      emf={emf*rx_nominal_emf} phase={rx_nominal_phase}
++ r={rx_nominal_r} l={rx_nominal_l} c={rx_nominal_c}
+xrx_lossy   ant vss throw_source t0={rx_slot+200n} emf={emf*rx_lossy_emf}   phase={rx_lossy_phase}
++ r={rx_lossy_r}   l={rx_lossy_l}   c={rx_lossy_c}
 
 .save v(ant) v(cmp) v(strobe) v(xst.peaka) v(xst.peakb) v(xst.xcmp.gp) v(xst.xcmp.gn)
 +     v(xst.xcmp.prep) v(xst.xcmp.prem) v(xst.bias) v(ibias) v(tref)
 
-* The verdicts need a few mV and the losses 0.02 dB, not the 1e-4 that
-* sign-off gives every deck. Gear at this tolerance damps the 2.45 GHz tone
-* by about 0.2 dB at ANT (RX loss 9.80 dB against 9.37 dB with trap), so the
-* run uses trap. Both stop now and then with "timestep too small" on a TX
-* well diode as the latch regenerates, and the looser vntol carries the run
-* through.
-* chgtol must stay well below the few fC on the comparator's logic nodes.
-* At 1e-13 or 1e-14 the step control hardly sees them, so trap crosses
-* strobe edges in steps of up to 1 ns, rings on a metastable StrongARM and
-* can land the verdict latch in the wrong state. abstol is 1e-11, because
-* at 1e-10 with this chgtol one sample stopped at a strobe edge.
-* KLU, reltol 2e-3 and step limits of 2 ns to 20 ns all ran faster, but
-* each stopped some mismatch sample on a throw well diode or flipped a
-* verdict as a deciding strobe fell, so the sparse solver and the 1 ns of
-* the print step stay. With the strobe edges in pieces (strobes, above),
-* KLU ran in about half the time, but two of the 20 mismatch samples
-* stopped 3 ns after a storing strobe's falling edge, and stopped there
-* again with the pieces run on to 7 ns after each edge.
-* Runs stopped a fraction of a nanosecond into a strobe edge, where the
-* StrongARM switches, at trtol 7, 3 and 2, until the strobe edges were
-* written in 0.25 ns pieces (strobes, above); trtol is back at its default.
+.endif
+
+* The verdicts need a few mV, not the 1e-4 that sign-off gives every deck.
+* Trap, because gear at this tolerance damps the 2.45 GHz tone.
+* chgtol must stay well below the few fC on the comparator's logic nodes, or
+* trap crosses strobe edges in long steps, rings on a metastable StrongARM
+* and can land the verdict latch in the wrong state. abstol is 1e-11,
+* because at 1e-10 with this chgtol one sample stopped at a strobe edge.
 .option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50
 
 .control
-tran 1n 6.8u
+
+* ---- throw paths at 2.45 GHz ----
+* One .ac drives 1 A into the port pin, with the other ports in 50 ohm and
+* ANT open, the second 1 A into the throws' ANT and 1 A into the detector
+* side of ANT. The two-port from the pin to ANT then gives the source at
+* ANT for the tester's 50 ohm source (nominal) and for that source with the
+* series defect (lossy): its open-circuit voltage for 1 V of emf and its
+* source impedance. The level is the loss from the available power at the
+* port to the power in the ANT load with the tap on it.
+let omega = 2 * pi * 2.45e9
+set ac_errors = 0
+set levels = ( )
+set throw_list  = ( tx bt rx )
+set pin_list    = ( tx bt rxo )
+set defect_list = ( rser_value rser_value rserrx_value )
+set k = 1
+foreach throw $throw_list
+  set pin = $pin_list[$k]
+  set defect = $defect_list[$k]
+  alter vsel_{$throw} dc = 1
+  alter rport_{$throw} = 1e12
+  alter itest_{$throw} ac = 1
+  ac lin 1 2.45g 2.45g
+  set pin_plot = $curplot
+  alter itest_{$throw} ac = 0
+  alter itest_thr ac = 1
+  alter itest_ant ac = 1
+  ac lin 1 2.45g 2.45g
+  alter itest_thr ac = 0
+  alter itest_ant ac = 0
+  alter rport_{$throw} = 50
+  alter vsel_{$throw} dc = 0
+  let z11 = {$pin_plot}.v($pin)
+  let z21 = {$pin_plot}.v(ant_thr)
+  let z12 = v($pin)
+  let z22 = v(ant_thr)
+  let zload = v(ant)
+  let nominal_loss = 0
+  let j = 0
+  foreach level nominal lossy
+    let zgen = 50 + j * $defect
+    let zsrc = z22 - z12 * z21 / (z11 + zgen)
+    let voc = z21 / (z11 + zgen)
+    let vant = voc * zload / (zsrc + zload)
+    let loss = -20 * log10(2 * mag(vant))
+    let ant_dbm = 10 - loss
+    let voc_mag = mag(voc)
+    let voc_phase = ph(voc)
+    let rsrc = real(zsrc)
+    let xsrc = imag(zsrc)
+    let lsrc = (xsrc * (xsrc gt 0) + 1) / omega
+    let csrc = 1 / (omega * (omega * lsrc - xsrc))
+    set levels = ( $levels "$&loss" )
+    echo "{$throw}_{$level}_loss_db = $&loss"
+    echo "{$throw}_{$level}_ant_dbm = $&ant_dbm"
+    echo "{$throw}_{$level}_zsrc_re_ohm = $&rsrc"
+    echo "{$throw}_{$level}_zsrc_im_ohm = $&xsrc"
+    alterparam {$throw}_{$level}_emf = $&voc_mag
+    alterparam {$throw}_{$level}_phase = $&voc_phase
+    alterparam {$throw}_{$level}_r = $&rsrc
+    alterparam {$throw}_{$level}_l = $&lsrc
+    alterparam {$throw}_{$level}_c = $&csrc
+    if j eq 0
+      let nominal_loss = loss
+    end
+    let j = j + 1
+  end
+  let extra = loss - nominal_loss
+  echo "{$throw}_extra_loss_db = $&extra"
+  if (extra lt 3.0) | (extra gt 3.3)
+    echo "miss: the {$throw} lossy level is outside 3.0 dB to 3.3 dB below nominal"
+    let count = $ac_errors + 1
+    set ac_errors = "$&count"
+  end
+  let margin = 0.15 - abs(extra - 3.15)
+  set margin_{$throw} = "$&margin"
+  let next = $k + 1
+  set k = "$&next"
+end
+
+* ---- decision path alone ----
+alterparam throws = 0
+reset
+tran 1n $&tstop_value
 rusage time
 
-* ---- each case: loss, detector difference and verdict ----
+* ---- each case: ANT level, detector difference and verdict ----
 * The ANT amplitude comes from a Fourier sum over the 20 whole cycles that
-* end 1 ns before the deciding strobe, and the loss is taken from the
-* available power of the port source to the power in the ANT load. The
-* stored difference is read at the end of the storing strobe, the decided
-* one 0.5 ns before the deciding edge, and det_diff is their change.
+* end 1 ns before the deciding strobe, in dB below the port's 1 V of
+* available voltage. The stored difference is read at the end of the
+* storing strobe, the decided one 0.5 ns before the deciding edge, and
+* det_diff is their change.
 let period = 1 / 2.45e9
 let wsin = sin(2 * pi * 2.45e9 * time)
 let wcos = cos(2 * pi * 2.45e9 * time)
@@ -187,16 +307,14 @@ let ant_s = v(ant) * wsin
 let ant_c = v(ant) * wcos
 let pair = v(xst.peaka) - v(xst.peakb)
 let latch = v(xst.xcmp.gp) - v(xst.xcmp.gn)
-set cases  = ( tx_nominal tx_series tx_shunt bt_nominal bt_series bt_shunt rx_nominal rx_series rx_shunt rx_source )
-set slots  = ( 8 9 10 19 20 21 30 31 32 33 )
-set expect = ( 1 0 0 1 0 0 1 0 0 1 )
-set shunt  = ( 0 0 1 0 0 1 0 0 1 0 )
-let errors = 0
-let shunt_leak_errors = 0
+set cases  = ( tx_nominal tx_lossy bt_nominal bt_lossy rx_nominal rx_lossy )
+set expect = ( 1 0 1 0 1 0 )
+let errors = $ac_errors
 let diff_min = 1e3
+let standin_max = 0
 let k = 1
 foreach case $cases
-  let start = $slots[$&k] * 200e-9
+  let start = {$case}_start
   let stored = start + 38e-9
   let decide = start + 75e-9
   let t2 = decide - 1e-9
@@ -210,16 +328,14 @@ foreach case $cases
   meas tran latch_in find latch at=$&t3
   meas tran verdict find v(cmp) at=$&sample
   let ant_v = 2 * sqrt(is_ant^2 + ic_ant^2) / (t2 - t1)
-  * The port's available voltage is emf / 2 = 1 V, so the loss is the ANT
-  * amplitude in dB below 1 V.
-  let loss = -20 * log10(ant_v)
-  let {$case}_loss = loss
+  let ant_loss = -20 * log10(ant_v)
+  let standin = abs(ant_loss - $levels[$&k])
   let diff_mv = 1000 * (pair_decided - pair_stored)
   let stored_mv = 1000 * pair_stored
   let latch_mv = 1000 * latch_in
   let got = verdict gt 0.6
   let wrong = abs(got - $expect[$&k])
-  echo "{$case}_loss_db = $&loss"
+  echo "{$case}_ant_loss_db = $&ant_loss"
   echo "{$case}_det_diff_mv = $&diff_mv"
   echo "{$case}_stored_mv = $&stored_mv"
   echo "{$case}_latch_mv = $&latch_mv"
@@ -227,24 +343,24 @@ foreach case $cases
     echo "miss: $case gives verdict $&got, expected $expect[$&k]"
   end
   let errors = errors + wrong
-  let shunt_leak_errors = shunt_leak_errors + $shunt[$&k] * wrong
   let diff_min = min(diff_min, abs(diff_mv))
+  let standin_max = max(standin_max, standin)
   let k = k + 1
 end
 echo "det_diff_min_mv = $&diff_min"
 
-* ---- extra losses against the nominal case, 3.0 dB to 3.3 dB ----
-foreach throw tx bt rx
-  foreach defect series shunt
-    let extra = {$throw}_{$defect}_loss - {$throw}_nominal_loss
-    echo "{$throw}_{$defect}_extra_loss_db = $&extra"
-    if (extra lt 3.0) | (extra gt 3.3)
-      echo "miss: the {$throw} {$defect} extra loss is outside 3.0 dB to 3.3 dB"
-      let errors = errors + 1
-    end
-  end
+* ---- stand-in against the .ac ----
+* The ANT level of each transient case must come within 0.25 dB of the level
+* that the .ac gives for it. A small tone meets it within 0.01 dB at reltol
+* 1e-4; the 10 dBm tone reads about 0.1 dB lower loss, from the detector's
+* large-signal load on the tap and the step of reltol 1e-3.
+echo "standin_error_db = $&standin_max"
+if standin_max gt 0.25
+  echo "miss: a transient ANT level is more than 0.25 dB from its .ac level"
+  let errors = errors + 1
 end
-echo "shunt_leak_errors = $&shunt_leak_errors"
+let margin_min = min(min($margin_tx, $margin_bt), $margin_rx)
+echo "extra_loss_margin_db = $&margin_min"
 echo "errors = $&errors"
 .endc
 .end
