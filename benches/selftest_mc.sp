@@ -29,8 +29,10 @@ selftest_mc: tap, pads, detectors and comparator behind the throws' source at AN
 * ---- timing ----
 * Each case slot is 200 ns: storing strobe at its start, tone from 50 ns to
 * 80 ns, deciding strobe at 75 ns. The first store comes 1.5 us after the
-* detectors turn on, as in the sequence. The pads change 400 ns after the
-* start of a throw's second slot.
+* detectors turn on, as in the sequence. The pads change as a throw's second
+* slot ends, and the next throw's first slot starts 300 ns later, because
+* no throw has to settle here. With 1.35 us the detector differences moved
+* by under 0.7 mV, which is the spread between runs of different steps.
 .param tx_on     = 100n
 .param tx_slot   = 1600n
 .param pad_settle = 300n
@@ -258,7 +260,8 @@ foreach throw $throw_list
     let voc_phase = ph(voc)
     let rsrc = real(zsrc)
     let xsrc = imag(zsrc)
-    let lsrc = (xsrc * (xsrc gt 0) + 1) / omega
+    let inductive = xsrc gt 0
+    let lsrc = inductive * (xsrc + 1 / (omega * 1e-6)) / omega + (1 - inductive) * 1e-12
     let csrc = 1 / (omega * (omega * lsrc - xsrc))
     set levels = ( $levels "$&loss" )
     echo "{$throw}_{$level}_loss_db = $&loss"
@@ -289,9 +292,11 @@ foreach throw $throw_list
 end
 
 * ---- decision path alone ----
+* The step limit is 5 ns. The 1 ns that the throws' well diodes needed
+* bought nothing here: the detector differences moved by under 0.3 mV.
 alterparam throws = 0
 reset
-tran 1n $&tstop_value
+tran 1n $&tstop_value 0 5n
 rusage time
 
 * ---- each case: ANT level, detector difference and verdict ----
