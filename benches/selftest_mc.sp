@@ -207,7 +207,10 @@ xrx_lossy   ant vss throw_source t0={rx_slot+200n} emf={emf*rx_lossy_emf}   phas
 * trap crosses strobe edges in long steps, rings on a metastable StrongARM
 * and can land the verdict latch in the wrong state. abstol is 1e-11,
 * because at 1e-10 with this chgtol one sample stopped at a strobe edge.
-.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50
+* The first Newton pass of every operating point fails before gmin stepping
+* finds it, so noopiter skips that pass. It saves about 5 s of the .ac
+* phase and moves no printed figure.
+.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50 noopiter
 
 .control
 
