@@ -101,11 +101,15 @@ def chain_deck(root, environment, folder):
     seq_text = seq_text.replace("$ROOT/build/cosim/seq.vvp", "./seq.vvp")
     (Path(folder) / "seq_local.spice").write_text(seq_text)
 
+    # The cosimulated sequencer warns at the second analysis, and the warning
+    # can land inside output still buffered, so every figure is printed
+    # after the last analysis.
     control = ["op"]
     for name, node in BIAS_NODES.items():
-        control += echo(name, f"v({node})")
+        control += [f"let {name} = v({node})", f'set {name} = "$&{name}"']
     control += ["sp lin 1 2.45e9 2.45e9"]
     control += echo("transistor_gain_db", "db(s_2_1)")
+    control += [f'echo "{name} = ${name}"' for name in BIAS_NODES]
 
     return "\n".join([
         header("model_chain: RX gain ANT to RXO on transistors, high-gain mode", root, environment),
