@@ -203,7 +203,7 @@ C {lab_pin.sym} 1680 560 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1720 560 0 1 {name=l63 lab=disable}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1940 560 0 0 {name=M20 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {start-up pull-down of pg} 1860 640 0 0 0.2 0.2 {}
-N 1960 530 1960 500 {lab=pg}
+N 1960 530 1960 500 {}
 C {lab_pin.sym} 1960 500 0 1 {name=l64 lab=pg}
 C {lab_pin.sym} 1960 590 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 1960 560 0 1 {name=l66 lab=vss}
