@@ -168,7 +168,45 @@ def rollett(run, out):
     save(figure, out / "rollett.png")
 
 
-PLOTS = (tx_sweep, tx_compression, rx_sweep, rollett)
+TREF_AMPLITUDE = 10 ** (-0.15 / 20)    # half the emf less the pads' loading of tref
+
+
+def detector_rise(figures, side, amplitude):
+    try:
+        offset = figures[f"det_{side}_offset_mv"] * 1e-3
+        gain = figures[f"det_{side}_gain_v_per_v"]
+        curvature = figures[f"det_{side}_curvature_per_v"]
+    except KeyError as missing:
+        raise PlotError(f"the model run has no {missing}") from None
+    return offset + gain * amplitude + curvature * amplitude**2
+
+
+def detector(run, out):
+    """RX step: detector difference against extra loss, model line and transistor points."""
+    figure, (axis,) = small_figure()
+    extra = np.linspace(-0.5, 3.5, 41)
+    for corner in CORNERS:
+        model = read_figures(corner_folder(run, "model", corner))
+        cases = read_figures(corner_folder(run, "selftest_throws", corner))
+        try:
+            nominal = cases["rx_nominal_loss_db"]
+            points = [(cases[f"rx_{case}_loss_db"] - nominal, cases[f"rx_{case}_det_diff_mv"])
+                      for case in ("nominal", "source", "shunt")]
+        except KeyError as missing:
+            raise PlotError(f"selftest_throws at {corner} has no {missing}") from None
+        line = 1e3 * (detector_rise(model, "a", 10 ** (-(nominal + extra) / 20))
+                      - detector_rise(model, "b", TREF_AMPLITUDE))
+        axis.plot(extra, line, color=COLOURS[corner], linewidth=0.8, label=f"{corner} model")
+        axis.plot(*zip(*points), "o", color=COLOURS[corner], markersize=4)
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.set_xlabel("extra loss of the RX throw (dB)")
+    axis.set_ylabel("detector difference A - B (mV)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    save(figure, out / "detector.png")
+
+
+PLOTS = (tx_sweep, tx_compression, rx_sweep, rollett, detector)
 
 
 def main(argv=None):
