@@ -140,8 +140,8 @@ They are kept here in the same form.
        tester drives with the same tone at equal available power from an
        isolated arm. The pads are set by insertion loss, and the testbenches
        place a shunt leak at the port pin.
-     - ``selftest`` (TX shunt leak, every corner); ``selftest_mc``
-       (shunt leak at every port, project row ``selftest_shunt_leak`` at every
+     - ``selftest`` (TX shunt leak, every corner); ``selftest_throws``
+       (BT and RX shunt leaks, project row ``selftest_shunt_leak`` at every
        corner)
    * - R2-2
      - The verdict's bit order and the step timing were undefined. With the
@@ -240,9 +240,9 @@ cases, with their fixes, are below.
        port return loss of 26 dB, with 0.1 dB and 0.15 dB in the threshold
        budget. The bypass's series bar is rppd, so RXO moves by no more than
        5 Ohm over the corners (failures 2.8).
-     - ``selftest_mc`` with the RX port source 5 % off 50 Ohm; the RX
-       defects' extra losses in ``selftest`` and ``selftest_mc`` at every
-       corner
+     - ``selftest_throws`` with the RX port source 5 % off 50 Ohm (row
+       ``selftest_throw_cases``); the RX defects' extra losses in
+       ``selftest`` and ``selftest_throws`` at every corner
    * - R3-3
      - A 50 Ohm rsil termination of tref is 67 Ohm at ss_hot and 45 Ohm at
        ss_cold, which moves every threshold by up to 1.2 dB.
@@ -257,3 +257,107 @@ cases, with their fixes, are below.
        verdict, and the datasheet states the condition. A reference check
        inside the sequence is left for a later mode.
      - none on chip; README, section 3
+
+4. Review of the drawn throw and the closed corners
+===================================================
+
+The landed circuit was read as netlists, layout script and testbenches, a
+clean clone ran CI once, and a few runs of its own were made (another draw
+of mismatch samples, self-test cases with 1 dB and 2 dB of extra loss,
+compression on another power grid, the TX path on Magic's own
+finger-by-finger netlist). The plan's new section on the model and the
+logic was read as well. These cases, with their fixes, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - CI took 32 min 48 s on 8 cores and 227 CPU minutes, 48 % of it in
+       the 24 runs of ``selftest_mc``, so a 2-core machine would come close
+       to CI's 120 minutes before the model and the flow were added.
+     - breaks CI on a smaller machine
+     - ``selftest_mc`` keeps the decision path, driven at ANT from a source
+       that stands for each throw path, and the throw-level cases move to
+       ``selftest_throws`` at every corner without mismatch (failure notes
+       3.24, 3.25). ``switching`` holds each mode 1.7 us with fewer and
+       shorter bursts (3.23).
+     - CPU time of a clean-clone CI run, by testbench, in the README
+   * - R4-2
+     - At ss_hot the RX nominal difference falls to 5.8 mV and each
+       threshold sits about 0.9 dB (RX) and 1.1 dB (TX) above its nominal
+       loss, against 1.3 dB to 1.7 dB at the other corners, so a throw
+       1.1 dB lossier than nominal can be flagged.
+     - production yield at hot
+     - The datasheet gives each throw's threshold above its nominal loss at
+       every corner, from runs. Holding the pads' drift over the corners is
+       later work.
+     - the datasheet's self-test section (``pads_ac``, ``selftest_throws``)
+   * - R4-3
+     - The cross-bias puts abs(VGS) = vdd, up to 3.6 V, on every off switch
+       device, and at 19 dBm abs(VGD) reaches 4.31 V at ff_hot, above the
+       kit's rating of VGS at most 3.3 V at 27 C for LG of 0.6 um or more,
+       while the devices are 0.45 um long.
+     - reliability not covered by the kit's rating
+     - None in the circuit within the specification's cross-bias and supply
+       range. The datasheet states the stress at every corner against the
+       rating.
+     - ``tx_p1db`` prints the largest abs(VGS) and abs(VGD) at 19 dBm and
+       22 dBm; the datasheet's compression section
+   * - R4-4
+     - A model built from the LNA alone misses the ANT inductor (0.39 dB),
+       the off bypass (about 0.1 dB) and the drain's wiring estimate
+       (0.75 dB to 1.1 dB, with signs that differ between corners), so
+       agreement within 0.5 dB at one corner would be cancellation.
+     - blocks model_agreement
+     - Every load of 0.1 dB or more enters as an admittance simulated in
+       the same run: the ANT node with ``sp3t`` and the tap, the RX throw
+       with the bypass as a three-port, the gate and drain node admittances
+       and the devices' Y matrices at the chain's operating point. The
+       comparison is with the whole circuit, ANT to RXO.
+     - ``model`` at every corner, printing each block's share (row
+       ``model_agreement``)
+   * - R4-5
+     - The LNA's mirror diode drawn at a quarter width raises the gain, and
+       the feeding mirror at a quarter width leaves 10.4 dB at ss_hot, so
+       neither would fail the model's gain row.
+     - planted fault not caught
+     - The planted fault draws the diode ten times too wide, and the
+       model's operating point comes from the chain with ``bias_cgm`` in
+       place.
+     - ``fault_model`` fails ``model_gain`` (3.4 dB at tt, -0.7 dB to
+       4.9 dB at the other corners, runs on a patched copy)
+   * - R4-6
+     - Without the mismatch set the budget was 118 CPU minutes, and the
+       throw-level cases, the model, its fault, the flow and 20 shorter
+       samples bring it to about 178.
+     - breaks the CI time
+     - A budget by testbench in the plan, summing to 140 CPU minutes, with
+       ``switching`` and the throw-level cases cut to what no other
+       testbench covers.
+     - the README's CPU table from a clean-clone run
+   * - R4-7
+     - Typed ANT levels in a testbench without throws would be constants,
+       and the project held two nominal RX losses (9.37 dB and 9.77 dB); a
+       level 0.4 dB stale moves the RX step by about 3.7 mV.
+     - risks selftest_verdict_mismatch
+     - Both levels of every throw come from an ``.ac`` of the throw paths
+       in the same run, kept through ``alterparam``, printed, and held to
+       the 3.0 dB to 3.3 dB rule. The README and the configuration give one
+       nominal RX loss, 9.90 dB from ``selftest_throws`` at tt.
+     - ``selftest_mc`` prints both levels of every throw in every sample
+   * - R4-8
+     - Magic's finger-by-finger netlist reads TX-to-BT isolation 2.5 dB to
+       2.9 dB below the merged netlist that sign-off simulates, so the
+       merged form is pessimistic for the loss but optimistic for the
+       isolation.
+     - isolation stated high
+     - The step that moves it was traced to the merge of the fingers into
+       one device (failure notes 4.13). The isolation is stated from the
+       finger-by-finger netlist, with its source.
+     - ``tx_sp`` on each netlist form at tt and ss_hot (failure notes 4.13)

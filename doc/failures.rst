@@ -867,6 +867,87 @@ from 3.253 dB to 3.286 dB, 0.014 dB from the 3.3 dB edge of the
 testbench's own rule and inside the step-history spread of 3.19, so the
 1 ns limit stays. The aim of 160 CPU minutes stays unmet on this machine.
 
+3.23 Switching testbench over its share of the CI time
+-------------------------------------------------------
+
+``switching`` took 2330 s of CPU time for its four corners in the
+clean-clone run of commit 6dc63d5, against the 22 minutes that the plan's
+budget gives it. A run at tt on this session's machine held 32 911 time
+points in 10.5 us (447 s). The 2 ns step limit accounts for 5250 of them
+and the 48 tone bursts of 6 ns for most of the rest, because each burst's
+2.45 GHz tone sets the step. The readings also showed that every path is
+within 0.002 dB of its 2.4 us gain at 1.2 us at tt.
+
+Fix. Each mode is held 1.7 us instead of 2.6 us, the settled gain is taken
+1.6 us after the edge instead of 2.4 us, the bursts at 1.1 us and 1.4 us
+are dropped, each burst is 4.5 ns with 2.5 ns left for the matching
+networks to settle (four whole cycles are read), and the step limit is
+4 ns. The time points fell to 19 385 at tt. The settling times moved by
+under 0.01 us (tt 0.549 us, ss_cold 0.738 us, ss_hot 0.776 us, ff_hot
+0.506 us, ``signoff sim`` of each corner) and the four runs took 1167 s of
+analysis time (324 s, 321 s, 252 s and 270 s). At ss_hot the TX path
+still reads 0.011 dB below the 1.6 us gain at 1.2 us, so the settled gain
+taken at 1.6 us may sit a few thousandths of a dB from the final one,
+which moves a settling time by about 0.01 us. An intermediate version
+(5 ns bursts, 2 ns steps) held 22 072 points at tt but took 403 s, on a
+machine that three other simulations shared.
+
+3.24 Mismatch set on the decision path alone
+---------------------------------------------
+
+The 24 runs of ``selftest_mc`` took 4683 s of the last CI run, because
+every mismatch sample simulated the three throws with their wells and
+bias. The mismatch row needs only the decision path, whose devices carry
+the mismatch, so ``selftest_mc`` now drives ANT from a source that stands
+for the throw path at 2.45 GHz. An ``.ac`` of each throw path at the
+sample's corner, first with 1 A into the port and then into ANT together
+with the detector side, gives the open-circuit voltage and the source
+impedance at ANT, for the tester's 50 Ohm source and for 50 Ohm plus the
+series defect. ``alterparam`` and ``reset`` set the sources, which keeps
+the sample's mismatch, and the transient runs the decision path alone.
+Both levels of every throw are printed and held to the 3.0 dB to 3.3 dB
+rule, and each transient ANT level must lie within 0.25 dB of its
+``.ac`` level.
+
+Failures met on the way:
+
+- An inductive source was first made with a 65 pF series capacitor beside
+  a 1 Ohm reactance, which charged with a 4 ns time constant at each tone
+  start and read 0.06 dB to 0.14 dB low in the deck's own test with linear
+  stubs. The source now uses the inductive part alone with 1 uF, or the
+  capacitive part alone with 1 pH.
+- ngspice keeps ``let`` vectors in the plot that made them and has no
+  nested variable expansion, so the ``.ac`` phase keeps its index, error
+  count and levels in ``set`` variables and lists.
+- Every operating point needed gmin stepping after a failed first Newton
+  pass. ``noopiter`` cut a sample from 33.8 s to 28.7 s with the figures
+  equal to four digits.
+- A 5 ns step limit cut a sample from 8946 to 6602 time points and moved
+  the detector differences by under 0.3 mV. A pad change 300 ns before its
+  slot gave the same differences as 1.35 us, within the 0.7 mV spread
+  between step histories.
+
+The 20 samples at tt then took 563 s in all, 0 errors in each (smallest
+difference 12.35 mV, RX lossy, sample 3). The stand-in is linear, so it
+does not carry the throws' compression at 10 dBm: the real throws read RX
+9.90 dB against 9.82 dB from the ``.ac``, and the stand-in's RX nominal
+difference reads 15.5 mV against 14.0 mV in ``selftest_throws`` at tt.
+
+3.25 Throw-level cases in their own testbench
+----------------------------------------------
+
+``selftest_throws`` makes the cases that the whole-circuit ``selftest``
+does not make (TX series loss, the BT and RX shunt leaks, RX with its port
+source 5 % off 50 Ohm), each against its nominal step, at every corner.
+Its four corners took 165 s, 211 s, 147 s and 135 s of analysis time, so
+tt and ss_cold run over the three minutes a corner that the budget
+suggests while the four together stay within its 12 minutes. No row read
+its error count at first, so the TX series case, the RX source case and
+the band rule of the TX series loss gated nothing; the project row
+``selftest_throw_cases`` now holds them at every corner. The smallest
+difference is the RX source case at ss_hot, 4.0 mV at the detectors and
+13.4 mV at the latch.
+
 4. Layout
 =========
 
@@ -1176,3 +1257,94 @@ stopped there again with the pieces run on to 7 ns after each edge, so the
 testbench keeps the sparse solver. The decoupling MIM stays in the self-test
 block, because the StrongARM's strobe current would otherwise come through
 the vddd pin.
+
+4.13 Extracted isolation depends on the netlist's form
+-------------------------------------------------------
+
+The merged extraction that sign-off simulates reads a higher TX-to-BT
+isolation than Magic's finger-by-finger netlist. Each step of
+``layout/merge_fingers.py`` was applied alone to Magic's netlist, and
+``tx_sp`` ran on each form through a copy of the configuration
+(``signoff sim``, whole circuit).
+
+=================================  ==========  ==========  ===========  ===========
+Netlist form                       TX loss tt  isolation   TX loss      isolation
+                                   (dB)        tt (dB)     ss_hot (dB)  ss_hot (dB)
+=================================  ==========  ==========  ===========  ===========
+Magic's fingers                    1.621       31.78       1.722        30.36
+fingers, small couplings folded    1.632       32.03
+fingers merged                     1.846       34.05       1.967        32.90
+merged, resistor rows joined       1.790       33.99
+merged, rows joined, folded        1.813       34.29       1.913        33.15
+=================================  ==========  ==========  ===========  ===========
+
+Merging the fingers into one device with ng moves the isolation by
+2.3 dB at tt and 2.5 dB at ss_hot, and folding the sub-femtofarad
+couplings by 0.25 dB more. It is the same step that moves the loss by
+0.22 dB (4.7), where one ng=96 device takes far more real admittance when
+off than 96 single fingers. The isolation is therefore given from the
+finger-by-finger netlist wherever it is stated, 31.8 dB at tt and 30.4 dB
+at ss_hot, still without substrate loss, while the merged form stays the
+one that sign-off simulates because it is the pessimistic one for the
+loss.
+
+5. Model and sequencer
+======================
+
+5.1 Model decks without the kit's device models
+-----------------------------------------------
+
+The model testbench writes its own decks, and ngspice found no PSP model
+in them. A command testbench gets the kit's compiled models only through
+``SPICE_USERINIT_DIR``, so the decks run from the run folder with that
+environment passed on. Copies of one device then stopped with "device
+already exists", because the kit's wrapper names its inner device after
+the instance, so every copy has its own instance name.
+
+5.2 Cascode taken as a plain hybrid-pi
+--------------------------------------
+
+With the cascode as gm, gds, Cgs and Cgd from its operating point, the
+fitted Cgs came out at -111 fF and the model's gain was 0.49 dB from the
+transistors at tt. The cascode's transconductance lags by about 13 degrees
+at 2.45 GHz, and its gate sees the 2.4 pF decoupling MIM (27 Ohm) rather
+than ground. The model now takes the measured Y matrices of both devices
+and the cascode-gate node as a simulated impedance, and agrees within
+0.27 dB at tt (0.21 dB to 0.32 dB over the corners).
+
+5.3 Model run time at ss_cold
+-----------------------------
+
+The model run at ss_cold took 97 s to 104 s, because every analysis of a
+deck holding the extracted ``sp3t`` redid gmin stepping. The ANT admittance
+moved into a deck of its own, and the run took 62.5 s. The detector runs
+on gear at 12 points a cycle read 6 % to 9 % low, while trap at 12 points
+reads within 1 % of gear at 40 points in a third of the time, so they use
+trap.
+
+5.4 Figures lost in the sequencer's warning
+-------------------------------------------
+
+The chain deck runs an operating point and then ``.sp``, and the
+cosimulated sequencer prints "This VVP simulation has already run" when
+the second analysis starts. On a loaded machine that line landed inside
+the buffered ``v_source = ...`` line, the figure could not be read and the
+testbench failed (``signoff sim`` at tt on the merged tree). The deck now
+keeps the operating-point figures in variables and prints every figure
+after the last analysis.
+
+5.5 Sequencer testbench and flow
+--------------------------------
+
+The first run of the self-checking testbench started 11 sequences instead
+of 17, because its wait for the end of a sequence returned at once: a
+sequence starts two edges after the test pulse ends. The testbench now
+waits for the start and then the end. A reset in mid-strobe was first
+counted as a strobe failure, because the expected pulse count was read
+after the reset had closed the window; the window is now latched just
+after each rising edge. In the reset test, Icarus answered ``$isunknown``
+on a concatenation with "unknown" while a bit count found none, so each
+bit is now tested against 0 and 1. The flow script first read the antenna
+count from an empty report; it is in the router's log. The fast corner's
+hold slack was 0.080 ns with a hold margin of 0.1 ns in the flow, and
+0.179 ns with 0.2 ns.

@@ -95,13 +95,16 @@ least 100 ns after the last tone.
 The pads are rsil of 0.5 µm width, each with about 1.09 kΩ of source
 resistance (RS in parallel with RP) like the ANT tap, so the pole with the
 detector input cancels between A and B. The table gives the lengths, the
-threshold at tt (`pads_ac`) and the typical loss that it is set from.
+threshold at tt (`pads_ac`) and the nominal loss at tt with the 10 dBm
+tone. The pads were set from the schematic losses of 1.74 dB (TX) and
+9.77 dB (RX), so each threshold now sits about 1.4 dB above the nominal
+loss rather than 1.5 dB.
 
-| Path | RS (µm) | RP (µm) | Typical loss (dB) | Threshold at tt (dB) |
+| Path | RS (µm) | RP (µm) | Nominal loss (dB) | Threshold at tt (dB) |
 |---|---|---|---|---|
 | ANT tap A | 93.5 | 461.6 | | |
-| TX and BT pad | 147.2 | 165.8 | 1.74 (`tx_sp`) | 3.25 |
-| RX pad | 333.4 | 101.6 | 9.37 (`selftest_mc`, nominal case) | 10.85 |
+| TX and BT pad | 147.2 | 165.8 | 1.86 (`selftest_throws`, nominal case) | 3.25 |
+| RX pad | 333.4 | 91.2 | 9.90 (`selftest_throws`, nominal case) | 11.27 |
 
 A pad is retuned by its RP alone. A longer RP lowers the threshold by
 0.012 dB per µm on the TX and BT pad and by 0.033 dB per µm on the RX pad
