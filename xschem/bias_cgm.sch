@@ -99,11 +99,11 @@ N 1260 -60 1260 -10 {lab=det_off}
 N 1260 -60 1340 -60 {lab=det_off}
 C {lab_pin.sym} 1340 -60 0 1 {name=l29 lab=det_off}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 20 400 0 1 {name=M16 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 560 0 1 {name=M11 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {unit pMOS of the mirror} -330 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 370 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 0 400 0 0 {name=l31 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 400 0 0 {name=M17 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 560 0 0 {name=M12 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 370 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 280 400 0 1 {name=l33 lab=vdd}
 N 40 400 140 400 {lab=pg}
@@ -116,11 +116,11 @@ N 280 460 640 460 {lab=pg}
 N 640 460 900 460 {lab=pg}
 C {lab_pin.sym} 640 460 1 0 {name=l34 lab=pg}
 
-C {sg13g2_pr/cap_cmim.sym} 900 430 2 0 {name=C1 w=20e-6 l=20e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 560 0 0 {name=M13 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {0.6 pF, mirror gate follows vdd} 840 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 400 0 1 {name=l35 lab=vdd}
 N 900 460 1060 460 {lab=pg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 430 0 0 {name=M22 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 560 0 0 {name=M14 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {core off while disabled} 1000 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 400 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 1060 430 0 1 {name=l37 lab=vdd}
@@ -133,10 +133,10 @@ N 280 500 280 530 {lab=pg}
 N 440 500 440 530 {lab=pg}
 N 600 500 600 530 {lab=pg}
 N 760 500 760 530 {lab=pg}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 560 0 0 {name=M12 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 560 0 0 {name=M13 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 560 0 0 {name=M14 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 560 0 0 {name=M15 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 520 680 0 0 {name=R1 w=0.5e-6 l=1055.1e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 400 0 1 {name=M16 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 400 0 0 {name=M17 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {K = 4, four unit devices} 840 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 560 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 440 560 0 1 {name=l40 lab=vss}
@@ -155,7 +155,7 @@ N 520 620 600 620 {lab=src}
 N 600 620 760 620 {lab=src}
 N 520 620 520 650 {lab=src}
 C {lab_pin.sym} 760 620 0 1 {name=l46 lab=src}
-C {sg13g2_pr/rsil.sym} 520 680 0 0 {name=R1 w=0.5e-6 l=1055.1e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 430 2 0 {name=C1 w=20e-6 l=20e-6 model=cap_cmim spiceprefix=X m=1}
 T {sets 10 uA at tt} 550 670 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 710 0 0 {name=l47 lab=vss}
 
@@ -166,19 +166,19 @@ N 100 480 100 560 {lab=ng}
 N 40 560 100 560 {lab=ng}
 N 100 560 240 560 {lab=ng}
 C {lab_pin.sym} 0 480 0 0 {name=l48 lab=ng}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 560 0 1 {name=M11 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 0 {name=M18 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {unit device of the core} -60 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 590 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 0 560 0 0 {name=l50 lab=vss}
 N 0 480 -120 480 {lab=ng}
 N -120 480 -120 530 {lab=ng}
-C {sg13g2_pr/sg13_hv_nmos.sym} -140 560 0 0 {name=M23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 560 0 0 {name=M19 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {holds ng low while off} -340 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} -120 590 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} -120 560 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} -160 560 0 0 {name=l53 lab=disable}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 0 {name=M18 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 560 0 0 {name=M20 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {pull-up of a few uA} 1600 395 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 370 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 1520 400 0 1 {name=l55 lab=vdd}
@@ -191,17 +191,17 @@ N 1680 480 1880 480 {lab=sense}
 N 1880 480 1880 560 {lab=sense}
 N 1880 560 1920 560 {lab=sense}
 C {lab_pin.sym} 1880 480 0 1 {name=l57 lab=sense}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 560 0 0 {name=M19 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 560 0 1 {name=M21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {twice M11, releases start-up above} 1400 640 0 0 0.2 0.2 {}
 T {a quarter of the core current} 1400 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 590 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1520 560 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1480 560 0 0 {name=l60 lab=ng}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 560 0 1 {name=M21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 430 0 0 {name=M22 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 590 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 1680 560 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1720 560 0 1 {name=l63 lab=disable}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1940 560 0 0 {name=M20 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 560 0 0 {name=M23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {start-up pull-down of pg} 1860 640 0 0 0.2 0.2 {}
 N 1960 530 1960 500 {}
 C {lab_pin.sym} 1960 500 0 1 {name=l64 lab=pg}

@@ -20,17 +20,17 @@ C {ipin.sym} -900 -240 0 0 {name=p6 lab=lna_en}
 C {iopin.sym} -900 -200 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -900 -160 0 0 {name=p8 lab=vss}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M2 l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {hv cascode takes the drain swing} 40 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -100 0 1 {name=l1 lab=vss}
 N 20 -130 20 -200 {lab=d}
 N 20 -200 120 -200 {lab=d}
 C {lab_pin.sym} 20 -200 0 0 {name=l2 lab=d}
-C {capa.sym} 120 -170 0 0 {name=C5 value=20f m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M2 l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -140 0 1 {name=l3 lab=vss}
 N -20 -100 -160 -100 {lab=vcas}
 C {lab_pin.sym} -160 -100 0 0 {name=l4 lab=vcas}
-C {sg13g2_pr/cap_cmim.sym} -100 -70 0 0 {name=C1 w=40e-6 l=40e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/rsil.sym} -380 450 2 0 {name=R1 w=0.5e-6 l=727.3e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
 T {2.4 pF, cascode gate RF ground} -260 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 -40 0 0 {name=l5 lab=vss}
 
@@ -38,15 +38,15 @@ N 20 -70 20 0 {lab=x}
 N 20 0 20 70 {lab=x}
 N 20 0 120 0 {lab=x}
 C {lab_pin.sym} 20 0 0 0 {name=l6 lab=x}
-C {capa.sym} 120 30 0 0 {name=C4 value=20f m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 400 0 0 {name=M7 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 60 0 1 {name=l7 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -70 0 0 {name=C1 w=40e-6 l=40e-6 model=cap_cmim spiceprefix=X m=1}
 T {240 um at 6.5 mA, Cgs sets Lg to 8 nH} 40 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vss}
 N 20 130 20 200 {lab=s}
 C {lab_pin.sym} 20 200 0 1 {name=l9 lab=s}
-C {capa.sym} 120 290 0 0 {name=C3 value=20f m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 160 0 0 {name=M3 l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 320 0 1 {name=l10 lab=vss}
 T {wire estimates} 140 240 0 0 0.2 0.2 {}
 
@@ -58,14 +58,14 @@ N 120 260 -200 260 {lab=g}
 N -200 260 -200 100 {lab=g}
 C {lab_pin.sym} -700 100 0 0 {name=l11 lab=g}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 160 0 0 {name=M3 l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {gate clamp while off, 14 ohm} -760 230 0 0 0.2 0.2 {}
 N -580 130 -580 100 {lab=g}
 C {lab_pin.sym} -620 160 0 0 {name=l12 lab=lna_off}
 C {lab_pin.sym} -580 190 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} -580 160 0 1 {name=l14 lab=vss}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -500 400 0 0 {name=M7 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {shorts R1 during turn-on} -620 460 0 0 0.2 0.2 {}
 T {14 pF at g follows vb in 10 ns} -620 480 0 0 0.2 0.2 {}
 N -480 370 -480 100 {lab=g}
@@ -75,15 +75,15 @@ N -480 430 -480 520 {lab=vb}
 N -480 520 -380 520 {lab=vb}
 N -380 520 -280 520 {lab=vb}
 C {lab_pin.sym} -280 520 0 1 {name=l17 lab=vb}
-C {sg13g2_pr/rsil.sym} -380 450 0 0 {name=R1 w=0.5e-6 l=727.3e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R4 w=0.5e-6 l=467e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 T {10k gate feed, low noise current} -360 400 0 0 0.2 0.2 {}
 N -380 420 -380 100 {lab=g}
 N -380 480 -380 520 {lab=vb}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 30 0 0 {name=C8 w=50e-6 l=50e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 420 -130 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 420 -100 0 1 {name=l19 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=M8 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {small inverter, drives the clamp gates} 440 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 130 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l21 lab=vss}
@@ -94,7 +94,7 @@ N 420 -70 420 70 {lab=lna_off}
 N 420 0 500 0 {lab=lna_off}
 C {lab_pin.sym} 500 0 0 1 {name=l23 lab=lna_off}
 
-C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R4 w=0.5e-6 l=467e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=M9 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {240k, window of 0.6 us with C8} 720 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -130 0 0 {name=l24 lab=lna_en}
 N 700 -70 700 0 {lab=timer}
@@ -102,10 +102,10 @@ N 700 0 760 0 {lab=timer}
 N 760 0 860 0 {lab=timer}
 N 860 0 980 0 {lab=timer}
 C {lab_pin.sym} 760 0 3 0 {name=l25 lab=timer}
-C {sg13g2_pr/cap_cmim.sym} 760 30 0 0 {name=C8 w=50e-6 l=50e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 60 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {3.8 pF} 700 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 760 60 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 60 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -100 0 0 {name=C6 w=40e-6 l=40e-6 model=cap_cmim spiceprefix=X m=1}
 T {empties the timer at once} 780 130 0 0 0.2 0.2 {}
 T {when the LNA turns off} 780 150 0 0 0.2 0.2 {}
 N 860 30 860 0 {lab=timer}
@@ -113,12 +113,12 @@ C {lab_pin.sym} 820 60 0 0 {name=l27 lab=lna_off}
 C {lab_pin.sym} 860 90 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 860 60 0 1 {name=l29 lab=vss}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=M8 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=M6 l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {long gates, slow edge} 1040 -160 0 0 0.2 0.2 {}
 T {and low crowbar current} 1040 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -130 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 1020 -100 0 1 {name=l31 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=M9 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 90 0 0 {name=C7 w=40e-6 l=40e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1020 130 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l33 lab=vss}
 N 980 -100 980 0 {lab=timer}
@@ -128,7 +128,7 @@ N 1020 0 1020 70 {lab=boost}
 N 1020 0 1100 0 {lab=boost}
 C {lab_pin.sym} 1100 0 0 1 {name=l34 lab=boost}
 
-C {sg13g2_pr/cap_cmim.sym} 1300 -100 0 0 {name=C6 w=40e-6 l=40e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/rsil.sym} 1420 -80 0 0 {name=R2 w=0.5e-6 l=727.3e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
 T {couples the drain tank} 1120 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -130 0 0 {name=l35 lab=d}
 N 1300 -70 1300 -50 {lab=t}
@@ -136,10 +136,10 @@ N 1300 -50 1300 -30 {lab=t}
 N 1300 -50 1420 -50 {lab=t}
 N 1420 -50 1500 -50 {lab=t}
 C {lab_pin.sym} 1300 -50 0 0 {name=l36 lab=t}
-C {sg13g2_pr/rsil.sym} 1420 -80 0 0 {name=R2 w=0.5e-6 l=727.3e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} 1500 -20 0 0 {name=R3 w=0.5e-6 l=727.3e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
 T {channel set to lna_en} 1440 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -110 0 1 {name=l37 lab=lna_en}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=M6 l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {capa.sym} 120 290 0 0 {name=C3 value=20f m=1}
 T {shorts the drain tank while off, so the} 1100 190 0 0 0.2 0.2 {}
 T {bypass sees no series resonance at rxo} 1100 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 0 0 0 {name=l38 lab=lna_off}
@@ -148,7 +148,7 @@ N 1300 30 1300 45 {lab=u}
 N 1300 45 1300 60 {lab=u}
 N 1300 45 1500 45 {lab=u}
 C {lab_pin.sym} 1400 45 3 0 {name=l41 lab=u}
-C {sg13g2_pr/rsil.sym} 1500 -20 0 0 {name=R3 w=0.5e-6 l=727.3e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {capa.sym} 120 30 0 0 {name=C4 value=20f m=1}
 N 1500 10 1500 45 {lab=u}
-C {sg13g2_pr/cap_cmim.sym} 1300 90 0 0 {name=C7 w=40e-6 l=40e-6 model=cap_cmim spiceprefix=X m=1}
+C {capa.sym} 120 -170 0 0 {name=C5 value=20f m=1}
 C {lab_pin.sym} 1300 120 0 0 {name=l40 lab=vss}

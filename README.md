@@ -281,9 +281,10 @@ mode change settles within 0.1 dB in under 1 us (`switching`).
 
 The project needs the `signoff` command, which is the project's sign-off:
 only a run whose last line reads SIGNOFF PASS is signed off. It also needs
-xschem, ngspice 45 with its XSPICE code models, Icarus Verilog, Magic and
-KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. These make targets do the
-set-up and the checks.
+xschem, ngspice 45 with its XSPICE code models, Icarus Verilog, Magic,
+KLayout, Yosys, OpenROAD with OpenSTA and the stock OpenROAD flow under
+`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. These make targets
+do the set-up and the checks.
 
 | Command | What it does |
 |---|---|
@@ -291,11 +292,15 @@ set-up and the checks.
 | `make demo` | Runs the `frontend` testbench at tt after `make all`, printing the gain of every path in every mode |
 | `make check` | Runs the pytest tests, then `signoff run` on every configuration in signoff/, and prints the pending list |
 | `make crossings` | Runs the shortest testbench of each block at the crossings of the ranges (section 4.3), outside CI |
-| `make layout-png` | Renders the throw layout to doc/sw_throw_layout.png |
+| `make model-check` | Compares the model's noise figure with `rx_nf` at every corner and its IIP3 with a two-tone transient at tt, outside CI |
+| `make seq-bench`, `make seq-reset`, `make seq-flow` | Run the sequencer's testbench, its reset test and its flow outside sign-off |
+| `make layout-png`, `make seq-png` | Render the throw and the routed sequencer to doc/ |
 
-`.ci/run` installs what these need (pytest and numpy from PyPI), builds
-everything from source and runs `make check`. While designing, one testbench
-runs at one corner with
+The datasheet's curves are drawn from the run folders of one whole sign-off
+run by `python3 doc/plots.py build/signoff/nitid_throw/spec`, which needs
+matplotlib. `.ci/run` installs what the checks need (pytest and numpy from
+PyPI), builds everything from source and runs `make check`. While
+designing, one testbench runs at one corner with
 `signoff sim signoff/nitid_throw.toml BENCH --corner tt`.
 
 ## 7. Files
@@ -309,8 +314,11 @@ The tree is laid out as follows.
 | layout/ | The throw's Magic Tcl script and the finger merge of its extraction |
 | benches/ | ngspice testbenches, one a figure group |
 | rf/ | Tone, compression, mode-walk and switching measurement code |
+| model/ | The RX chain and detector model and its command testbench |
 | rtl/ | The sequencer in SystemVerilog |
+| tb/ | The sequencer's self-checking testbench, reference model and reset test |
+| flow/ | The sequencer's OpenROAD flow: configuration, constraints and the script that times the routed block |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
-| corners/ | The crossings configuration, kept out of CI |
+| corners/ | The crossings and model-check configurations, kept out of CI |
 | tests/ | pytest tests, and the planted faults in tests/faults/ |
-| doc/ | Design review table, failure notes, layout picture and its renderer |
+| doc/ | Datasheet, design review table, failure notes, pictures and the scripts that draw them |
