@@ -54,9 +54,10 @@ Rload   rxo 0 50
 .option method=trap
 
 .control
-* 16 points a cycle of the upper product; the last 20 ns are one whole
+* 15.7 points a cycle of the upper product at 2.60 GHz; the last 20 ns are one whole
 * period of the 50 MHz spacing
 tran 24.5p 30n 0 24.5p
+rusage time
 wrdata two_tone.dat v(rxo)
 .endc
 

@@ -948,6 +948,26 @@ the band rule of the TX series loss gated nothing; the project row
 difference is the RX source case at ss_hot, 4.0 mV at the detectors and
 13.4 mV at the latch.
 
+3.26 Self-test stopped at ss_cold after the leaves were redrawn
+----------------------------------------------------------------
+
+The clean-clone run of commit a22f12b failed one run: ``selftest`` at
+ss_cold stopped with "timestep too small" at 7.518 us, on the isolbox
+diode of the TX throw's first series well, 17 ns after the clock edge that
+starts the BT step of the second sequence, where the TX throw turns off.
+The six leaves redrawn in that commit (``lshift``, ``lna_core``,
+``bypass``, ``sw_throw_rx``, ``decoder``, ``bias_cgm``) netlist to the
+same devices, sizes and nets as before, but in another order, and two
+resistors had their ends swapped. The same testbench on the same tree with
+the former schematics of those six cells ran to the end with 0 errors
+(``signoff sim`` at ss_cold, both), so the stop follows from the order of
+the netlist, which sets ngspice's matrix ordering and with it the step
+history, as in 4.12. Fix: each redrawn schematic keeps its device lines in
+the order of the former netlist and the two resistors are turned, so every
+leaf netlist is the former one line for line. This restores a step
+history that every corner has run through, and does not remove the
+sensitivity itself.
+
 4. Layout
 =========
 
