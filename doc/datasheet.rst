@@ -39,7 +39,7 @@ Every figure below states its source: the schematic with estimated wire
 loads, the extracted layout of the TX and BT throw (simulated from its
 merged-finger extraction in every whole-circuit testbench), or the model.
 Unless a table says otherwise, the figures come from the whole sign-off run
-on a clean clone of commit RUNCOMMIT (``.ci/run``, run folders
+on a clean clone of commit ba60bc2 (``.ci/run``, run folders
 ``build/signoff/nitid_throw/spec/BENCH/CORNER``), whose corners are listed
 in section 4.
 
@@ -91,11 +91,11 @@ The table gives it for each path at every corner.
 =============  ========  ========  ========  ========  =====
 Path (us)      tt        ss_cold   ss_hot    ff_hot    Limit
 =============  ========  ========  ========  ========  =====
-TX             0.378     0.376     0.638     0.361
-BT             0.368     0.363     0.625     0.349
-RX high gain   0.549     0.738     0.774     0.506
+TX             0.377     0.377     0.635     0.362
+BT             0.368     0.366     0.625     0.351
+RX high gain   0.549     0.738     0.776     0.507
 RX bypass      0.203     0.203     0.313     0.203
-Worst          0.549     0.738     0.774     0.506     1.0
+Worst          0.549     0.738     0.776     0.507     1.0
 =============  ========  ========  ========  ========  =====
 
 The RX high-gain path is the slowest. A switch shorts the LNA's 10 kOhm
@@ -142,10 +142,11 @@ Notes on the table:
 - P1dB is a lower bound. The TX gain stays within 1 dB through the top
   step of 31 dBm at every corner, so the testbench reports that step.
 - The TX to BT isolation is given from Magic's finger-by-finger netlist of
-  the throw at tt (31.8 dB) and ss_hot (30.4 dB), because the merged
-  netlist that sign-off simulates reads 2.3 dB to 2.8 dB higher
-  (33.15 dB to 34.30 dB over the corners, design failures 4.13). Both
-  have no substrate loss, so both are optimistic.
+  the throw at tt (31.8 dB) and ss_hot (30.4 dB), from ``tx_sp`` on that
+  netlist (design failures 4.13, not in the sign-off run), because the
+  merged netlist that sign-off simulates reads 2.5 dB to 2.8 dB higher
+  (33.15 dB to 34.30 dB over the corners). Both have no substrate loss,
+  so both are optimistic.
 - Rollett K is the least over 0.1 GHz to 10 GHz at -40 C, 27 C and 85 C
   of every corner, 3.95 at tt and -40 C.
 - The start-up time is taken to 90 % of the current that the started bias
@@ -269,13 +270,13 @@ loss, ``selftest_throws`` the other cases.
 Case (mV)                            tt        ss_cold   ss_hot    ff_hot
 ===================================  ========  ========  ========  ========
 TX nominal (selftest_throws)         45.9      36.3      25.9      45.0
-TX series loss (selftest_throws)     -46.3     -35.7     -35.8     -45.6
-TX shunt leak (selftest)             -45.6     -36.4    -38.7     -46.0
+TX series loss (selftest_throws)     -46.3     -35.8     -35.8     -45.6
+TX shunt leak (selftest)             -45.5     -36.4     -38.7     -46.0
 BT nominal (selftest_throws)         45.8      37.1      25.4      45.1
-BT series loss (selftest)            -47.7     -39.5    -38.1     -47.9
-BT shunt leak (selftest_throws)      -45.3     -32.8     -36.1     -44.9
+BT series loss (selftest)            -47.6     -39.5     -38.1     -47.9
+BT shunt leak (selftest_throws)      -45.2     -32.8     -36.1     -44.8
 RX nominal (selftest_throws)         14.0      16.2      5.8       12.5
-RX series loss (selftest)            -15.4     -15.7    -12.2     -14.1
+RX series loss (selftest)            -15.4     -15.7     -12.2     -14.1
 RX shunt leak (selftest_throws)      -14.7     -14.6     -12.2     -13.6
 RX nominal, source 5 % off 50 Ohm    11.4      13.4      4.0       9.8
 ===================================  ========  ========  ========  ========
@@ -385,7 +386,7 @@ model's noise figure and IIP3.
 Figure                            tt        ss_cold   ss_hot    ff_hot
 ================================  ========  ========  ========  ========
 Model gain (dB)                   17.40     17.64     15.91     17.17
-Transistor gain (dB)              17.12     17.31     15.62     16.96
+Transistor gain (dB)              17.12     17.32     15.62     16.97
 Difference (dB, limit 0.5)        0.27      0.32      0.28      0.21
 Throw and match step-up (dB)      2.78      2.77      2.84      2.75
 Input network (dB)                1.83      1.52      2.25      1.74
@@ -420,7 +421,7 @@ Difference (dB)                   -0.12
 
 - The extraction holds capacitance only, and Magic gives no substrate
   loss, so the TX to BT isolation is optimistic. It is given from the
-  finger-by-finger netlist, which reads it 2.3 dB to 2.8 dB lower than the
+  finger-by-finger netlist, which reads it 2.5 dB to 2.8 dB lower than the
   merged netlist that the whole-circuit testbenches simulate, while the
   merged netlist reads the TX loss about 0.2 dB higher.
 - The RX chain, bias, decoder and self-test blocks are schematics with

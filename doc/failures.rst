@@ -66,7 +66,7 @@ within 0.01 V, so the RX-throw stress figure is uncertain by about 0.8 V.
 --------------------------------------------
 
 The top device of the off TX shunt stack took 93 % of the swing, 5.35 V of
-|Vgd| at 19 dBm. Every rsil's spread capacitance and the isolated wells load
+abs(Vgd) at 19 dBm. Every rsil's spread capacitance and the isolated wells load
 the middle nodes of the stack; past about 250 um an rsil bar looks like about
 3 kOhm at -45 degrees at 2.45 GHz whatever its length, so a longer gate
 resistor cannot raise the gate impedance. An nBuLay per device, an ideal
@@ -193,7 +193,7 @@ the run gives no figure. The previous throw completes the same deck. Two
 scratch copies complete: one with the earlier 42 um series wells, and one
 with the new throw at 25 points a cycle instead of 24. The second gives a
 gain within 0.09 dB of the small-signal -1.77 dB up to 31 dBm, so P1dB is at
-least 31 dBm, and 3.90 V of largest |Vgd| at 19 dBm on the throw (3.98 V
+least 31 dBm, and 3.90 V of largest abs(Vgd) at 19 dBm on the throw (3.98 V
 before). The stall follows the step sequence rather than the circuit, like
 the RX-well stall of 1.4. The testbench needs a setting that completes with
 this throw; until then the row has no figure at tt.
@@ -370,7 +370,7 @@ disconnected, the ramped bias stays at 34 pA at tt and no time is printed.
 
 With the RX throw off in TX mode, its first series device took 1.67 V of the
 2.32 V ANT peak at 19 dBm, the other two 0.45 V and 0.17 V, for a worst
-|Vgd| of 4.47 V. The channel feed held a middle node at AC ground, the
+abs(Vgd) of 4.47 V. The channel feed held a middle node at AC ground, the
 drain-source rsil bodies sat on vss and the wells added their own load. The
 gates are now chained from the quiet end, the rsil bodies sit on their
 device's own well, the feed moved to the quiet end, and balance capacitors
@@ -1285,7 +1285,8 @@ The merged extraction that sign-off simulates reads a higher TX-to-BT
 isolation than Magic's finger-by-finger netlist. Each step of
 ``layout/merge_fingers.py`` was applied alone to Magic's netlist, and
 ``tx_sp`` ran on each form through a copy of the configuration
-(``signoff sim``, whole circuit).
+(``signoff sim``, whole circuit, at commits 1a95572 and af76318, whose
+throw, ``sp3t`` and ``tx_sp`` are those of ba60bc2).
 
 =================================  ==========  ==========  ===========  ===========
 Netlist form                       TX loss tt  isolation   TX loss      isolation

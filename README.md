@@ -140,7 +140,7 @@ field where the bench clock does not run.
 ### 4.1 Sign-off figures
 
 The figures below come from one whole sign-off run on a clean clone of
-commit RUNCOMMIT (`.ci/run`, which runs `signoff run signoff/nitid_throw.toml`
+commit ba60bc2 (`.ci/run`, which runs `signoff run signoff/nitid_throw.toml`
 and `signoff run signoff/sw_throw.toml`), with the kit's corner models. Its
 run folders are build/signoff/nitid_throw/spec/BENCH/CORNER. The TX and BT
 throw is simulated from its merged-finger extraction (section 4.2) in every
@@ -173,7 +173,7 @@ ss_cold, ss_hot, ff_hot), with the corner that set it. The datasheet
 | sequencer_reset | seq_reset.unknown_outputs | 0 | 0 | no corners | RTL | yes |
 | sequencer_route | seq_flow.route_violations | 0 | 0 | no corners | routed block | yes |
 | sequencer setup and hold | seq_flow slack, slow and fast | ≥ 0 ns | setup 24.63 / 24.74, hold 0.712 / 0.179 | hold 0.179 (fast) | routed block | yes |
-| switching_time (project) | switching.switching_time_us | ≤ 1.0 us | 0.55 | 0.77 (ss_hot) | extracted throw | yes |
+| switching_time (project) | switching.switching_time_us | ≤ 1.0 us | 0.55 | 0.78 (ss_hot) | extracted throw | yes |
 | selftest_shunt_leak (project) | selftest_throws.shunt_leak_errors | 0 | 0 | 0 (all) | extracted throw | yes |
 | selftest_throw_cases (project) | selftest_throws.errors | 0 | 0 | 0 (all) | extracted throw | yes |
 | model_gain (project) | model.gain_db | ≥ 10 dB | 17.40 | 15.91 (ss_hot) | model | yes |
@@ -188,12 +188,12 @@ P1dB is a lower bound at every corner: the TX gain stays within 1 dB
 through the top step of 31 dBm, so the testbench reports 31 dBm and says so.
 The TX to BT isolation has no substrate loss in the extraction, so it is
 optimistic, and the row reads it on the merged extraction, which gives
-2.3 dB to 2.8 dB more than Magic's finger-by-finger netlist (31.8 dB at tt
+2.5 dB to 2.8 dB more than Magic's finger-by-finger netlist (31.8 dB at tt
 and 30.4 dB at ss_hot, design failures 4.13). The datasheet states the
 lower figure.
 
 The self-test differences at tt are 45.9 mV (TX nominal), 45.8 mV (BT
-nominal), 14.0 mV (RX nominal), -45.6 mV (TX shunt leak), -47.7 mV (BT
+nominal), 14.0 mV (RX nominal), -45.5 mV (TX shunt leak), -47.6 mV (BT
 series) and -15.4 mV (RX series), and every verdict is right at every
 corner, in `selftest` and `selftest_throws`. On the mismatch set of
 `selftest_mc` every verdict is right in all 20 samples, with RX
@@ -251,14 +251,31 @@ at slow transistors with best-case passives, 1.98 dB against the limit of
 
 ### 4.4 Run time
 
-The clean-clone run of section 4.1 took RUNWALL of wall time on 8 cores and
-RUNCPU CPU minutes (user and system time of `.ci/run` as a whole), within
+The clean-clone run of section 4.1 took 17 minutes 28 seconds of wall time on 8 cores
+and 112.5 CPU minutes (6748 s) (user and system time of `.ci/run` as a whole), within
 the aims of 25 minutes and 140 CPU minutes. The table gives the CPU time of
 each testbench in that run, summed over its corners and samples from
 ngspice's analysis time (the model and flow from their own logs), against
 the plan's budget.
 
-RUNTABLE
+| Testbench | Runs | CPU (s) | Budget (min) |
+|---|---|---|---|
+| switching | 4 | 1310 | 22 |
+| frontend | 4 | 1280 | 22 |
+| tx_p1db | 4 | 1042 | 26 |
+| selftest | 4 | 743 | 17 |
+| selftest_mc | 20 | 607 | 12 |
+| selftest_throws | 4 | 606 | 12 |
+| truth, startup, rx_power | 9 | 308 | 9, with the AC testbenches |
+| model | 4 | 150 | 10, with its fault's reruns |
+| the rest, by difference | | 703 | 10 |
+| `.ci/run` as a whole | | 6748 | 140 minutes (8400 s) |
+
+The rest is the time that no ngspice analysis reports: the AC,
+S-parameter and noise testbenches (which print no analysis time), the
+sequencer's testbenches and flow, the planted faults' reruns, the
+`sw_throw` configuration, the build and the pytest tests. On a 2-core
+machine of this speed the run would take a little under an hour.
 
 ## 5. Status
 
