@@ -1,15 +1,6 @@
 # ----------------------------------------------------------------------------
 # plots.py           draws the datasheet's curves from one sign-off run
 # ----------------------------------------------------------------------------
-"""Draws the datasheet's PNG curves from the run folders of one sign-off run.
-
-    python3 doc/plots.py RUN_FOLDER [--out doc/plots]
-
-RUN_FOLDER is build/signoff/nitid_throw/spec of a whole sign-off run (or of
-`signoff sim` at the four corners). A missing or unreadable run stops the
-script with exit code 1, so no plot is ever drawn from part of a run.
-"""
-
 import argparse
 import re
 import sys
@@ -216,6 +207,8 @@ def main(argv=None):
     parser.add_argument("run", type=Path)
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     args = parser.parse_args(argv)
+
+    # A missing or unreadable run stops every plot, so none is drawn from part of a run.
     args.out.mkdir(parents=True, exist_ok=True)
     try:
         for plot in PLOTS:
