@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # plots.py           draws the datasheet's curves from one sign-off run
 # ----------------------------------------------------------------------------
+
 import argparse
 import re
 import sys
