@@ -81,6 +81,7 @@ N -380 420 -380 100 {lab=g}
 N -380 480 -380 520 {lab=vb}
 
 C {sg13g2_pr/cap_cmim.sym} 760 30 0 0 {name=C8 w=50e-6 l=50e-6 model=cap_cmim spiceprefix=X m=1}
+T {twice M5, equal edges} 440 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -130 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 420 -100 0 1 {name=l19 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=M8 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -119,6 +120,7 @@ T {and low crowbar current} 1040 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -130 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 1020 -100 0 1 {name=l31 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1300 90 0 0 {name=C7 w=40e-6 l=40e-6 model=cap_cmim spiceprefix=X m=1}
+T {as M8, half width for equal edges} 1040 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 130 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l33 lab=vss}
 N 980 -100 980 0 {lab=timer}
