@@ -38,16 +38,21 @@ build/cosim/seq.vvp: rtl/seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# ---- throw layout ------------------------------------------------------------
+# ---- drawn cells --------------------------------------------------------------
 
-# The script also writes spice/sw_throw_path.spice, the drawn path's resistance.
+# Each script writes build/layout/CELL.gds; sw_throw.tcl also writes
+# spice/sw_throw_path.spice, the drawn path's resistance.
+DRAWN := sw_throw
+
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/sw_throw.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sw_throw.tcl \
-	    < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/sw_throw.gds || { tail -20 build/layout/magic.log; exit 1; }
-	@grep 'rpath\|bbox' build/layout/magic.log
+	@for cell in $(DRAWN); do \
+	    rm -f build/layout/$$cell.gds; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl \
+	        < /dev/null > build/layout/$$cell.log 2>&1; \
+	    test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	    grep 'rpath\|bbox' build/layout/$$cell.log; \
+	done
 
 # Magic gives every finger of the wide throw devices its own instance; the
 # whole-circuit testbenches simulate the merged-finger extraction.
