@@ -3,10 +3,12 @@ model_two_tone: RX chain two-tone intermodulation through the whole circuit, hig
 * model_two_tone.sp  third-order products of two tones about 2.45 GHz
 * ------------------------------------------------------------------------------
 
-.param f_low  = 2.40e9
-.param f_high = 2.50e9
-* -20 dBm available per tone
-.param emf    = 63.25m
+.param f_low    = 2.45e9
+.param f_high   = 2.46e9
+* available power per tone; model-check runs -20 dBm and -26 dBm
+.param tone_dbm = -20
+.param emf      = {sqrt(400 * 1e-3 * pow(10, tone_dbm / 10))}
+.csparam tone_dbm_value = {tone_dbm}
 
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/sp3t.spice
@@ -54,9 +56,10 @@ Rload   rxo 0 50
 .option method=trap
 
 .control
-* 15.7 points a cycle of the upper product at 2.60 GHz; the last 20 ns are one whole
-* period of the 50 MHz spacing
-tran 24.5p 30n 0 24.5p
+* 16 points a cycle of the upper product at 2.47 GHz; the last 100 ns are one
+* whole period of the 10 MHz spacing
+echo "tone_dbm = $&tone_dbm_value"
+tran 25p 130n 0 25p
 rusage time
 wrdata two_tone.dat v(rxo)
 .endc

@@ -36,11 +36,12 @@ def simulate(root, env):
     bias = spice.run(chain_deck, decks.chain_names())
 
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
-    library, inductors, input_device, cascode = decks.split_chain(root, cells)
+    library, inductors, input_fingers, cascode_fingers = decks.split_chain(root, cells)
     (folder / "parts_lib.spice").write_text(library)
     parts_deck = folder / "model_parts.sp"
-    parts_deck.write_text(decks.parts_deck(root, env, bias, library, input_device, cascode))
+    parts_deck.write_text(decks.parts_deck(root, env, bias, library))
     figures = spice.run(parts_deck, decks.parts_names())
+    figures.update(input_fingers=input_fingers, cascode_fingers=cascode_fingers)
 
     antenna_deck = folder / "model_antenna.sp"
     antenna_deck.write_text(decks.antenna_deck(root, env))
@@ -81,6 +82,8 @@ def report(bias, figures, inductors, temp_c):
         show(f"{name}_gds_ms", device.gds * 1e3, 3)
         show(f"{name}_cgs_ff", device.cgs * 1e15, 1)
         show(f"{name}_cgd_ff", device.cgd * 1e15, 1)
+    show("input_fingers", figures["input_fingers"], 0)
+    show("cascode_fingers", figures["cascode_fingers"], 0)
     show("input_id_ma", figures["id_input"] * 1e3, 3)
     show("input_gamma", p.drain_noise / (4 * chain.BOLTZMANN * p.temp_k * chain.transconductance(p)), 3)
     show("input_gm2_a_per_v2", p.gm2, 4)

@@ -152,16 +152,10 @@ def split_chain(root, cells_text):
         inductors[key] = netlist.parameter(parts[instance], "l")
 
     _, core_body = netlist.subckt(cells_text, "lna_core")
-    core = netlist.instances(core_body)
-    for device in ("XM1", "XM2"):
-        if device not in core:
-            raise netlist.NetlistError(f"lna_core has no {device}")
-    input_device = core["XM1"]
-    cascode = core["XM2"]
+    input_fingers, cascode_fingers, beside_core = core_devices(core_body)
 
     # Both devices leave the core, so x is held through 1 GOhm to keep a DC
     # path for its wiring capacitance.
-    beside_core = [line for line in core_body if line.split()[0] not in ("XM1", "XM2")]
     beside_core.append("Rhold x s 1e9")
 
     core_line = parts["Xcore"].split()
@@ -169,6 +163,8 @@ def split_chain(root, cells_text):
     core_line[-1] = "lna_core_beside"
 
     library = "".join([
+        netlist.write_subckt("model_input", DEVICE_PORTS, input_fingers),
+        netlist.write_subckt("model_cascode", DEVICE_PORTS, cascode_fingers),
         netlist.write_subckt("lna_core_beside", ["g", "s", "d", "vb", "vcas", "lna_en", "vdd", "vss"],
                              beside_core),
         netlist.write_subckt("rx_throw", ["ant", "rxn", "rxo", "rx_en", "rx_enb", "byp", "bypb",
@@ -179,7 +175,47 @@ def split_chain(root, cells_text):
         netlist.write_subckt("rx_rd", ["vdd", "drain", "vss"], [parts[RD]]),
         netlist.write_subckt("rx_cout", ["drain", "rxo", "vss"], [parts[COUT]]),
     ])
-    return library, inductors, input_device, cascode
+    return library, inductors, fingers(input_fingers), fingers(cascode_fingers)
+
+
+# The core's devices by their terminals: the input device has gate g, source s
+# and drain x, the cascode gate vcas, source x and drain d. An extraction
+# gives each finger its own instance, named by number and with drain and
+# source swapped in every other finger, so the fingers are gathered into one
+# subcircuit each, with drain, gate, source and bulk as ports.
+MOS_MODELS = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
+DEVICE_PORTS = ["dd", "gg", "ss", "bb"]
+CORE_DEVICES = {
+    "input":   {"gate": "g", "channel": {"x", "s"}, "ports": {"x": "dd", "g": "gg", "s": "ss"}},
+    "cascode": {"gate": "vcas", "channel": {"d", "x"}, "ports": {"d": "dd", "vcas": "gg", "x": "ss"}},
+}
+
+
+def core_devices(core_body):
+    """Finger lines of the input device and the cascode, and every other line."""
+    found = {name: [] for name in CORE_DEVICES}
+    beside = []
+    for line in core_body:
+        words = line.split()
+        device = None
+        if len(words) >= 6 and words[0][0] in "Xx" and words[5] in MOS_MODELS:
+            drain, gate, source, bulk = words[1:5]
+            for name, terminals in CORE_DEVICES.items():
+                if gate == terminals["gate"] and {drain, source} == terminals["channel"]:
+                    device = name
+        if device is None:
+            beside.append(line)
+            continue
+        ports = dict(CORE_DEVICES[device]["ports"], **{words[4]: "bb"})
+        found[device].append(" ".join([words[0], *(ports[node] for node in words[1:5]), *words[5:]]))
+    for name, lines in found.items():
+        if not lines:
+            raise netlist.NetlistError(f"lna_core has no {name} device between its terminals")
+    return found["input"], found["cascode"], beside
+
+
+def fingers(lines):
+    return sum(int(netlist.parameter(line, "ng")) if " ng=" in f" {line}" else 1 for line in lines)
 
 
 CONTROL_FIXTURE = """
@@ -291,15 +327,13 @@ ADMITTANCES = {
 SWEEP_POINTS = (-2, -1, 0, 1, 2)
 
 
-def parts_deck(root, environment, bias, library, input_device, cascode):
+def parts_deck(root, environment, bias, library):
     """Admittances, device Y parameters, drain noise and drain current sweep."""
     device = {
-        "input_device": netlist.renamed(input_device, "Xinput", ["in_drain", "in_gate", "in_source", "0"]),
-        "cascode":      netlist.renamed(cascode, "Xcascode", ["cas_drain", "cas_gate", "cas_source", "0"]),
-        "noise_device": netlist.renamed(input_device, "Xnoise",
-                                         ["noise_drain", "noise_gate", "noise_source", "0"]),
-        "sweep_device": netlist.renamed(input_device, "Xsweep",
-                                         ["sweep_drain", "sweep_gate", "sweep_source", "0"]),
+        "input_device": "Xinput in_drain in_gate in_source 0 model_input",
+        "cascode":      "Xcascode cas_drain cas_gate cas_source 0 model_cascode",
+        "noise_device": "Xnoise noise_drain noise_gate noise_source 0 model_input",
+        "sweep_device": "Xsweep sweep_drain sweep_gate sweep_source 0 model_input",
     }
     fixture = PARTS_FIXTURE.format(**bias, **device)
 

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model import chain, detector, netlist, parameters, spice
+from model import chain, decks, detector, netlist, parameters, spice
 from model.parameters import OMEGA, Device, ParameterError
 
 GM = 0.06
@@ -257,6 +257,43 @@ def test_subckt_lines_and_values():
     assert parts["Xone"] == "Xone a mid ind_q10 l=8n m=1"
     assert netlist.parameter(parts["Xone"], "l") == pytest.approx(8e-9)
     assert netlist.renamed(parts["R1"], "Rcopy", ["p", "q"]) == "Rcopy p q 50"
+
+
+EXTRACTED_CORE = """
+X0 x g s vss sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=5u l=0.13u pre_layout=0
+X1 s g x vss sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=5u l=0.13u pre_layout=0
+X2 x g s vss sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=5u l=0.13u pre_layout=0
+X3 d vcas x vss sg13_hv_nmos ad=2p pd=4u as=2p ps=4u w=10u l=0.45u pre_layout=0
+X4 x vcas d vss sg13_hv_nmos ad=2p pd=4u as=2p ps=4u w=10u l=0.45u pre_layout=0
+X5 g lna_off vss vss sg13_hv_nmos ad=2p pd=4u as=2p ps=4u w=10u l=0.45u pre_layout=0
+X6 vcas vss cap_cmim l=40u w=40u
+C0 x vss 12f
+"""
+
+
+def test_core_devices_found_by_terminals():
+    body = netlist.logical_lines(EXTRACTED_CORE)
+    inputs, cascodes, beside = decks.core_devices(body)
+    assert [line.split()[0] for line in inputs] == ["X0", "X1", "X2"]
+    assert [line.split()[0] for line in cascodes] == ["X3", "X4"]
+    assert [line.split()[0] for line in beside] == ["X5", "X6", "C0"]
+    # every other finger keeps its swapped drain and source
+    assert inputs[1].split()[1:5] == ["ss", "gg", "dd", "bb"]
+    assert cascodes[0].split()[1:5] == ["dd", "gg", "ss", "bb"]
+    assert decks.fingers(inputs) == 3
+
+
+def test_schematic_core_counts_its_fingers():
+    body = ["XM1 x g s vss sg13_lv_nmos w=240u l=0.13u ng=48 m=1",
+            "XM2 d vcas x vss sg13_hv_nmos w=200u l=0.45u ng=20 m=1"]
+    inputs, cascodes, beside = decks.core_devices(body)
+    assert (decks.fingers(inputs), decks.fingers(cascodes), beside) == (48, 20, [])
+
+
+def test_core_without_cascode_fails():
+    body = netlist.logical_lines(EXTRACTED_CORE.replace("d vcas x", "d vcas y").replace("x vcas d", "y vcas d"))
+    with pytest.raises(netlist.NetlistError):
+        decks.core_devices(body)
 
 
 def test_missing_subckt_fails():
