@@ -128,6 +128,6 @@ MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
 model-check: netlists cosim layout extract
 	signoff sim corners/model_check.toml model rx_nf --corner $(MODEL_CORNERS) \
 	    --out build/model_check
-	signoff sim corners/model_check.toml model_two_tone --corner tt \
-	    --out build/model_check_two_tone
+	signoff sim corners/model_check.toml model_two_tone --corner $(MODEL_CORNERS) \
+	    --at tone_dbm=-20,-26 --out build/model_check_two_tone
 	$(PYTHON) -m model.check build/model_check build/model_check_two_tone

@@ -56,10 +56,11 @@ Rload   rxo 0 50
 .option method=trap
 
 .control
-* 16 points a cycle of the upper product at 2.47 GHz; the last 100 ns are one
-* whole period of the 10 MHz spacing
+* 32 points a cycle of the upper product at 2.47 GHz; the last 100 ns are one
+* whole period of the 10 MHz spacing. At 16 points the products at -26 dBm
+* read up to 3 dB off, because the Fourier sum on uneven steps leaks the tones.
 echo "tone_dbm = $&tone_dbm_value"
-tran 25p 130n 0 25p
+tran 12.5p 130n 0 12.5p
 rusage time
 wrdata two_tone.dat v(rxo)
 .endc

@@ -8,13 +8,22 @@ from pathlib import Path
 from .spice import SimulationError, parse_figures, require
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+LEVELS_DBM = (-20.0, -26.0)
+
+# IM3 relative to the tones falls 12 dB for 6 dB in the small-signal range
+IM3_FALL_DB = (11.0, 13.0)
 
 
-def figures(folder, bench, corner, log, names):
-    path = Path(folder) / "spec" / bench / corner / log
+def figures(folder, bench, run, log, names):
+    path = Path(folder) / "spec" / bench / run / log
     if not path.exists():
         raise SimulationError(f"no log {path}")
     return require(parse_figures(path.read_text(errors="replace")), names, str(path))
+
+
+def two_tone(folder, corner, level):
+    return figures(folder, "model_two_tone", f"{corner}_tone_dbm_{level:.1f}", "post.log",
+                   ["two_tone_iip3_dbm", "two_tone_gain_db", "two_tone_im3_dbc"])
 
 
 def main(corners_folder, two_tone_folder):
@@ -25,15 +34,25 @@ def main(corners_folder, two_tone_folder):
         circuit = figures(corners_folder, "rx_nf", corner, "run.log", ["nf_db"])["nf_db"]
         print(f"| {corner} | {model:.2f} | {circuit:.2f} | {model - circuit:+.2f} |")
 
-    model = figures(corners_folder, "model", "tt", "command.log", ["iip3_dbm"])["iip3_dbm"]
-    tones = figures(two_tone_folder, "model_two_tone", "tt", "post.log",
-                    ["two_tone_iip3_dbm", "two_tone_gain_db", "two_tone_im3_dbc"])
     print()
-    print("| Corner | Model IIP3 (dBm) | Two-tone IIP3 (dBm) | Difference (dB) | Two-tone gain (dB) | IM3 (dBc) |")
+    print("| Corner | Model IIP3 (dBm) | Two-tone IIP3 at -20 / -26 dBm (dBm) | Difference (dB) "
+          "| IM3 at -20 / -26 dBm (dBc) | IM3 fall (dB) |")
     print("|---|---|---|---|---|---|")
-    print(f"| tt | {model:.2f} | {tones['two_tone_iip3_dbm']:.2f} | "
-          f"{model - tones['two_tone_iip3_dbm']:+.2f} | {tones['two_tone_gain_db']:.2f} | "
-          f"{tones['two_tone_im3_dbc']:.1f} |")
+    failures = []
+    for corner in CORNERS:
+        model = figures(corners_folder, "model", corner, "command.log", ["iip3_dbm"])["iip3_dbm"]
+        high, low = (two_tone(two_tone_folder, corner, level) for level in LEVELS_DBM)
+        fall = high["two_tone_im3_dbc"] - low["two_tone_im3_dbc"]
+        if not IM3_FALL_DB[0] <= fall <= IM3_FALL_DB[1]:
+            failures.append(f"{corner}: IM3 falls {fall:.2f} dB for 6 dB, outside "
+                            f"{IM3_FALL_DB[0]} dB to {IM3_FALL_DB[1]} dB")
+        differences = [model - run["two_tone_iip3_dbm"] for run in (high, low)]
+        print(f"| {corner} | {model:.2f} | {high['two_tone_iip3_dbm']:.2f} / {low['two_tone_iip3_dbm']:.2f} "
+              f"| {differences[0]:+.2f} / {differences[1]:+.2f} "
+              f"| {high['two_tone_im3_dbc']:.1f} / {low['two_tone_im3_dbc']:.1f} | {fall:.2f} |")
+    for failure in failures:
+        print(f"model check: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
@@ -41,7 +60,7 @@ if __name__ == "__main__":
         print("usage: python3 -m model.check CORNERS_FOLDER TWO_TONE_FOLDER", file=sys.stderr)
         sys.exit(2)
     try:
-        main(*sys.argv[1:])
+        sys.exit(main(*sys.argv[1:]))
     except SimulationError as failure:
         print(f"model check: {failure}", file=sys.stderr)
         sys.exit(1)
