@@ -1369,3 +1369,43 @@ bit is now tested against 0 and 1. The flow script first read the antenna
 count from an empty report; it is in the router's log. The fast corner's
 hold slack was 0.080 ns with a hold margin of 0.1 ns in the flow, and
 0.179 ns with 0.2 ns.
+
+5.6 Model IIP3 over the corners
+-------------------------------
+
+The model read IIP3 of +3.42, +3.07, +2.88 and +4.50 dBm at tt, ss_cold,
+ss_hot and ff_hot. A two-tone transient of the RX chain on transistors
+(tones 10 MHz apart, -20 dBm each) read +3.47 dBm at tt and +3.43 dBm at
+ff_hot, so the model was 1.1 dB optimistic at ff_hot. The first two-tone
+runs took 16 points a cycle and read the -26 dBm products up to 3 dB off,
+because the Fourier sum on uneven steps leaks the tones into the product
+bins: on the RX chain alone at tt, -26 dBm read +0.17 dBm at 25 ps,
++3.43 dBm at 12.5 ps and +3.37 dBm at 6.25 ps. ``model_two_tone`` now
+steps at 12.5 ps. Three attempts to find the missing term were made on
+the model's own parts at the chain's bias (folders under ``/tmp/r56``,
+outside the project), each against the RX-chain two-tone at 12.5 ps
+(+3.64 dBm at tt, +3.42 dBm at ff_hot, -20 dBm).
+
+1. The second-order products fed back to the gate through the whole
+   network at twice the tone frequency, not through Ls alone. The model
+   rose by 2.2 dB to 3.3 dB at every corner (+6.67 dBm at tt), away from
+   the transistors.
+2. The input device's drain current as a polynomial in both v_gs and
+   v_ds, from a 5 by 5 DC sweep, with a third-order Volterra analysis of
+   the network at the tones, at twice their frequency and at 10 MHz. The
+   cascode node swings 2.6 times the gate-source voltage (-2.58 - 0.40j),
+   so the v_ds terms are of the same order as gm2 and gm3. The model read
+   +3.73, +3.17, +3.29 and +4.33 dBm: within 0.1 dB to 0.3 dB at tt, and
+   still 0.9 dB high at ff_hot.
+3. The cascode's own polynomial added to attempt 2. Its products nearly
+   cancel those of the input device in the analysis, and the model read
+   +7.7 dBm to +8.1 dBm at every corner.
+
+A circuit that holds exactly the model's device (a cubic in v_gs at fixed
+v_ds, as a B-source) read -0.9 dBm at tt against the model's +3.42 dBm,
+because at -20 dBm the gate swings 54 mV a tone and the truncated
+polynomial is far from the device there. The model's memoryless terms
+therefore cannot hold the balance between the input device, its v_ds and
+the cascode to 1 dB over the corners. The formula of the model is kept,
+and the datasheet gives its difference from the two-tone at every corner
+with this cause.
