@@ -42,7 +42,7 @@ xst ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss selftest
 
 .control
 op
-print v(xst.peaka) v(xst.peakb) v(xst.bias) v(xst.xcmp.prep) v(xst.xcmp.prem) v(xst.xcmp.ptail) v(xst.xcmp.vref) v(xst.xcmp.vcm) v(xst.xdeta.rstg) @vvddd[i]
+print v(xst.peaka) v(xst.peakb) v(xst.bias) v(xst.xcmp.prep) v(xst.xcmp.prem) v(xst.xcmp.ptail) v(xst.xcmp.vref) v(xst.xcmp.vcm) v(xst.xdet.rstga) v(xst.xdet.rstgb) @vvddd[i]
 alter vsel0 dc = 1
 ac lin 1 2.45g 2.45g
 let tap_db = db(v(xst.outa)/v(ant))

@@ -119,14 +119,14 @@ set rxsources = ( n1 n2 r h1 h2 b )
 
 * Detector follower, its gate reset and the reset's drive, supply switch and
 * hold reset, then the tap and pad select switches and the dummy at A.
-set detgates   = ( xst.xdeta.gate   xst.xdeta.rstg xst.xdeta.enb  xst.xdeta.enb    xst.xdeta.rstg
-+                  xst.xdetb.gate   xst.xdetb.rstg xst.xdetb.enb  xst.xdetb.enb    xst.xdetb.rstg
+set detgates   = ( xst.xdet.gatea   xst.xdet.rstga xst.xdet.enba  xst.xdet.enba    xst.xdet.rstga
++                  xst.xdet.gateb   xst.xdet.rstgb xst.xdet.enbb  xst.xdet.enbb    xst.xdet.rstgb
 +                  det_en           ps0            ps1            ps2              vss )
-set detdrains  = ( xst.xdeta.supply xst.xdeta.gate vdd            xst.xdeta.supply xst.peaka
-+                  xst.xdetb.supply xst.xdetb.gate vdd            xst.xdetb.supply xst.peakb
+set detdrains  = ( xst.xdet.supplya xst.xdet.gatea vdd            xst.xdet.supplya xst.peaka
++                  xst.xdet.supplyb xst.xdet.gateb vdd            xst.xdet.supplyb xst.peakb
 +                  xst.xpads.a_mid  xst.xpads.tx_mid xst.xpads.bt_mid xst.xpads.rx_mid xst.bias )
-set detsources = ( xst.peaka        vss            xst.xdeta.rstg vdd              vss
-+                  xst.peakb        vss            xst.xdetb.rstg vdd              vss
+set detsources = ( xst.peaka        vss            xst.xdet.rstga vdd              vss
++                  xst.peakb        vss            xst.xdet.rstgb vdd              vss
 +                  xst.outa         xst.outb       xst.outb       xst.outb         xst.outa )
 
 save v(ant) v(tx) v(vss) v(vdd) v(vddd)

@@ -8,9 +8,7 @@
 xpads ant tref ps0 ps1 ps2 det_en bias vdd vss outa outb refpads
 
 * ---- detectors ----
-* Both replicas drive one bias node, so their mismatch moves A and B together.
-xdeta outa peaka bias det_en ibias vdd vss pkdet
-xdetb outb peakb bias det_en ibias vdd vss pkdet
+xdet outa outb peaka peakb bias det_en ibias vdd vss pkdet_pair
 cwire_a peaka vss 10f
 cwire_b peakb vss 10f
 
