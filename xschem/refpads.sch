@@ -6,120 +6,171 @@ S {}
 E {}
 T {------------------------------------------------------------------------------
 refpads.sch        ANT tap and tref pads with selects
-------------------------------------------------------------------------------} -600 -860 0 0 0.3 0.3 {font=monospace}
-T {tap A from ANT} -40 -560 0 0 0.3 0.3 {}
-T {pads B from tref, drawn alike} 660 -560 0 0 0.3 0.3 {}
-T {Every path has about 1.09 kOhm of source resistance (RS parallel RP),
-so the pole with the detector input cancels between A and B.
-A longer RP lowers the threshold, 0.012 dB/um (TX, BT), 0.033 dB/um (RX).} 660 120 0 0 0.2 0.2 {}
-C {ipin.sym} -600 -700 0 0 {name=p1 lab=ant}
-C {ipin.sym} -600 -660 0 0 {name=p2 lab=tref}
-C {ipin.sym} -600 -620 0 0 {name=p3 lab=ps0}
-C {ipin.sym} -600 -580 0 0 {name=p4 lab=ps1}
-C {ipin.sym} -600 -540 0 0 {name=p5 lab=ps2}
-C {ipin.sym} -600 -500 0 0 {name=p6 lab=det_en}
-C {iopin.sym} -600 -460 0 0 {name=p7 lab=bias}
-C {iopin.sym} -600 -420 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -600 -380 0 0 {name=p9 lab=vss}
-C {opin.sym} -600 -340 0 0 {name=p10 lab=outa}
-C {opin.sym} -600 -300 0 0 {name=p11 lab=outb}
+------------------------------------------------------------------------------} -600 -1360 0 0 0.3 0.3 {font=monospace}
+C {ipin.sym} -600 -1200 0 0 {name=p1 lab=ant}
+C {ipin.sym} -600 -1160 0 0 {name=p2 lab=tref}
+C {ipin.sym} -600 -1120 0 0 {name=p3 lab=ps0}
+C {ipin.sym} -600 -1080 0 0 {name=p4 lab=ps1}
+C {ipin.sym} -600 -1040 0 0 {name=p5 lab=ps2}
+C {ipin.sym} -600 -1000 0 0 {name=p6 lab=det_en}
+C {iopin.sym} -600 -960 0 0 {name=p7 lab=bias}
+C {iopin.sym} -600 -920 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -600 -880 0 0 {name=p9 lab=vss}
+C {opin.sym} -600 -840 0 0 {name=p10 lab=outa}
+C {opin.sym} -600 -800 0 0 {name=p11 lab=outb}
+T {Every rsil segment carries its own contact heads, 18 Ohm at tt, and the
+layout draws exactly these segments. The lengths keep each resistor at the
+value that one bar of the old length gave, so every path keeps its source
+resistance (RS parallel RP, about 1.06 kOhm) and the pole with the detector
+input still cancels between A and B. A longer RP lowers the threshold.} -600 -740 0 0 0.2 0.2 {}
 
-N 0 -400 0 -360 {lab=ant}
-N 0 -300 0 -280 {lab=a_dc}
-N 0 -220 0 -180 {lab=a_mid}
-N 0 -180 0 -160 {lab=a_mid}
-N 0 -180 120 -180 {lab=a_mid}
-N 120 -120 120 -40 {lab=outa}
-N 120 -40 270 -40 {lab=outa}
-N 270 -120 270 -40 {lab=outa}
-N 270 -40 420 -40 {lab=outa}
-N 420 -120 420 -40 {lab=outa}
-N 420 -40 520 -40 {lab=outa}
-C {lab_pin.sym} 0 -400 0 0 {name=l1 sig_type=std_logic lab=ant}
-C {sg13g2_pr/cap_cmim.sym} 0 -330 0 0 {name=CBA model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-T {0.5 pF DC block, 130 Ohm at 2.45 GHz} 30 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 -250 0 0 {name=RSA w=0.5u l=93.5u model=rsil body=vss spiceprefix=X b=0 m=1}
-T {1.3 kOhm, loads ANT with 7.8 kOhm} 30 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 -130 0 0 {name=RPA w=0.5u l=461.6u model=rsil body=vss spiceprefix=X b=0 m=1}
-T {tap 0.83 of ANT at DC} -210 -145 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -100 0 0 {name=l2 sig_type=std_logic lab=bias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -150 0 0 {name=MSA l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 -150 0 0 {name=l3 sig_type=std_logic lab=det_en}
-C {lab_pin.sym} 120 -150 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {always on in test, W as the pad selects} 140 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 -150 0 0 {name=MDUM0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 -180 2 0 {name=l5 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 230 -150 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 270 -150 2 0 {name=l7 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=MDUM1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -180 2 0 {name=l8 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 380 -150 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 -150 2 0 {name=l10 sig_type=std_logic lab=vss}
-T {off dummies, the two unselected pads} 250 -240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 -10 0 0 {name=CWA m=1 value=5f}
-C {lab_pin.sym} 520 20 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 -40 2 0 {name=l12 sig_type=std_logic lab=outa}
-T {wire estimate} 540 -20 0 0 0.2 0.2 {}
+T {tap A from ANT} -40 -1080 0 0 0.3 0.3 {}
+N 0 -1000 0 -960 {lab=ant}
+N 0 -900 0 -880 {lab=a_dc}
+N 0 -820 0 -780 {lab=a_mid}
+N 0 -780 0 -760 {lab=a_mid}
+N 0 -780 120 -780 {lab=a_mid}
+N 0 -700 0 -680 {lab=a_p1}
+N 0 -620 0 -600 {lab=a_p2}
+N 0 -540 0 -520 {lab=a_p3}
+N 0 -460 0 -440 {lab=a_p4}
+N 120 -720 120 -690 {lab=outa}
+N 120 -690 270 -690 {lab=outa}
+N 270 -720 270 -690 {lab=outa}
+N 270 -690 420 -690 {lab=outa}
+N 420 -720 420 -690 {lab=outa}
+N 420 -690 520 -690 {lab=outa}
+C {lab_pin.sym} 0 -1000 0 0 {name=l1 sig_type=std_logic lab=ant}
+C {sg13g2_pr/cap_cmim.sym} 0 -930 0 0 {name=CBA model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {0.5 pF DC block, 130 Ohm at 2.45 GHz} 30 -945 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -890 0 0 {name=l2 sig_type=std_logic lab=a_dc}
+C {sg13g2_pr/rsil.sym} 0 -850 0 0 {name=RSA w=0.5u l=93.5u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {1.28 kOhm, loads ANT with 7.5 kOhm} 30 -865 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -780 0 0 {name=l3 sig_type=std_logic lab=a_mid}
+C {sg13g2_pr/rsil.sym} 0 -730 0 0 {name=RPA1 w=0.5u l=91.25u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -650 0 0 {name=RPA2 w=0.5u l=91.25u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -570 0 0 {name=RPA3 w=0.5u l=91.25u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -490 0 0 {name=RPA4 w=0.5u l=91.25u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -410 0 0 {name=RPA5 w=0.5u l=91.25u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {6.23 kOhm in five segments:
+tap 0.83 of ANT at DC} -230 -600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -690 0 0 {name=l4 sig_type=std_logic lab=a_p1}
+C {lab_pin.sym} 0 -610 0 0 {name=l5 sig_type=std_logic lab=a_p2}
+C {lab_pin.sym} 0 -530 0 0 {name=l6 sig_type=std_logic lab=a_p3}
+C {lab_pin.sym} 0 -450 0 0 {name=l7 sig_type=std_logic lab=a_p4}
+C {lab_pin.sym} 0 -380 0 0 {name=l8 sig_type=std_logic lab=bias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -750 0 0 {name=MSA l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -750 0 0 {name=l9 sig_type=std_logic lab=det_en}
+C {lab_pin.sym} 120 -750 2 0 {name=l10 sig_type=std_logic lab=vss}
+T {always on in test, W as the pad selects} 140 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 -750 0 0 {name=MDUM0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 -780 2 0 {name=l11 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 230 -750 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 270 -750 2 0 {name=l13 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -750 0 0 {name=MDUM1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -780 2 0 {name=l14 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 380 -750 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 -750 2 0 {name=l16 sig_type=std_logic lab=vss}
+T {off dummies, the two unselected pads} 250 -840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -690 2 0 {name=l17 sig_type=std_logic lab=outa}
 
-N 700 -400 1300 -400 {lab=tref}
-N 700 -400 700 -360 {lab=tref}
-N 700 -300 700 -280 {lab=tx_dc}
-N 700 -220 700 -180 {lab=tx_mid}
-N 700 -180 700 -160 {lab=tx_mid}
-N 700 -180 820 -180 {lab=tx_mid}
-N 820 -120 820 -40 {lab=outb}
-C {lab_pin.sym} 700 -400 0 0 {name=l13 sig_type=std_logic lab=tref}
-C {sg13g2_pr/cap_cmim.sym} 700 -330 0 0 {name=CBTX model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {sg13g2_pr/rsil.sym} 700 -250 0 0 {name=RSTX w=0.5u l=147.2u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 700 -130 0 0 {name=RPTX w=0.5u l=165.8u model=rsil body=vss spiceprefix=X b=0 m=1}
-T {TX: A = B at 3.24 dB of loss} 720 -265 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 -100 0 0 {name=l14 sig_type=std_logic lab=bias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -150 0 0 {name=MSTX l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -150 0 0 {name=l15 sig_type=std_logic lab=ps0}
-C {lab_pin.sym} 820 -150 2 0 {name=l16 sig_type=std_logic lab=vss}
+T {pads B from tref, drawn alike} 660 -1080 0 0 0.3 0.3 {}
+N 700 -1000 1000 -1000 {lab=tref}
+N 1000 -1000 1300 -1000 {lab=tref}
+C {lab_pin.sym} 700 -1000 0 0 {name=l18 sig_type=std_logic lab=tref}
 
-N 1000 -400 1000 -360 {lab=tref}
-N 1000 -300 1000 -280 {lab=bt_dc}
-N 1000 -220 1000 -180 {lab=bt_mid}
-N 1000 -180 1000 -160 {lab=bt_mid}
-N 1000 -180 1120 -180 {lab=bt_mid}
-N 1120 -120 1120 -40 {lab=outb}
-C {sg13g2_pr/cap_cmim.sym} 1000 -330 0 0 {name=CBBT model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {sg13g2_pr/rsil.sym} 1000 -250 0 0 {name=RSBT w=0.5u l=147.2u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 1000 -130 0 0 {name=RPBT w=0.5u l=165.8u model=rsil body=vss spiceprefix=X b=0 m=1}
-T {BT: same throw cell as TX} 1020 -265 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1000 -100 0 0 {name=l17 sig_type=std_logic lab=bias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -150 0 0 {name=MSBT l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 -150 0 0 {name=l18 sig_type=std_logic lab=ps1}
-C {lab_pin.sym} 1120 -150 2 0 {name=l19 sig_type=std_logic lab=vss}
+N 700 -1000 700 -960 {lab=tref}
+N 700 -900 700 -880 {lab=tx_dc}
+N 700 -820 700 -800 {lab=tx_s1}
+N 700 -740 700 -720 {lab=tx_s2}
+N 700 -660 700 -640 {lab=tx_mid}
+N 700 -640 700 -620 {lab=tx_mid}
+N 700 -640 820 -640 {lab=tx_mid}
+N 700 -560 700 -540 {lab=tx_p1}
+C {sg13g2_pr/cap_cmim.sym} 700 -930 0 0 {name=CBTX model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -890 0 0 {name=l19 sig_type=std_logic lab=tx_dc}
+C {sg13g2_pr/rsil.sym} 700 -850 0 0 {name=RSTX1 w=0.5u l=48.25u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 -770 0 0 {name=RSTX2 w=0.5u l=48.25u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 -690 0 0 {name=RSTX3 w=0.5u l=48.25u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -810 0 0 {name=l20 sig_type=std_logic lab=tx_s1}
+C {lab_pin.sym} 700 -730 0 0 {name=l21 sig_type=std_logic lab=tx_s2}
+C {lab_pin.sym} 700 -640 0 0 {name=l22 sig_type=std_logic lab=tx_mid}
+C {sg13g2_pr/rsil.sym} 700 -590 0 0 {name=RPTX1 w=0.5u l=54.28u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 -510 0 0 {name=RPTX2 w=0.5u l=54.28u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -550 0 0 {name=l23 sig_type=std_logic lab=tx_p1}
+N 700 -480 700 -460 {lab=tx_p2}
+C {sg13g2_pr/rsil.sym} 700 -430 0 0 {name=RPTX3 w=0.5u l=54.28u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -470 0 0 {name=l45 sig_type=std_logic lab=tx_p2}
+C {lab_pin.sym} 700 -400 0 0 {name=l24 sig_type=std_logic lab=bias}
+T {TX: A = B at 3.24 dB of loss,
+RS 2.0 kOhm and RP 2.25 kOhm,
+three segments each} 720 -865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -610 0 0 {name=MSTX l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -610 0 0 {name=l25 sig_type=std_logic lab=ps0}
+C {lab_pin.sym} 820 -610 2 0 {name=l26 sig_type=std_logic lab=vss}
 
-N 1300 -400 1300 -360 {lab=tref}
-N 1300 -300 1300 -280 {lab=rx_dc}
-N 1300 -220 1300 -180 {lab=rx_mid}
-N 1300 -180 1300 -160 {lab=rx_mid}
-N 1300 -180 1420 -180 {lab=rx_mid}
-N 1420 -120 1420 -40 {lab=outb}
-N 820 -40 1120 -40 {lab=outb}
-N 1120 -40 1420 -40 {lab=outb}
-N 1420 -40 1520 -40 {lab=outb}
-C {sg13g2_pr/cap_cmim.sym} 1300 -330 0 0 {name=CBRX model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {sg13g2_pr/rsil.sym} 1300 -250 0 0 {name=RSRX w=0.5u l=333.4u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 1300 -130 0 0 {name=RPRX w=0.5u l=91.2u model=rsil body=vss spiceprefix=X b=0 m=1}
-T {RX: A = B at 11.27 dB of loss through the bypass} 1320 -265 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1300 -100 0 0 {name=l20 sig_type=std_logic lab=bias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -150 0 0 {name=MSRX l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 -150 0 0 {name=l21 sig_type=std_logic lab=ps2}
-C {lab_pin.sym} 1420 -150 2 0 {name=l22 sig_type=std_logic lab=vss}
-T {select, 4 um: 0.15 dB of on loss} 1440 -210 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1520 -10 0 0 {name=CWB m=1 value=5f}
-C {lab_pin.sym} 1520 20 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 -40 2 0 {name=l24 sig_type=std_logic lab=outb}
-T {wire estimate} 1540 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -180 0 0 {name=l25 sig_type=std_logic lab=a_mid}
-C {lab_pin.sym} 700 -180 0 0 {name=l26 sig_type=std_logic lab=tx_mid}
-C {lab_pin.sym} 1000 -180 0 0 {name=l27 sig_type=std_logic lab=bt_mid}
-C {lab_pin.sym} 1300 -180 0 0 {name=l28 sig_type=std_logic lab=rx_mid}
-C {lab_pin.sym} 0 -290 0 0 {name=l29 sig_type=std_logic lab=a_dc}
-C {lab_pin.sym} 700 -290 0 0 {name=l30 sig_type=std_logic lab=tx_dc}
-C {lab_pin.sym} 1000 -290 0 0 {name=l31 sig_type=std_logic lab=bt_dc}
-C {lab_pin.sym} 1300 -290 0 0 {name=l32 sig_type=std_logic lab=rx_dc}
+N 1000 -1000 1000 -960 {lab=tref}
+N 1000 -900 1000 -880 {lab=bt_dc}
+N 1000 -820 1000 -800 {lab=bt_s1}
+N 1000 -740 1000 -720 {lab=bt_s2}
+N 1000 -660 1000 -640 {lab=bt_mid}
+N 1000 -640 1000 -620 {lab=bt_mid}
+N 1000 -640 1120 -640 {lab=bt_mid}
+N 1000 -560 1000 -540 {lab=bt_p1}
+C {sg13g2_pr/cap_cmim.sym} 1000 -930 0 0 {name=CBBT model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -890 0 0 {name=l27 sig_type=std_logic lab=bt_dc}
+C {sg13g2_pr/rsil.sym} 1000 -850 0 0 {name=RSBT1 w=0.5u l=48.25u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1000 -770 0 0 {name=RSBT2 w=0.5u l=48.25u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1000 -690 0 0 {name=RSBT3 w=0.5u l=48.25u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -810 0 0 {name=l28 sig_type=std_logic lab=bt_s1}
+C {lab_pin.sym} 1000 -730 0 0 {name=l29 sig_type=std_logic lab=bt_s2}
+C {lab_pin.sym} 1000 -640 0 0 {name=l30 sig_type=std_logic lab=bt_mid}
+C {sg13g2_pr/rsil.sym} 1000 -590 0 0 {name=RPBT1 w=0.5u l=54.28u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1000 -510 0 0 {name=RPBT2 w=0.5u l=54.28u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -550 0 0 {name=l31 sig_type=std_logic lab=bt_p1}
+N 1000 -480 1000 -460 {lab=bt_p2}
+C {sg13g2_pr/rsil.sym} 1000 -430 0 0 {name=RPBT3 w=0.5u l=54.28u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -470 0 0 {name=l46 sig_type=std_logic lab=bt_p2}
+C {lab_pin.sym} 1000 -400 0 0 {name=l32 sig_type=std_logic lab=bias}
+T {BT: same throw cell as TX} 1020 -865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -610 0 0 {name=MSBT l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 -610 0 0 {name=l33 sig_type=std_logic lab=ps1}
+C {lab_pin.sym} 1120 -610 2 0 {name=l34 sig_type=std_logic lab=vss}
+
+N 1300 -1000 1300 -960 {lab=tref}
+N 1300 -900 1300 -880 {lab=rx_dc}
+N 1300 -820 1300 -800 {lab=rx_s1}
+N 1300 -740 1300 -720 {lab=rx_s2}
+N 1300 -660 1300 -640 {lab=rx_s3}
+N 1300 -580 1300 -560 {lab=rx_s4}
+N 1300 -500 1300 -480 {lab=rx_mid}
+N 1300 -480 1300 -460 {lab=rx_mid}
+N 1300 -480 1420 -480 {lab=rx_mid}
+C {sg13g2_pr/cap_cmim.sym} 1300 -930 0 0 {name=CBRX model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -890 0 0 {name=l35 sig_type=std_logic lab=rx_dc}
+C {sg13g2_pr/rsil.sym} 1300 -850 0 0 {name=RSRX1 w=0.5u l=63.61u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 -770 0 0 {name=RSRX2 w=0.5u l=63.61u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 -690 0 0 {name=RSRX3 w=0.5u l=63.61u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 -610 0 0 {name=RSRX4 w=0.5u l=63.61u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 -530 0 0 {name=RSRX5 w=0.5u l=63.61u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -810 0 0 {name=l36 sig_type=std_logic lab=rx_s1}
+C {lab_pin.sym} 1300 -730 0 0 {name=l37 sig_type=std_logic lab=rx_s2}
+C {lab_pin.sym} 1300 -650 0 0 {name=l38 sig_type=std_logic lab=rx_s3}
+C {lab_pin.sym} 1300 -570 0 0 {name=l39 sig_type=std_logic lab=rx_s4}
+C {lab_pin.sym} 1300 -480 0 0 {name=l40 sig_type=std_logic lab=rx_mid}
+C {sg13g2_pr/rsil.sym} 1300 -430 0 0 {name=RPRX w=0.5u l=92.00u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -400 0 0 {name=l41 sig_type=std_logic lab=bias}
+T {RX: A = B at 11.27 dB of loss through the bypass,
+RS 4.5 kOhm in five segments, RP 1.25 kOhm} 1320 -865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -450 0 0 {name=MSRX l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -450 0 0 {name=l42 sig_type=std_logic lab=ps2}
+C {lab_pin.sym} 1420 -450 2 0 {name=l43 sig_type=std_logic lab=vss}
+T {select, 4 um: 0.15 dB of on loss} 1440 -510 0 0 0.2 0.2 {}
+
+N 820 -580 820 -360 {lab=outb}
+N 1120 -580 1120 -360 {lab=outb}
+N 1420 -420 1420 -360 {lab=outb}
+N 820 -360 1120 -360 {lab=outb}
+N 1120 -360 1420 -360 {lab=outb}
+N 1420 -360 1520 -360 {lab=outb}
+C {lab_pin.sym} 1520 -360 2 0 {name=l44 sig_type=std_logic lab=outb}
