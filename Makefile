@@ -42,7 +42,7 @@ build/cosim/seq.vvp: rtl/seq.sv
 
 # Each script writes build/layout/CELL.gds; sw_throw.tcl also writes
 # spice/sw_throw_path.spice, the drawn path's resistance.
-DRAWN := sw_throw
+DRAWN := sw_throw refpads pkdet_pair
 
 layout:
 	@mkdir -p build/layout
@@ -55,10 +55,15 @@ layout:
 	done
 
 # Magic gives every finger of the wide throw devices its own instance; the
-# whole-circuit testbenches simulate the merged-finger extraction.
+# whole-circuit testbenches simulate the merged-finger extraction. The tap,
+# pads and detectors keep every finger and segment.
 extract: layout netlists
 	signoff extract signoff/sw_throw.toml sw_throw
 	$(PYTHON) layout/merge_fingers.py build/extracted/sw_throw.spice build/layout/sw_throw_merged.spice
+	signoff extract signoff/refpads.toml refpads
+	$(PYTHON) layout/merge_fingers.py --fold-only build/extracted/refpads.spice build/layout/refpads_folded.spice
+	signoff extract signoff/pkdet_pair.toml pkdet_pair
+	$(PYTHON) layout/merge_fingers.py --fold-only build/extracted/pkdet_pair.spice build/layout/pkdet_pair_folded.spice
 
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r doc/render_layout.py \
