@@ -148,17 +148,17 @@ N 1300 -480 1300 -460 {lab=rx_mid}
 N 1300 -480 1420 -480 {lab=rx_mid}
 C {sg13g2_pr/cap_cmim.sym} 1300 -930 0 0 {name=CBRX model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -890 0 0 {name=l35 sig_type=std_logic lab=rx_dc}
-C {sg13g2_pr/rsil.sym} 1300 -850 0 0 {name=RSRX1 w=0.5u l=63.61u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 1300 -770 0 0 {name=RSRX2 w=0.5u l=63.61u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 1300 -690 0 0 {name=RSRX3 w=0.5u l=63.61u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 1300 -610 0 0 {name=RSRX4 w=0.5u l=63.61u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 1300 -530 0 0 {name=RSRX5 w=0.5u l=63.61u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 -850 0 0 {name=RSRX1 w=0.5u l=64.06u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 -770 0 0 {name=RSRX2 w=0.5u l=64.06u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 -690 0 0 {name=RSRX3 w=0.5u l=64.06u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 -610 0 0 {name=RSRX4 w=0.5u l=64.06u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 -530 0 0 {name=RSRX5 w=0.5u l=64.06u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -810 0 0 {name=l36 sig_type=std_logic lab=rx_s1}
 C {lab_pin.sym} 1300 -730 0 0 {name=l37 sig_type=std_logic lab=rx_s2}
 C {lab_pin.sym} 1300 -650 0 0 {name=l38 sig_type=std_logic lab=rx_s3}
 C {lab_pin.sym} 1300 -570 0 0 {name=l39 sig_type=std_logic lab=rx_s4}
 C {lab_pin.sym} 1300 -480 0 0 {name=l40 sig_type=std_logic lab=rx_mid}
-C {sg13g2_pr/rsil.sym} 1300 -430 0 0 {name=RPRX w=0.5u l=92.00u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 -430 0 0 {name=RPRX w=0.5u l=91.82u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -400 0 0 {name=l41 sig_type=std_logic lab=bias}
 T {RX: A = B at 11.27 dB of loss through the bypass,
 RS 4.5 kOhm in five segments, RP 1.25 kOhm} 1320 -865 0 0 0.2 0.2 {}
