@@ -21,13 +21,13 @@ The block diagram shows the signal paths and the control.
 
 ::
 
-   TX ─────[sw_throw tx]────┐                  ┌─[tap]─[pkdet A]──┐
+   TX ─────[sw_throw tx]────┐                  ┌─[tap]─[pair A]───┐
                             │                  │                  ├─[cmp_sa]── cmp ──┐
    BT ─────[sw_throw bt]────┼─────── ANT ──────┘                  │                  │
                             │     (shunt L)                       │                  │
    RXO ───[match]─[lna_core]─Lg,Ls─┬─[sw_throw_rx]── ANT          │                  │
                  └──[bypass]───────┘                              │                  │
-   TREF ──────────[refpads]── selected pad ──[pkdet B]────────────┘                  │
+   TREF ──────────[refpads]── selected pad ──[pair B]─────────────┘                  │
                                                                                      │
    m2 m1 m0 ───────────► [decoder] ──► throw, LNA, bypass, pad and detector controls │
                             ▲ tm ts1 ts0                                             │
@@ -228,32 +228,35 @@ half the source emf less 0.15 dB of pad loading, whatever the throw does.
 5.3 Thresholds
 --------------
 
-A pad was set so that B equals A when the throw's insertion loss, from the
-available power at its port to the power in the ANT load, is the
-schematic's typical loss plus 1.5 dB. The table gives the threshold of
-each pad (``pads_ac``) and the nominal loss with the 10 dBm tone
+A pad was first set on the schematic so that B equals A when the throw's
+insertion loss, from the available power at its port to the power in the
+ANT load, is the schematic's typical loss plus 1.5 dB. Drawn, the pads were
+set again on the extracted tap, pads and detectors, so that each threshold
+stays inside its band at every corner. The table gives the threshold of
+each pad (``pads_ac``, extracted) and the nominal loss with the 10 dBm tone
 (``selftest_throws``) at every corner, and the margin between them, which
 a throw's extra loss must exceed to be flagged.
 
 ============================  ========  ========  ========  ========
 Figure (dB)                   tt        ss_cold   ss_hot    ff_hot
 ============================  ========  ========  ========  ========
-TX and BT pad threshold       3.248     3.365     3.102     3.210
-RX pad threshold              11.270    11.358    11.143    11.242
+TX pad threshold              3.308     3.388     3.156     3.297
+BT pad threshold              3.288     3.372     3.130     3.277
+RX pad threshold              11.192    11.210    11.262    11.189
 TX nominal loss               1.861     1.802     2.045     1.857
 BT nominal loss               1.826     1.769     1.988     1.839
 RX nominal loss               9.902     9.877     10.241    9.888
-TX threshold above nominal    1.39      1.56      1.06      1.35
-BT threshold above nominal    1.42      1.60      1.11      1.37
-RX threshold above nominal    1.37      1.48      0.90      1.35
+TX threshold above nominal    1.45      1.59      1.11      1.44
+BT threshold above nominal    1.46      1.60      1.14      1.44
+RX threshold above nominal    1.29      1.33      1.02      1.30
 ============================  ========  ========  ========  ========
 
-At ss_hot the nominal throws lose more while the pad thresholds fall, so
-the margin shrinks to 0.9 dB (RX) and 1.1 dB (TX and BT), and a throw about
-1 dB lossier than nominal can already be flagged there. The specification
-still holds at every corner, since every nominal throw passes and every
-throw 3 dB lossier is flagged. Holding the pads' drift over the corners is
-later work.
+At ss_hot the nominal throws lose more while the TX and BT thresholds fall,
+so the margin shrinks to 1.0 dB (RX) and 1.1 dB (TX and BT), and a throw
+about 1 dB lossier than nominal can already be flagged there. The
+specification still holds at every corner, since every nominal throw
+passes and every throw 3 dB lossier is flagged. Holding the pads' drift
+over the corners is later work.
 
 5.4 Detector differences
 ------------------------

@@ -21,13 +21,13 @@ doc/datasheet.rst.
 ## 1. Block diagram
 
 ```
- TX ─────[sw_throw tx]────┐                  ┌─[tap]─[pkdet A]──┐
+ TX ─────[sw_throw tx]────┐                  ┌─[tap]─[pair A]───┐
                           │                  │                  ├─[cmp_sa]── cmp ──┐
  BT ─────[sw_throw bt]────┼─────── ANT ──────┘                  │                  │
                           │     (shunt L)                       │                  │
  RXO ───[match]─[lna_core]─Lg,Ls─┬─[sw_throw_rx]── ANT          │                  │
                └──[bypass]───────┘                              │                  │
- TREF ──────────[refpads]── selected pad ──[pkdet B]────────────┘                  │
+ TREF ──────────[refpads]── selected pad ──[pair B]─────────────┘                  │
                                                                                    │
  m2 m1 m0 ───────────► [decoder] ──► throw, LNA, bypass, pad and detector controls │
                           ▲ tm ts1 ts0                                             │
@@ -94,23 +94,28 @@ cannot flip a decision. A peak detector follows a rising amplitude at
 once and a falling one through its 5 µA bleed, so each store comes at
 least 100 ns after the last tone.
 
-The pads are rsil of 0.5 µm width, each with about 1.09 kΩ of source
-resistance (RS in parallel with RP) like the ANT tap, so the pole with the
-detector input cancels between A and B. The table gives the lengths, the
-threshold at tt (`pads_ac`) and the nominal loss at tt with the 10 dBm
-tone. The pads were set from the schematic losses of 1.74 dB (TX) and
-9.77 dB (RX), so each threshold now sits about 1.4 dB above the nominal
-loss rather than 1.5 dB.
+The tap and the pads are rsil of 0.5 µm width, each path with about
+1.06 kΩ of source resistance (RS in parallel with RP, 0.98 kΩ on the RX
+pad), so the pole with the detector input cancels between A and B. Detectors
+A and B sit in one cell, pkdet_pair, drawn as a matched pair. Every resistor
+is drawn as the schematic draws it, in segments of equal length, because
+each segment carries its own contact heads (18 Ω at tt) that LVS does not
+see. The lengths hold each resistor at the value of one bar of the same
+resistance. The pads were set again on the extraction, so that every
+threshold stays inside its band at every corner, both in the whole circuit
+and in the pads' own configuration, whose deck takes the detectors from
+their schematic. The table gives the segments, the source resistance at tt,
+the nominal loss at tt with the 10 dBm tone and the threshold at tt
+(`pads_ac`, extracted).
 
-| Path | RS (µm) | RP (µm) | Nominal loss (dB) | Threshold at tt (dB) |
-|---|---|---|---|---|
-| ANT tap A | 93.5 | 461.6 | | |
-| TX and BT pad | 147.2 | 165.8 | 1.86 (`selftest_throws`, nominal case) | 3.25 |
-| RX pad | 333.4 | 91.2 | 9.90 (`selftest_throws`, nominal case) | 11.27 |
+| Path | RS (µm) | RP (µm) | Source resistance (kΩ) | Nominal loss (dB) | Threshold at tt (dB) |
+|---|---|---|---|---|---|
+| ANT tap A | 93.5 | 5 × 91.25 | 1.060 | | |
+| TX and BT pad | 3 × 48.25 | 3 × 54.28 | 1.059 | 1.86 (`selftest_throws`, nominal case) | 3.31 (TX), 3.29 (BT) |
+| RX pad | 5 × 64.06 | 91.82 | 0.976 | 9.90 (`selftest_throws`, nominal case) | 11.19 |
 
-A pad is retuned by its RP alone. A longer RP lowers the threshold by
-0.012 dB per µm on the TX and BT pad and by 0.033 dB per µm on the RX pad
-(`pads_ac`, tt, RP 10 µm longer).
+A pad is retuned by moving length between RS and RP at a constant source
+resistance, and a larger share of RP lowers the threshold.
 
 The test conditions are part of the datasheet. The tref arm is isolated
 from the port arm by at least 30 dB (a directional coupler or an isolating
