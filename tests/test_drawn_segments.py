@@ -37,6 +37,17 @@ def test_layout_holds_the_schematic_segments(cell):
     assert drawn == schematic
 
 
+# Listed miss: the throw's bias resistors are drawn as 168 folded rows
+# against 22 resistors in its schematic, and its merged extraction joins the
+# rows again, so about 2.6 % of head resistance on each 363 um bias resistor
+# is simulated nowhere. These resistors carry no RF current.
+@pytest.mark.xfail(strict=True, reason="sw_throw draws its bias resistors as rows")
+def test_throw_holds_the_schematic_segments():
+    schematic = segments(ROOT / "build" / "xschem" / "sw_throw.spice")
+    drawn = segments(ROOT / "build" / "extracted" / "sw_throw.spice")
+    assert drawn == schematic
+
+
 def test_a_joined_segment_is_caught(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt cell a b vss\n"
