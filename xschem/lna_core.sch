@@ -24,22 +24,21 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.13u w=240u ng=48 m=1 model
 T {hv cascode takes the drain swing} 40 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -100 0 1 {name=l1 lab=vss}
 N 20 -130 20 -200 {lab=d}
-N 20 -200 120 -200 {lab=d}
 C {lab_pin.sym} 20 -200 0 0 {name=l2 lab=d}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M2 l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -140 0 1 {name=l3 lab=vss}
 N -20 -100 -160 -100 {lab=vcas}
 C {lab_pin.sym} -160 -100 0 0 {name=l4 lab=vcas}
-C {sg13g2_pr/rsil.sym} -380 450 2 0 {name=R1 w=0.5e-6 l=727.3e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} -380 460 2 0 {name=R1_1 w=0.5e-6 l=181.825e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} -380 380 2 0 {name=R1_2 w=0.5e-6 l=181.825e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} -380 300 2 0 {name=R1_3 w=0.5e-6 l=181.825e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} -380 220 2 0 {name=R1_4 w=0.5e-6 l=181.825e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
 T {2.4 pF, cascode gate RF ground} -260 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 -40 0 0 {name=l5 lab=vss}
 
 N 20 -70 20 0 {lab=x}
 N 20 0 20 70 {lab=x}
-N 20 0 120 0 {lab=x}
 C {lab_pin.sym} 20 0 0 0 {name=l6 lab=x}
 C {sg13g2_pr/sg13_hv_nmos.sym} -500 400 0 0 {name=M7 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 60 0 1 {name=l7 lab=vss}
 
 C {sg13g2_pr/cap_cmim.sym} -100 -70 0 0 {name=C1 w=40e-6 l=40e-6 model=cap_cmim spiceprefix=X m=1}
 T {240 um at 6.5 mA, Cgs sets Lg to 8 nH} 40 110 0 0 0.2 0.2 {}
@@ -47,15 +46,11 @@ C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vss}
 N 20 130 20 200 {lab=s}
 C {lab_pin.sym} 20 200 0 1 {name=l9 lab=s}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 160 0 0 {name=M3 l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 320 0 1 {name=l10 lab=vss}
-T {wire estimates} 140 240 0 0 0.2 0.2 {}
 
 N -700 100 -580 100 {lab=g}
 N -580 100 -480 100 {lab=g}
 N -480 100 -380 100 {lab=g}
 N -380 100 -20 100 {lab=g}
-N 120 260 -200 260 {lab=g}
-N -200 260 -200 100 {lab=g}
 C {lab_pin.sym} -700 100 0 0 {name=l11 lab=g}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -75,10 +70,17 @@ N -480 430 -480 520 {lab=vb}
 N -480 520 -380 520 {lab=vb}
 N -380 520 -280 520 {lab=vb}
 C {lab_pin.sym} -280 520 0 1 {name=l17 lab=vb}
-C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R4 w=0.5e-6 l=467e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R4_1 w=0.5e-6 l=116.75e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 700 -180 0 0 {name=R4_2 w=0.5e-6 l=116.75e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 700 -260 0 0 {name=R4_3 w=0.5e-6 l=116.75e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 700 -340 0 0 {name=R4_4 w=0.5e-6 l=116.75e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 T {10k gate feed, low noise current} -360 400 0 0 0.2 0.2 {}
-N -380 420 -380 100 {lab=g}
-N -380 480 -380 520 {lab=vb}
+T {four 182 um rows, as drawn} -360 420 0 0 0.2 0.2 {}
+N -380 190 -380 100 {lab=g}
+N -380 270 -380 250 {}
+N -380 350 -380 330 {}
+N -380 430 -380 410 {}
+N -380 490 -380 520 {lab=vb}
 
 C {sg13g2_pr/cap_cmim.sym} 760 30 0 0 {name=C8 w=50e-6 l=50e-6 model=cap_cmim spiceprefix=X m=1}
 T {twice M5, equal edges} 440 -160 0 0 0.2 0.2 {}
@@ -96,8 +98,12 @@ N 420 0 500 0 {lab=lna_off}
 C {lab_pin.sym} 500 0 0 1 {name=l23 lab=lna_off}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=M9 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {240k, window of 0.6 us with C8} 720 -160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 -130 0 0 {name=l24 lab=lna_en}
+T {240k, window of 0.6 us with C8} 720 -260 0 0 0.2 0.2 {}
+T {four 117 um rows, as drawn} 720 -240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 -370 0 0 {name=l24 lab=lna_en}
+N 700 -150 700 -130 {}
+N 700 -230 700 -210 {}
+N 700 -310 700 -290 {}
 N 700 -70 700 0 {lab=timer}
 N 700 0 760 0 {lab=timer}
 N 760 0 860 0 {lab=timer}
@@ -130,7 +136,10 @@ N 1020 0 1020 70 {lab=boost}
 N 1020 0 1100 0 {lab=boost}
 C {lab_pin.sym} 1100 0 0 1 {name=l34 lab=boost}
 
-C {sg13g2_pr/rsil.sym} 1420 -80 0 0 {name=R2 w=0.5e-6 l=727.3e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} 1420 -80 0 0 {name=R2_1 w=0.5e-6 l=181.825e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} 1500 -170 0 0 {name=R2_2 w=0.5e-6 l=181.825e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} 1580 -170 2 0 {name=R2_3 w=0.5e-6 l=181.825e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} 1660 -170 0 0 {name=R2_4 w=0.5e-6 l=181.825e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
 T {couples the drain tank} 1120 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -130 0 0 {name=l35 lab=d}
 N 1300 -70 1300 -50 {lab=t}
@@ -138,19 +147,29 @@ N 1300 -50 1300 -30 {lab=t}
 N 1300 -50 1420 -50 {lab=t}
 N 1420 -50 1500 -50 {lab=t}
 C {lab_pin.sym} 1300 -50 0 0 {name=l36 lab=t}
-C {sg13g2_pr/rsil.sym} 1500 -20 0 0 {name=R3 w=0.5e-6 l=727.3e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
-T {channel set to lna_en} 1440 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 -110 0 1 {name=l37 lab=lna_en}
-C {capa.sym} 120 290 0 0 {name=C3 value=20f m=1}
+C {sg13g2_pr/rsil.sym} 1500 -20 0 0 {name=R3_1 w=0.5e-6 l=181.825e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} 1580 -20 2 0 {name=R3_2 w=0.5e-6 l=181.825e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} 1660 -20 0 0 {name=R3_3 w=0.5e-6 l=181.825e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rsil.sym} 1740 -20 2 0 {name=R3_4 w=0.5e-6 l=181.825e-6 model=rsil spiceprefix=X b=0 m=1 body=vss}
+T {channel set to lna_en} 1700 -200 0 0 0.2 0.2 {}
+T {four 182 um rows each, as drawn} 1520 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1660 -230 0 1 {name=l37 lab=lna_en}
+N 1420 -110 1420 -140 {}
+N 1420 -140 1500 -140 {}
+N 1500 -200 1580 -200 {}
+N 1580 -140 1660 -140 {}
+N 1660 -200 1660 -230 {lab=lna_en}
 T {shorts the drain tank while off, so the} 1100 190 0 0 0.2 0.2 {}
 T {bypass sees no series resonance at rxo} 1100 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 0 0 0 {name=l38 lab=lna_off}
 C {lab_pin.sym} 1300 0 0 1 {name=l39 lab=vss}
 N 1300 30 1300 45 {lab=u}
 N 1300 45 1300 60 {lab=u}
-N 1300 45 1500 45 {lab=u}
+N 1300 45 1400 45 {lab=u}
 C {lab_pin.sym} 1400 45 3 0 {name=l41 lab=u}
-C {capa.sym} 120 30 0 0 {name=C4 value=20f m=1}
-N 1500 10 1500 45 {lab=u}
-C {capa.sym} 120 -170 0 0 {name=C5 value=20f m=1}
+N 1500 10 1580 10 {}
+N 1580 -50 1660 -50 {}
+N 1660 10 1740 10 {}
+N 1740 -50 1780 -50 {lab=u}
+C {lab_pin.sym} 1780 -50 0 1 {name=l42 lab=u}
 C {lab_pin.sym} 1300 120 0 0 {name=l40 lab=vss}
