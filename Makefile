@@ -40,9 +40,9 @@ build/cosim/seq.vvp: rtl/seq.sv
 
 # ---- drawn cells --------------------------------------------------------------
 
-# Each script writes build/layout/CELL.gds; sw_throw.tcl also writes
-# spice/sw_throw_path.spice, the drawn path's resistance.
-DRAWN := sw_throw
+# Each script writes build/layout/CELL.gds and spice/CELL_path.spice, the
+# series resistance of the cell's drawn RF paths.
+DRAWN := sw_throw lna_core
 
 layout:
 	@mkdir -p build/layout
@@ -55,10 +55,13 @@ layout:
 	done
 
 # Magic gives every finger of the wide throw devices its own instance; the
-# whole-circuit testbenches simulate the merged-finger extraction.
+# whole-circuit testbenches simulate the merged-finger extraction of the
+# throw and the LNA core finger by finger.
 extract: layout netlists
 	signoff extract signoff/sw_throw.toml sw_throw
 	$(PYTHON) layout/merge_fingers.py build/extracted/sw_throw.spice build/layout/sw_throw_merged.spice
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/merge_fingers.py --fold-only build/extracted/lna_core.spice build/layout/lna_core_folded.spice
 
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r doc/render_layout.py \
