@@ -20,7 +20,15 @@ Xgate   rxn gate   ind_q10 l=8n
 Xsource source vss ind_q10 l=0.5n
 
 * ---- amplifier ----
-Xcore   gate source drain vb vcas lna_en vdd vss lna_core
+* The core's extraction holds capacitance only, so the series resistance of
+* its drawn gate feed, source and drain paths (computed by the layout script)
+* sits here, outside the cell.
+.include lna_core_path.spice
+
+Rcore_gate   gate        core_gate   {rpath_gate}
+Rcore_source core_source source      {rpath_source}
+Rcore_drain  core_drain  drain       {rpath_drain}
+Xcore   core_gate core_source core_drain vb vcas lna_en vdd vss lna_core
 
 * ---- load and output match ----
 * Rd across Ld keeps K above 1. The output capacitor stays at 0.5 pF because
