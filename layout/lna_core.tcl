@@ -133,7 +133,9 @@ proc fingers {points parity} {
 
 # Resistor rows lie along x, rows downward from y, joined at alternate ends,
 # so an even number of rows has both ends on the left. Each row is its own
-# PCell with its own heads. Returns both head centres.
+# PCell with its own heads, and the schematic holds the same rows. The kit's
+# snake geometry is not used, because Magic extracts a bent rsil or rppd with
+# a negative width and both ends on one node. Returns both head centres.
 set row_cells [dict create]
 proc res_row {device width length x y} {
     global row_cells
@@ -254,7 +256,6 @@ net_label x m2 $in_centre [expr {[lindex $top_bar 1] + 0.3}]
 set cas_bar [dict get $cascode bar_y]
 set d_sheet [list [expr {[lindex $cas_drain_band 0] - 0.1}] [expr {[lindex $cas_bar 1] + 1.2}]]
 rect m2 [expr {$cas_left + 0.05}] [lindex $d_sheet 0] [expr {$cas_right - 0.05}] [lindex $d_sheet 1]
-set d_plate [list [expr {[lindex $cas_bar 1] + 0.2}] [expr {[lindex $d_sheet 1] - 0.1}]]
 stack 2 5 [expr {$cas_left + 0.3}] [expr {[lindex $d_sheet 0] + 0.2}] [expr {$cas_right - 0.3}] [expr {[lindex $d_sheet 1] - 0.2}]
 set d_top [list [expr {$in_centre - 4.0}] [expr {$in_centre + 4.0}]]
 set d_via [list [expr {[lindex $d_sheet 1] - 3.4}] [expr {[lindex $d_sheet 1] - 0.9}]]
@@ -389,11 +390,11 @@ set y_logic [expr {$y_logic + 4.0}]
 logic_device sg13_hv_nmos M9 $logic_x $y_logic 1 $timer_l timer vss boost
 set y_logic [expr {$y_logic + 4.5}]
 set pmos_x [expr {$logic_x + 1.0}]
-set p [logic_device sg13_hv_pmos M4 $pmos_x $y_logic 2 $hv_l lna_en vdd lna_off]
-well_tap $p $pmos_x $y_logic
+set pmos [logic_device sg13_hv_pmos M4 $pmos_x $y_logic 2 $hv_l lna_en vdd lna_off]
+well_tap $pmos $pmos_x $y_logic
 set y_logic [expr {$y_logic + 5.5}]
-set p [logic_device sg13_hv_pmos M8 $pmos_x $y_logic 2 $timer_l timer vdd boost]
-well_tap $p $pmos_x $y_logic
+set pmos [logic_device sg13_hv_pmos M8 $pmos_x $y_logic 2 $timer_l timer vdd boost]
+well_tap $pmos $pmos_x $y_logic
 
 # ============================================================================
 # Capacitors and the drain switch above the amplifier
