@@ -11,9 +11,11 @@ lna_core_gain: RX gain through the whole circuit with the LNA core extracted
 .include $ROOT/spice/seq.spice
 .include $ROOT/spice/nitid_throw.spice
 
-* ---- other leaves, from their schematics ----
-* Only lna_core is supplied by the configuration.
-.include $ROOT/build/xschem/sw_throw.spice
+* ---- other leaves ----
+* Only lna_core is supplied by the configuration. The TX and BT throw is its
+* merged-finger extraction, as in the whole-circuit testbenches, because the
+* ANT inductor of sp3t is set for the drawn throw's DC blocks.
+.include $ROOT/build/layout/sw_throw_merged.spice
 .include $ROOT/build/xschem/sw_throw_rx.spice
 .include $ROOT/build/xschem/bypass.spice
 .include $ROOT/build/xschem/bias_cgm.spice
