@@ -40,9 +40,9 @@ build/cosim/seq.vvp: rtl/seq.sv
 
 # ---- drawn cells --------------------------------------------------------------
 
-# Each script writes build/layout/CELL.gds; sw_throw.tcl also writes
-# spice/sw_throw_path.spice, the drawn path's resistance.
-DRAWN := sw_throw refpads pkdet_pair
+# Each script writes build/layout/CELL.gds; sw_throw.tcl and lna_core.tcl
+# also write spice/CELL_path.spice, the series resistance of the drawn RF path.
+DRAWN := sw_throw lna_core refpads pkdet_pair
 
 layout:
 	@mkdir -p build/layout
@@ -55,11 +55,13 @@ layout:
 	done
 
 # Magic gives every finger of the wide throw devices its own instance; the
-# whole-circuit testbenches simulate the merged-finger extraction. The tap,
-# pads and detectors keep every finger and segment.
+# whole-circuit testbenches simulate the merged-finger extraction. The LNA
+# core, tap, pads and detectors keep every finger and segment.
 extract: layout netlists
 	signoff extract signoff/sw_throw.toml sw_throw
 	$(PYTHON) layout/merge_fingers.py build/extracted/sw_throw.spice build/layout/sw_throw_merged.spice
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/merge_fingers.py --fold-only build/extracted/lna_core.spice build/layout/lna_core_folded.spice
 	signoff extract signoff/refpads.toml refpads
 	$(PYTHON) layout/merge_fingers.py --fold-only build/extracted/refpads.spice build/layout/refpads_folded.spice
 	signoff extract signoff/pkdet_pair.toml pkdet_pair
