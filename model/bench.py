@@ -76,6 +76,9 @@ def report(bias, figures, inductors, temp_c):
     zin = chain.input_impedance(p)
     show("zin_re_ohm", zin.real, 2)
     show("zin_im_ohm", zin.imag, 2)
+    show("path_gate_ohm", p.r_gate)
+    show("path_source_ohm", p.r_source)
+    show("path_drain_ohm", p.r_drain)
     for name, y in (("input", p.input_device), ("cascode", p.cascode)):
         device = parameters.hybrid_pi(y)
         show(f"{name}_gm_ms", device.gm * 1e3, 3)

@@ -13,8 +13,10 @@ Q_INDUCTOR = 10.0
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
-# amplifier nodes
-GATE, SOURCE, MID, DRAIN, CASCODE_GATE = range(5)
+# amplifier nodes: the core's pins, its inner node and the load behind the
+# drawn drain path
+GATE, SOURCE, MID, DRAIN, CASCODE_GATE, LOAD = range(6)
+NODES = 6
 
 
 def inductor(inductance, omega=OMEGA):
@@ -69,15 +71,31 @@ def drain_load(p):
 # Amplifier: gate, source, cascode source and drain nodes
 # ============================================================================
 
+def gate_feed(p, z_series):
+    return z_series + inductor(p.lg) + p.r_gate
+
+
+def source_branch(p, omega=OMEGA):
+    return inductor(p.ls, omega) + p.r_source
+
+
 def amplifier_matrix(p, z_series):
     """Nodal admittance of the LNA fed through z_series ahead of Lg."""
-    y = np.zeros((5, 5), dtype=complex)
+    y = np.zeros((NODES, NODES), dtype=complex)
 
-    # gate feed, gate loads, source inductor, drain load
-    y[GATE, GATE] += 1 / (z_series + inductor(p.lg)) + p.y_gate
-    y[SOURCE, SOURCE] += 1 / inductor(p.ls)
-    y[DRAIN, DRAIN] += drain_load(p)
+    # gate feed, gate loads, source inductor, drain path and load
+    y[GATE, GATE] += 1 / gate_feed(p, z_series) + p.y_gate
+    y[SOURCE, SOURCE] += 1 / source_branch(p)
+    y[DRAIN, DRAIN] += p.y_drain
     y[CASCODE_GATE, CASCODE_GATE] += 1 / p.z_cascode_gate
+    if p.r_drain > 0:
+        y[LOAD, LOAD] += drain_load(p)
+        y[np.ix_([DRAIN, LOAD], [DRAIN, LOAD])] += np.array([[1, -1], [-1, 1]]) / p.r_drain
+    else:
+        # no drawn drain path: the load sits on the drain, and LOAD follows it
+        y[DRAIN, DRAIN] += drain_load(p)
+        y[LOAD, LOAD] = 1.0
+        y[LOAD, DRAIN] = -1.0
 
     # input device, drain at MID
     nodes = [GATE, MID, SOURCE]
@@ -91,10 +109,12 @@ def amplifier_matrix(p, z_series):
 
 def solve(p, z_series, v_series=0.0, currents=None):
     """Node voltages for a series source ahead of Lg and currents into nodes."""
-    drive = np.zeros(5, dtype=complex)
-    drive[GATE] = v_series / (z_series + inductor(p.lg))
+    drive = np.zeros(NODES, dtype=complex)
+    drive[GATE] = v_series / gate_feed(p, z_series)
     if currents:
         for node, current in currents.items():
+            if node == LOAD and p.r_drain <= 0:
+                node = DRAIN
             drive[node] += current
     return np.linalg.solve(amplifier_matrix(p, z_series), drive)
 
@@ -102,7 +122,7 @@ def solve(p, z_series, v_series=0.0, currents=None):
 def input_impedance(p):
     """Impedance into Lg, the gate loads included."""
     volts = solve(p, z_series=1e12, currents={GATE: 1.0})
-    return inductor(p.lg) + volts[GATE]
+    return inductor(p.lg) + p.r_gate + volts[GATE]
 
 
 # ============================================================================
@@ -116,8 +136,8 @@ def stages(p):
     v_gs = volts[GATE] - volts[SOURCE]
     i_input = transconductance(p) * v_gs
     y_branch, divider = output_branch(p)
-    v_rxo = volts[DRAIN] * divider
-    i_out = volts[DRAIN] * drain_load(p)
+    v_rxo = volts[LOAD] * divider
+    i_out = volts[LOAD] * drain_load(p)
     return {"v_source": v_source, "z_source": z_source, "v_gs": v_gs, "i_input": i_input,
             "i_out": i_out, "v_rxo": v_rxo}
 
@@ -146,24 +166,27 @@ def noise_figure_db(p):
     _, divider = output_branch(p)
 
     def rxo(**drive):
-        return solve(p, z_source, **drive)[DRAIN] * divider
+        return solve(p, z_source, **drive)[LOAD] * divider
 
     # output noise power density of each source, V^2/Hz at RXO
     signal = abs(rxo(v_series=v_source)) ** 2
     source = signal * 4 * BOLTZMANN * T0 * Z0
     throw_loss = k_t * (z_source.real - Z0 * abs(v_source) ** 2)
-    added = abs(rxo(v_series=1.0)) ** 2 * (throw_loss + k_t * inductor(p.lg).real)
+    added = abs(rxo(v_series=1.0)) ** 2 * (throw_loss + k_t * (inductor(p.lg).real + p.r_gate))
     added += abs(rxo(currents={GATE: 1.0})) ** 2 * k_t * p.y_gate.real
-    added += abs(rxo(currents={SOURCE: 1 / inductor(p.ls)})) ** 2 * k_t * inductor(p.ls).real
+    added += abs(rxo(currents={SOURCE: 1 / source_branch(p)})) ** 2 * k_t * source_branch(p).real
     added += abs(rxo(currents={MID: -1.0, SOURCE: 1.0})) ** 2 * p.drain_noise
-    drain_conductance = (1 / inductor(p.ld)).real + p.y_rd.real + p.y_drain.real
-    added += abs(rxo(currents={DRAIN: 1.0})) ** 2 * k_t * drain_conductance
+    added += abs(rxo(currents={DRAIN: 1.0})) ** 2 * k_t * p.y_drain.real
+    if p.r_drain > 0:
+        added += abs(rxo(currents={DRAIN: -1 / p.r_drain, LOAD: 1 / p.r_drain})) ** 2 * k_t * p.r_drain
+    load_conductance = (1 / inductor(p.ld)).real + p.y_rd.real
+    added += abs(rxo(currents={LOAD: 1.0})) ** 2 * k_t * load_conductance
     return 10 * math.log10(1 + added / source)
 
 
 def feedback_impedance(p, omega):
-    """Drain current to gate-source voltage through the source inductor alone."""
-    z_source = inductor(p.ls, omega)
+    """Drain current to gate-source voltage through the source branch alone."""
+    z_source = source_branch(p, omega)
     return z_source / (1 + transconductance(p) * z_source)
 
 
@@ -188,8 +211,8 @@ def iip3_dbm(p):
     v_source, z_source = throw_source(p)
     volts = solve(p, z_source, v_series=v_source)
     gate_gain = abs(volts[GATE] - volts[SOURCE])
-    through_channel = solve(p, z_source, currents={MID: -1.0, SOURCE: 1.0})[DRAIN]
-    loop = volts[DRAIN] / (gm1 * (volts[GATE] - volts[SOURCE]) * through_channel)
+    through_channel = solve(p, z_source, currents={MID: -1.0, SOURCE: 1.0})[LOAD]
+    loop = volts[LOAD] / (gm1 * (volts[GATE] - volts[SOURCE]) * through_channel)
 
     emf = intercept_amplitude(gm1, epsilon, loop) / gate_gain
     return 10 * math.log10(emf**2 / (8 * Z0) / 1e-3)

@@ -14,18 +14,21 @@ DEVICE_STEP = 0.02
 THROW_PARTS = ("Xthrow", "Xwell1", "Xwell2", "Xwell3", "Xwell4", "Xwell5", "Xwell6",
                "Xbypass", "Crx", "Crxo")
 INDUCTORS = {"Xgate": "lg", "Xsource": "ls", "Xload": "ld"}
-BESIDE_PARTS = ("Xcore", "Cdrain")
-RD = "XRd"
+BESIDE_PARTS = ("Xcore",)
+RD = ("XRd", "Cdrain")
 COUT = "XCout"
+# drawn series resistance of the core's gate feed, sources and drain
+PATH_RESISTORS = {"Rcore_gate": "r_gate", "Rcore_source": "r_source", "Rcore_drain": "r_drain"}
+PATH_PARAMETERS = "spice/lna_core_path.spice"
 
 # chain nodes that set the devices' operating point
 BIAS_NODES = {
     "v_ant":    "ant",
     "v_rxn":    "xdut.xrx.rxn",
     "v_gate":   "xdut.xrx.gate",
-    "v_source": "xdut.xrx.source",
+    "v_source": "xdut.xrx.core_source",
     "v_mid":    "xdut.xrx.xcore.x",
-    "v_drain":  "xdut.xrx.drain",
+    "v_drain":  "xdut.xrx.core_drain",
     "v_rxo":    "rxo",
     "v_cas":    "xdut.vcas",
 }
@@ -138,7 +141,7 @@ def split_chain(root, cells_text):
     _, chain_body = netlist.subckt(chain_text, "rx_chain")
     parts = netlist.instances(chain_body)
 
-    claimed = set(THROW_PARTS) | set(INDUCTORS) | set(BESIDE_PARTS) | {RD, COUT}
+    claimed = set(THROW_PARTS) | set(INDUCTORS) | set(BESIDE_PARTS) | set(RD) | {COUT} | set(PATH_RESISTORS)
     unclaimed = sorted(set(parts) - claimed)
     absent = sorted(claimed - set(parts))
     if unclaimed or absent:
@@ -150,6 +153,7 @@ def split_chain(root, cells_text):
         if parts[instance].split()[3] != "ind_q10":
             raise netlist.NetlistError(f"{instance} is not an ind_q10")
         inductors[key] = netlist.parameter(parts[instance], "l")
+    inductors.update(path_resistances(root, parts))
 
     _, core_body = netlist.subckt(cells_text, "lna_core")
     input_fingers, cascode_fingers, beside_core = core_devices(core_body)
@@ -170,12 +174,30 @@ def split_chain(root, cells_text):
         netlist.write_subckt("rx_throw", ["ant", "rxn", "rxo", "rx_en", "rx_enb", "byp", "bypb",
                                           "vdd", "vss"],
                              [parts[name] for name in THROW_PARTS]),
-        netlist.write_subckt("rx_beside", ["gate", "drain", "vb", "vcas", "lna_en", "vdd", "vss"],
-                             [" ".join(core_line), parts["Cdrain"]]),
-        netlist.write_subckt("rx_rd", ["vdd", "drain", "vss"], [parts[RD]]),
+        netlist.write_subckt("rx_beside", [core_line[1], core_line[3], "vb", "vcas", "lna_en", "vdd", "vss"],
+                             [" ".join(core_line)]),
+        netlist.write_subckt("rx_rd", ["vdd", "drain", "vss"], [parts[name] for name in RD]),
         netlist.write_subckt("rx_cout", ["drain", "rxo", "vss"], [parts[COUT]]),
     ])
     return library, inductors, fingers(input_fingers), fingers(cascode_fingers)
+
+
+def path_resistances(root, parts):
+    """Values of the core's path resistors, from the layout's parameter file."""
+    text = (Path(root) / PATH_PARAMETERS).read_text()
+    values = {}
+    for line in netlist.logical_lines(text):
+        words = line.replace("=", " = ").split()
+        if words[0].lower() == ".param" and len(words) == 4 and words[2] == "=":
+            values[words[1]] = float(words[3])
+    resistances = {}
+    for instance, key in PATH_RESISTORS.items():
+        value = parts[instance].split()[3]
+        name = value.strip("{}")
+        if name not in values:
+            raise netlist.NetlistError(f"{instance}: no value for {value} in {PATH_PARAMETERS}")
+        resistances[key] = values[name]
+    return resistances
 
 
 # The core's devices by their terminals: the input device has gate g, source s

@@ -47,6 +47,9 @@ class Parameters:
     drain_noise: float          # A^2/Hz of the input device
     gm2: float                  # Taylor coefficients of the drain current
     gm3: float
+    r_gate: float = 0.0         # drawn gate feed, sources and drain of the core
+    r_source: float = 0.0
+    r_drain: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -115,6 +118,9 @@ def from_figures(figures, inductors, temp_c):
         z_cascode_gate=phasor(figures, "z_cascode_gate"),
         drain_noise=drain_noise,
         gm2=gm2, gm3=gm3,
+        r_gate=inductors.get("r_gate", 0.0),
+        r_source=inductors.get("r_source", 0.0),
+        r_drain=inductors.get("r_drain", 0.0),
     )
 
 

@@ -126,6 +126,27 @@ def test_pad_noise_follows_its_temperature(monkeypatch):
     assert hot == pytest.approx(10 * math.log10(3), abs=0.03)
 
 
+def test_gate_path_adds_in_series():
+    base = chain.input_impedance(ideal_parameters())
+    fed = chain.input_impedance(ideal_parameters(r_gate=0.5))
+    assert fed - base == pytest.approx(0.5, abs=1e-9)
+
+
+def test_path_resistors_cost_gain_and_noise():
+    base = ideal_parameters()
+    drawn = ideal_parameters(r_gate=1.0, r_source=1.0, r_drain=1.0)
+    assert chain.gain_db(drawn) < chain.gain_db(base)
+    assert chain.noise_figure_db(drawn) > chain.noise_figure_db(base)
+
+
+def test_short_drain_path_is_continuous():
+    base = ideal_parameters()
+    short = ideal_parameters(r_drain=1e-6)
+    assert chain.gain_db(short) == pytest.approx(chain.gain_db(base), abs=1e-6)
+    assert chain.noise_figure_db(short) == pytest.approx(chain.noise_figure_db(base), abs=1e-6)
+    assert chain.iip3_dbm(short) == pytest.approx(chain.iip3_dbm(base), abs=1e-6)
+
+
 # ============================================================================
 # Third-order intercept
 # ============================================================================
