@@ -63,8 +63,9 @@ def output_branch(p):
 
 
 def drain_load(p):
+    """Ld, Rd with the drain wiring, and the output branch, behind the drawn drain path."""
     y_branch, _ = output_branch(p)
-    return 1 / inductor(p.ld) + p.y_rd + p.y_drain + y_branch
+    return 1 / inductor(p.ld) + p.y_rd + y_branch
 
 
 # ============================================================================
@@ -137,7 +138,7 @@ def stages(p):
     i_input = transconductance(p) * v_gs
     y_branch, divider = output_branch(p)
     v_rxo = volts[LOAD] * divider
-    i_out = volts[LOAD] * drain_load(p)
+    i_out = volts[DRAIN] * p.y_drain + volts[LOAD] * drain_load(p)
     return {"v_source": v_source, "z_source": z_source, "v_gs": v_gs, "i_input": i_input,
             "i_out": i_out, "v_rxo": v_rxo}
 

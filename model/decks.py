@@ -226,18 +226,42 @@ def core_devices(core_body):
                 if gate == terminals["gate"] and {drain, source} == terminals["channel"]:
                     device = name
         if device is None:
-            beside.append(line)
+            wiring = device_wiring(words)
+            if wiring:
+                name, nodes = wiring
+                found[name].append(" ".join([words[0], *nodes, *words[3:]]))
+            else:
+                beside.append(line)
             continue
         ports = dict(CORE_DEVICES[device]["ports"], **{words[4]: "bb"})
         found[device].append(" ".join([words[0], *(ports[node] for node in words[1:5]), *words[5:]]))
     for name, lines in found.items():
-        if not lines:
+        if fingers(lines) == 0:
             raise netlist.NetlistError(f"lna_core has no {name} device between its terminals")
     return found["input"], found["cascode"], beside
 
 
+def device_wiring(words):
+    """A wiring capacitor on x or s goes with the devices, whose measured Y
+    then holds it. The parts deck holds s at ground and leaves the core's own
+    x unconnected, so such a capacitor would be lost beside the core. One to
+    any other net is taken to the bulk."""
+    if words[0][0] not in "Cc" or len(words) < 4:
+        return None
+    pair = set(words[1:3])
+    if not pair & {"x", "s"}:
+        return None
+    for name in ("input", "cascode"):
+        ports = dict(CORE_DEVICES[name]["ports"], vss="bb")
+        if pair <= set(ports):
+            return name, [ports[node] for node in words[1:3]]
+    ports = dict(CORE_DEVICES["input"]["ports"])
+    return "input", [ports.get(node, "bb") for node in words[1:3]]
+
+
 def fingers(lines):
-    return sum(int(netlist.parameter(line, "ng")) if " ng=" in f" {line}" else 1 for line in lines)
+    devices = [line for line in lines if line.split()[0][0] in "Xx"]
+    return sum(int(netlist.parameter(line, "ng")) if " ng=" in f" {line}" else 1 for line in devices)
 
 
 CONTROL_FIXTURE = """

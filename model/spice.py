@@ -45,14 +45,18 @@ def run(deck_path, names):
     deck_path = Path(deck_path)
     log_path = deck_path.with_suffix(".log")
 
-    with open(log_path, "w") as log:
+    # ngspice buffers its output but not its notes, so a note can land inside
+    # a printed figure; the two streams go to separate files
+    error_path = deck_path.with_suffix(".err")
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT)
+                                stdout=log, stderr=errors)
     text = log_path.read_text(errors="replace")
+    error_text = error_path.read_text(errors="replace")
 
     if result.returncode != 0:
         raise SimulationError(f"{deck_path.name}: ngspice exit {result.returncode}, see {log_path}")
-    failures = [line for line in text.splitlines() if FAILURE.search(line)]
+    failures = [line for line in (text + "\n" + error_text).splitlines() if FAILURE.search(line)]
     if failures:
         raise SimulationError(f"{deck_path.name}: {failures[0].strip()}")
 

@@ -289,15 +289,22 @@ X4 x vcas d vss sg13_hv_nmos ad=2p pd=4u as=2p ps=4u w=10u l=0.45u pre_layout=0
 X5 g lna_off vss vss sg13_hv_nmos ad=2p pd=4u as=2p ps=4u w=10u l=0.45u pre_layout=0
 X6 vcas vss cap_cmim l=40u w=40u
 C0 x vss 12f
+C1 d x 18f
+C2 s lna_off 3f
+C3 g vss 59f
 """
 
 
 def test_core_devices_found_by_terminals():
     body = netlist.logical_lines(EXTRACTED_CORE)
     inputs, cascodes, beside = decks.core_devices(body)
-    assert [line.split()[0] for line in inputs] == ["X0", "X1", "X2"]
-    assert [line.split()[0] for line in cascodes] == ["X3", "X4"]
-    assert [line.split()[0] for line in beside] == ["X5", "X6", "C0"]
+    assert [line.split()[0] for line in inputs] == ["X0", "X1", "X2", "C0", "C2"]
+    assert [line.split()[0] for line in cascodes] == ["X3", "X4", "C1"]
+    assert [line.split()[0] for line in beside] == ["X5", "X6", "C3"]
+    # wiring on x and s goes with the devices, to their bulk where no port fits
+    assert inputs[3] == "C0 dd bb 12f"
+    assert inputs[4] == "C2 ss bb 3f"
+    assert cascodes[2] == "C1 dd ss 18f"
     # every other finger keeps its swapped drain and source
     assert inputs[1].split()[1:5] == ["ss", "gg", "dd", "bb"]
     assert cascodes[0].split()[1:5] == ["dd", "gg", "ss", "bb"]
