@@ -68,8 +68,10 @@ extract: layout netlists
 	$(PYTHON) layout/merge_fingers.py --fold-only build/extracted/pkdet_pair.spice build/layout/pkdet_pair_folded.spice
 
 layout-png: layout
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r doc/render_layout.py \
-	    -rd gds=build/layout/sw_throw.gds -rd png=doc/sw_throw_layout.png
+	@for cell in $(DRAWN); do \
+	    KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r doc/render_layout.py \
+	        -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 # ---- tests and sign-off -----------------------------------------------------
 

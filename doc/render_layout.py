@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# render_layout.py   PNG of the drawn throw for the datasheet
+# render_layout.py   PNG of a drawn cell for the datasheet
 # ----------------------------------------------------------------------------
 # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layout.py \
 #     -rd gds=build/layout/sw_throw.gds -rd png=doc/sw_throw_layout.png
