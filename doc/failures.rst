@@ -1409,3 +1409,131 @@ therefore cannot hold the balance between the input device, its v_ds and
 the cascode to 1 dB over the corners. The formula of the model is kept,
 and the datasheet gives its difference from the two-tone at every corner
 with this cause.
+
+5.7 Drain admittance counted twice
+----------------------------------
+
+With the core's drawn drain path in the model, the detuning branch's
+admittance was placed on the core's drain and was still part of the load
+network behind the path, so it counted twice. The model read 14.54 dB
+against 15.25 dB on transistors at tt (``model``, extracted core), and an
+``.ac`` of the whole circuit put the whole error at the drain (8.51 V on
+transistors, 7.84 V in the model, per volt at the source). The load network
+now holds Ld, Rd, the drain wiring and the output branch only, and the model
+agrees within 0.23 dB to 0.29 dB over the corners.
+
+5.8 ngspice notes inside printed figures
+----------------------------------------
+
+The model's parts deck at ss_hot stopped with "no figure for y_in_ds_im",
+because ngspice wrote "Note: Starting dynamic gmin stepping" (on its
+unbuffered error stream) into the middle of the buffered line
+``y_in_ds_im = -0.000285032``. Each model deck now writes its output and its
+notes to separate files, and both are searched for failures.
+
+6. Drawn LNA core and detector path
+===================================
+
+6.1 Bent resistors extracted with negative widths
+-------------------------------------------------
+
+The kit's bent rsil and rppd PCells, drawn as snakes, extracted with widths
+of -6.3 um to -8.7 um and both ends on one node, so ``signoff extract``
+stopped ("X0 (rsil) needs 2 nodes and sizes above zero"). R1 to R4 of the
+LNA core are drawn as straight rows joined in metal, and the schematic holds
+the same rows.
+
+6.2 rppd without its extraction block
+-------------------------------------
+
+LVS found no rppd in the core, because Magic writes no EXTBlock (111/0) over
+it. A ``MASKHINTS_EXTBLOCK`` property on the top cell adds it. Magic takes
+the property only when it is set in microns; in internal units it is
+ignored without a message.
+
+6.3 Gate bars and well taps in the core
+---------------------------------------
+
+With ``conn_gates 1`` the PCell's gate bar spans the whole device width, so
+narrower gate pads left 0.1 um notches (M1.b); the pads now run at the bar's
+full width. The high-voltage n-taps had 0.60 um of NWell enclosure against
+0.62 um (NW.e1) and now have 0.8 um.
+
+6.4 RX gain of the drawn core
+-----------------------------
+
+The RX gain at tt fell from 17.12 dB to 16.53 dB with the core's resistors
+drawn as rows and its drawn path resistors, and to 15.24 dB with the core
+extracted finger by finger (``rx_sp``; 15.62 dB, 15.17 dB and 13.88 dB at
+ss_hot). Each cause was taken out alone on the schematic and the extraction:
+
+- R2 and R3, which hang on the drain tank through C6, cost 0.40 dB as four
+  rows each, because the rows' body capacitance loads the tank through the
+  resistance. Sixteen rows cost 0.07 dB more, so four rows are close to the
+  drawn resistor and one bar was optimistic.
+- R1 and R4 as rows cost 0.08 dB, the path resistors 0.15 dB, and taking out
+  the wire-load capacitors gave back 0.03 dB.
+- The kit's transistor model gives every separate instance its own
+  overheads, about 2 fF of gate capacitance each, so the 48 single fingers
+  of M1 hold 282 fF of gate capacitance against 188 fF for one 48-finger
+  device. Splitting M1 alone costs 1.80 dB and M2 alone 0.57 dB, while the
+  extracted wiring costs 0.15 dB. The same extraction with its fingers
+  merged reads 17.94 dB, so the merged form is optimistic and the core is
+  simulated finger by finger.
+
+The noise figure moved by +0.11 dB (4.21 dB to 4.32 dB at tt), the supply
+rejection by under 0.02 dB and the supply power by -0.31 mW (the source path
+degenerates the bias by 73 uA). Every RX row still holds. Remaking R2 and R3
+as short rppd would give back most of the 0.40 dB; it changes the off-state
+detuning, and is left for a later revision.
+
+6.5 Thresholds moved by the first pad layout
+--------------------------------------------
+
+The first extraction of the pads moved every threshold by about 0.85 dB
+(TX 4.09 dB, RX 12.15 dB, both outside their bands), because with each
+switch under its own arm ``outb`` became a 50 um wire beside the pad-select
+lines, 12 fF against 4 fF on ``outa``. One compact switch row in the centre,
+with the arms chained toward it, brings both to 4.9 fF.
+
+6.6 Couplings that the fold leaves out
+--------------------------------------
+
+The folded and Magic's own netlists of the pads first differed by 0.27 dB
+on the RX threshold, from sub-femtofarad couplings of ``outb`` to the
+unselected arms and the select lines, which the fold turns into capacitance
+to vss. The RX arm, about 10 dB below the others, is the most sensitive.
+The switch columns now carry no vias along their length, each terminal is
+taken from the end facing its track, and the gates are jogged aside; the
+two netlists differ by 0.08 dB (TX) and 0.04 dB (RX). In the detector pair,
+adjacent tracks of ``gatea``, ``gateb`` and the shared ``ibias`` (0.81 fF
+gate to gate) moved the thresholds by 0.27 dB on the unfolded netlist;
+grounded shields between them bring the coupling to 0.21 fF.
+
+6.7 Short circuits and rule errors in the detector pair
+-------------------------------------------------------
+
+LVS found ``peakb`` shorted to ``bias`` and ``en`` to ``rstga``, where the
+pMOS and nMOS Metal3 runs shared an x position with overlapping heights; the
+pMOS devices moved 4.6 um outward and the script stops when two runs meet.
+The Metal1 rail merged with a guard ring into one wide line 0.185 um from a
+gate pad (M1.e); the rail now joins the rings with corner straps. Gate pad
+extensions were drawn at the wrong height (M2.b) because Tcl's integer
+division gave w/2 = 0 for w = 1. A helper procedure named ``switch``
+shadowed the Tcl command that the PCell generator uses, and the first pad
+layout held no MOS device.
+
+6.8 Pads' own testbench without an operating point
+--------------------------------------------------
+
+``refpads_thr`` found no operating point at ss_cold, because Magic leaves
+each rsil body as a node with capacitance only. The deck sets
+``rshunt=1e12``.
+
+6.9 Detector matching spread doubled by two taps
+------------------------------------------------
+
+With each detector behind its own schematic tap, ``pkdet_match`` read a
+worst difference of 0.14 dB, because the taps' own mismatch, which belongs
+to the pad budget, was added. One tap now feeds both detectors, and the
+worst sample reads 0.068 dB.
