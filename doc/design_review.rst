@@ -361,3 +361,63 @@ logic was read as well. These cases, with their fixes, are below.
        one device (failure notes 4.13). The isolation is stated from the
        finger-by-finger netlist, with its source.
      - ``tx_sp`` on each netlist form at tt and ss_hot (failure notes 4.13)
+
+5. Review of the whole specification and of the drawn-core plan
+===============================================================
+
+A clean clone of the landed project was run once, the model, the sequencer
+and the faults were read, and the plan's section on the drawn LNA core and
+detector path was worked against the netlists and run folders. The cases
+and their fixes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - The model found the input device and the cascode by their schematic
+       names, so on Magic's netlist, which numbers every finger, it stops,
+       and one finger taken for the device would make gm 48 times too small.
+       The core's drawn path resistors were not in its list of parts.
+     - blocks the model
+     - The model gathers both devices by their terminals (gate g, source s,
+       drain x; gate vcas, source x, drain d) into one subcircuit each, 48
+       and 20 fingers with their wiring on x and s, and takes the gate,
+       source and drain path resistors into its cascade.
+     - ``model`` at every corner on the extracted core
+       (``model_agreement``); ``tests/test_model.py``
+   * - R5-2
+     - Finger-by-finger netlists slow the whole-circuit transients: the
+       throw's 4.3 times, the LNA core's about a quarter.
+     - breaks the CI time
+     - The throw stays merged in the whole-circuit testbenches. The LNA
+       core, tap, pads, detectors and comparator are simulated finger by
+       finger from their folded extractions, because the core's merged form
+       reads 2.7 dB more gain (failure notes 6.4). Each cell's cost was
+       measured on ``frontend`` at tt before it landed.
+     - the README's CPU table by testbench from a clean-clone run
+   * - R5-3
+     - With the detectors in one cell, ``tx_p1db``'s stress probes and
+       ``pads_ac``'s reset probe name nodes that no longer exist, and
+       ngspice goes on with each vector's old value.
+     - makes detector_stress meaningless
+     - Every probe moves to ``xst.xdet``. Every testbench that probes a
+       node inside a cell reads its log with ``rf.probes`` and fails when a
+       node or vector is missing.
+     - ``tx_p1db`` and ``pads_ac`` at every corner on the drawn pair;
+       ``tests/test_probes.py`` (a misnamed probe fails)
+   * - R5-4
+     - Pads drawn as many short rsil segments read 30 % to 40 % above one
+       bar of the same length, while LVS sums the lengths and passes; the
+       RX threshold leaves its band.
+     - breaks pad_threshold_rx
+     - The schematic of every drawn cell holds the same segments as its
+       layout, each arm keeps its source resistance (1.06 kOhm, 0.98 kOhm on
+       the RX pad), and the pads are set again on the extraction.
+     - ``pads_ac`` at every corner with the tap's transfer; the ``refpads``
+       configuration; ``tests/test_drawn_segments.py``
