@@ -14,39 +14,41 @@ C {opin.sym} -600 -580 0 0 {name=p4 lab=q}
 C {iopin.sym} -600 -540 0 0 {name=p5 lab=vddd}
 C {iopin.sym} -600 -500 0 0 {name=p6 lab=vss}
 T {Each strobe makes the StrongARM decide, and once it has decided (done
-high) gp and gn are tied to vcm for the rest of the strobe. On the storing
-strobe, with the tone off, the caps take the preamplifier's output, which
-holds the detector and preamplifier offsets. The deciding strobe then
-sees only the change since the store, times the preamplifier's gain, and
-the latch's own offset counts divided by that gain.} -600 -440 0 0 0.2 0.2 {}
+high) gp and gn are tied to vcm for the rest of the strobe and until the
+StrongARM has reset. On the storing strobe, with the tone off, the caps
+take the output of the two preamplifier stages, which holds the detector
+and preamplifier offsets. The deciding strobe then sees only the change
+since the store, times the gain of both stages, and the latch's own
+offset counts divided by that gain.} -600 -440 0 0 0.2 0.2 {}
 
 T {preamplifier} -60 -420 0 0 0.3 0.3 {}
-N 0 -220 0 -200 {lab=vref}
 N 0 -200 0 -180 {lab=vref}
 N -40 -150 -40 -200 {lab=vref}
 N -40 -200 0 -200 {lab=vref}
-N 200 -220 200 -200 {lab=prem}
 N 200 -200 200 -180 {lab=prem}
-N 400 -220 400 -200 {lab=prep}
 N 400 -200 400 -180 {lab=prep}
 N 200 -120 200 -100 {lab=ptail}
 N 200 -100 300 -100 {lab=ptail}
 N 300 -100 400 -100 {lab=ptail}
 N 400 -100 400 -120 {lab=ptail}
 N 300 -100 300 -90 {lab=ptail}
-C {sg13g2_pr/rsil.sym} 0 -250 0 0 {name=RREF w=0.5u l=1300u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -280 2 0 {name=l1 sig_type=std_logic lab=vddd}
-T {18 kOhm, 35 uA reference} -200 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 -250 0 0 {name=RREF[6:0] w=0.5u l=184.6u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -280 2 0 {name=l1 sig_type=std_logic lab=vddd,rref[5:0]}
+C {lab_pin.sym} 0 -220 2 0 {name=l400 sig_type=std_logic lab=rref[5:0],vref}
+T {18 kOhm in seven rows,
+35 uA reference} -200 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -200 2 0 {name=l2 sig_type=std_logic lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -150 0 0 {name=MREF l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -120 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 -150 2 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rsil.sym} 200 -250 0 0 {name=RLA w=0.5u l=1400u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -280 2 0 {name=l5 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/rsil.sym} 400 -250 0 0 {name=RLB w=0.5u l=1400u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -280 2 0 {name=l6 sig_type=std_logic lab=vddd}
-T {19.6 kOhm loads: gain near 4 and
-0.27 V of drop, 7 ns into the store caps} 430 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 -250 0 0 {name=RLA[9:0] w=0.5u l=198.82u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -280 2 0 {name=l5 sig_type=std_logic lab=vddd,rla[8:0]}
+C {lab_pin.sym} 200 -220 2 0 {name=l401 sig_type=std_logic lab=rla[8:0],prem}
+C {sg13g2_pr/rsil.sym} 400 -250 0 0 {name=RLB[9:0] w=0.5u l=198.82u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -280 2 0 {name=l6 sig_type=std_logic lab=vddd,rlb[8:0]}
+C {lab_pin.sym} 400 -220 2 0 {name=l402 sig_type=std_logic lab=rlb[8:0],prep}
+T {27 kOhm loads, ten rows each, the rows
+of RLA and RLB interleaved: gain near 5} 430 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -200 2 0 {name=l7 sig_type=std_logic lab=prem}
 C {lab_pin.sym} 400 -200 2 0 {name=l8 sig_type=std_logic lab=prep}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -150 0 0 {name=MA1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -70,30 +72,31 @@ N 760 -220 760 -180 {lab=gn}
 N 600 -120 600 -100 {lab=vcm}
 N 600 -100 760 -100 {lab=vcm}
 N 760 -100 760 -120 {lab=vcm}
-C {lab_pin.sym} 600 -280 2 0 {name=l16 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 600 -280 2 0 {name=l16 sig_type=std_logic lab=prep2}
 C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=CA model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-C {lab_pin.sym} 760 -280 2 0 {name=l17 sig_type=std_logic lab=prem}
+C {lab_pin.sym} 760 -280 2 0 {name=l17 sig_type=std_logic lab=prem2}
 C {sg13g2_pr/cap_cmim.sym} 760 -250 0 0 {name=CN model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-T {0.25 pF, 8 times the latch input} 790 -260 0 0 0.2 0.2 {}
+T {0.25 pF, 4 times the latch input} 790 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -200 2 0 {name=l18 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 760 -200 2 0 {name=l19 sig_type=std_logic lab=gn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=MZP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 -150 0 0 {name=l20 sig_type=std_logic lab=done}
+C {lab_pin.sym} 560 -150 0 0 {name=l20 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 600 -150 2 0 {name=l21 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -150 0 0 {name=MZN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -150 0 0 {name=l22 sig_type=std_logic lab=done}
+C {lab_pin.sym} 720 -150 0 0 {name=l22 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 760 -150 2 0 {name=l23 sig_type=std_logic lab=vss}
-T {closes once the latch has decided} 790 -150 0 0 0.2 0.2 {}
+T {closes once the latch has decided,
+opens after it has reset} 790 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 -100 3 0 {name=l24 sig_type=std_logic lab=vcm}
 
-N 1000 -220 1000 -200 {lab=vcm}
-N 1000 -200 1000 -180 {lab=vcm}
 N 1000 -200 1100 -200 {lab=vcm}
 N 1100 -200 1100 -180 {lab=vcm}
-C {sg13g2_pr/rsil.sym} 1000 -250 0 0 {name=RV1 w=0.5u l=2080u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -280 2 0 {name=l25 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/rsil.sym} 1000 -150 0 0 {name=RV2 w=0.5u l=2913.0u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -120 2 0 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rsil.sym} 1000 -250 0 0 {name=RV1[9:0] w=0.5u l=206.82u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -280 2 0 {name=l25 sig_type=std_logic lab=vddd,rv1[8:0]}
+C {lab_pin.sym} 1000 -220 2 0 {name=l403 sig_type=std_logic lab=rv1[8:0],vcm}
+C {lab_pin.sym} 1000 -180 2 0 {name=l404 sig_type=std_logic lab=vcm,rv2[13:0]}
+C {sg13g2_pr/rsil.sym} 1000 -150 0 0 {name=RV2[14:0] w=0.5u l=192.98u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -120 2 0 {name=l26 sig_type=std_logic lab=rv2[13:0],vss}
 T {vcm at 0.58 vddd, 17 uA: the latch pair
 stays on when the outputs drop with the tone} 840 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -150 0 0 {name=CV model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
@@ -117,53 +120,54 @@ N 1320 -170 1320 -150 {lab=o1}
 N 1320 -150 1420 -150 {lab=o1}
 N 1720 -170 1720 -150 {lab=o2}
 N 1720 -150 1620 -150 {lab=o2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MR1 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -200 0 0 {name=l29 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1320 -230 2 0 {name=l30 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1320 -200 2 0 {name=l31 sig_type=std_logic lab=vddd}
 T {precharge} 1220 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=M5 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=M5 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -200 0 0 {name=l32 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 1420 -230 2 0 {name=l33 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1420 -200 2 0 {name=l34 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M6 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M6 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -200 0 0 {name=l35 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1620 -230 2 0 {name=l36 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1620 -200 2 0 {name=l37 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=MR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=MR2 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 -200 0 0 {name=l38 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1720 -230 2 0 {name=l39 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1720 -200 2 0 {name=l40 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1420 -150 2 0 {name=l41 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1620 -150 2 0 {name=l42 sig_type=std_logic lab=o2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -100 0 0 {name=M3 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -100 0 0 {name=M3 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -100 0 0 {name=l43 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 1420 -100 2 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=M4 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=M4 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -100 0 0 {name=l45 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1620 -100 2 0 {name=l46 sig_type=std_logic lab=vss}
-T {regenerative pairs} 1660 -110 0 0 0.2 0.2 {}
+T {regenerative pairs, long for
+matching: their offset is not stored} 1660 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -50 2 0 {name=l47 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1620 -50 2 0 {name=l48 sig_type=std_logic lab=x2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M1 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l49 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1420 0 2 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M2 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l51 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1620 0 2 0 {name=l52 sig_type=std_logic lab=vss}
-T {input pair, 4 um2, its offset
-divided by the preamplifier} 1660 0 0 0 0.2 0.2 {}
+T {input pair, 8 um2 a side, its offset
+divided by both preamplifier stages} 1660 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 80 0 0 {name=MT l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 80 0 0 {name=l53 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1520 110 2 0 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 80 2 0 {name=l55 sig_type=std_logic lab=vss}
 T {tail switch} 1540 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -60 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -60 0 0 {name=MR3 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -60 0 0 {name=l56 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1320 -90 2 0 {name=l57 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1320 -60 2 0 {name=l58 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1320 -30 2 0 {name=l59 sig_type=std_logic lab=x1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -60 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -60 0 0 {name=MR4 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 -60 0 0 {name=l60 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1720 -90 2 0 {name=l61 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1720 -60 2 0 {name=l62 sig_type=std_logic lab=vddd}
@@ -285,24 +289,24 @@ decision's signal is lost in 25 ns} 1040 -380 0 0 0.2 0.2 {}
 T {reference diode, 35 uA} -200 -110 0 0 0.2 0.2 {}
 T {1 pF, holds vcm while
 the store caps charge} 1130 -130 0 0 0.2 0.2 {}
-N 540 40 540 140 {lab=done}
-N 580 70 580 110 {lab=doneb}
+N 540 40 540 140 {lab=swb}
+N 580 70 580 110 {lab=sw}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 40 0 0 {name=MPDB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 10 2 0 {name=l200 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 580 40 2 0 {name=l201 sig_type=std_logic lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 140 0 0 {name=MNDB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 170 2 0 {name=l202 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 140 2 0 {name=l203 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 90 0 0 {name=l204 sig_type=std_logic lab=done}
-C {lab_pin.sym} 580 90 2 0 {name=l205 sig_type=std_logic lab=doneb}
-T {done inverted for the pMOS halves} 600 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 90 0 0 {name=l204 sig_type=std_logic lab=swb}
+C {lab_pin.sym} 580 90 2 0 {name=l205 sig_type=std_logic lab=sw}
+T {sw for the nMOS halves} 600 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 40 0 0 {name=MZPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 40 0 0 {name=l206 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} 680 40 0 0 {name=l206 sig_type=std_logic lab=swb}
 C {lab_pin.sym} 720 10 2 0 {name=l207 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 720 40 2 0 {name=l208 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 720 70 2 0 {name=l209 sig_type=std_logic lab=gp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 40 0 0 {name=MZNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 40 0 0 {name=l210 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} 800 40 0 0 {name=l210 sig_type=std_logic lab=swb}
 C {lab_pin.sym} 840 10 2 0 {name=l211 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 840 40 2 0 {name=l212 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 840 70 2 0 {name=l213 sig_type=std_logic lab=gn}
@@ -395,3 +399,81 @@ C {lab_pin.sym} 2020 400 2 0 {name=l363 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 350 0 0 {name=l364 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 2020 350 2 0 {name=l365 sig_type=std_logic lab=pre}
 T {pre = ck OR ckd} 1960 460 0 0 0.2 0.2 {}
+
+T {second stage} -60 20 0 0 0.3 0.3 {}
+N 200 260 200 280 {lab=ptail2}
+N 200 280 300 280 {lab=ptail2}
+N 300 280 400 280 {lab=ptail2}
+N 400 280 400 260 {lab=ptail2}
+N 300 280 300 290 {lab=ptail2}
+C {sg13g2_pr/rsil.sym} 200 130 0 0 {name=RLC[6:0] w=0.5u l=198.88u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 100 2 0 {name=l410 sig_type=std_logic lab=vddd,rlc[5:0]}
+C {lab_pin.sym} 200 160 2 0 {name=l411 sig_type=std_logic lab=rlc[5:0],prem2}
+C {sg13g2_pr/rsil.sym} 400 130 0 0 {name=RLD[6:0] w=0.5u l=198.88u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 100 2 0 {name=l412 sig_type=std_logic lab=vddd,rld[5:0]}
+C {lab_pin.sym} 400 160 2 0 {name=l413 sig_type=std_logic lab=rld[5:0],prep2}
+T {19.6 kOhm, seven rows each, the rows
+of RLC and RLD interleaved: gain near 4,
+7 ns into the store caps} 430 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 200 2 0 {name=l414 sig_type=std_logic lab=prem2}
+C {lab_pin.sym} 400 200 2 0 {name=l415 sig_type=std_logic lab=prep2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 230 0 0 {name=MB1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 230 0 0 {name=l416 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 200 230 2 0 {name=l417 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 230 0 0 {name=MB2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 230 0 0 {name=l418 sig_type=std_logic lab=prem}
+C {lab_pin.sym} 400 230 2 0 {name=l419 sig_type=std_logic lab=vss}
+T {as the first stage; its offset
+is stored with the first's} 430 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 320 0 0 {name=MTB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 320 0 0 {name=l420 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 300 350 2 0 {name=l421 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 320 2 0 {name=l422 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 280 3 0 {name=l423 sig_type=std_logic lab=ptail2}
+
+T {switch hold} 540 240 0 0 0.3 0.3 {}
+N 560 300 560 400 {lab=done}
+N 600 330 600 370 {lab=dl1}
+N 680 300 680 400 {lab=dl1}
+N 600 350 680 350 {lab=dl1}
+N 720 330 720 370 {lab=done_d}
+N 840 330 840 370 {lab=sw_mid}
+N 840 430 840 490 {lab=swb}
+N 840 460 940 460 {lab=swb}
+N 940 460 940 490 {lab=swb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 300 0 0 {name=MPDL1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 560 350 0 0 {name=l430 sig_type=std_logic lab=done}
+C {lab_pin.sym} 600 270 2 0 {name=l431 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 600 300 2 0 {name=l432 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 400 0 0 {name=MNDL1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 430 2 0 {name=l433 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 400 2 0 {name=l434 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 350 2 0 {name=l435 sig_type=std_logic lab=dl1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=MPDL2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 270 2 0 {name=l436 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 720 300 2 0 {name=l437 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MNDL2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 430 2 0 {name=l438 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 400 2 0 {name=l439 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 350 2 0 {name=l440 sig_type=std_logic lab=done_d}
+T {two slow inverters, about 3 ns:
+done_d falls after the StrongARM
+has reset on every corner} 560 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 300 0 0 {name=MPSW1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 300 0 0 {name=l441 sig_type=std_logic lab=done_d}
+C {lab_pin.sym} 840 270 2 0 {name=l442 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 840 300 2 0 {name=l443 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 840 350 2 0 {name=l444 sig_type=std_logic lab=sw_mid}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 400 0 0 {name=MPSW2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 400 0 0 {name=l445 sig_type=std_logic lab=done}
+C {lab_pin.sym} 840 400 2 0 {name=l446 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 520 0 0 {name=MNSW1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 520 0 0 {name=l447 sig_type=std_logic lab=done}
+C {lab_pin.sym} 840 550 2 0 {name=l448 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 840 520 2 0 {name=l449 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 520 0 0 {name=MNSW2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 520 0 0 {name=l450 sig_type=std_logic lab=done_d}
+C {lab_pin.sym} 940 550 2 0 {name=l451 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 520 2 0 {name=l452 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 460 2 0 {name=l453 sig_type=std_logic lab=swb}
+T {NOR: swb low while done or done_d} 860 570 0 0 0.2 0.2 {}
