@@ -42,7 +42,7 @@ build/cosim/seq.vvp: rtl/seq.sv
 
 # Each script writes build/layout/CELL.gds; sw_throw.tcl also writes
 # spice/sw_throw_path.spice, the drawn path's resistance.
-DRAWN := sw_throw
+DRAWN := sw_throw cmp_sa
 
 layout:
 	@mkdir -p build/layout
@@ -59,6 +59,8 @@ layout:
 extract: layout netlists
 	signoff extract signoff/sw_throw.toml sw_throw
 	$(PYTHON) layout/merge_fingers.py build/extracted/sw_throw.spice build/layout/sw_throw_merged.spice
+	signoff extract signoff/cmp_sa.toml cmp_sa
+	$(PYTHON) layout/merge_fingers.py --fold-only build/extracted/cmp_sa.spice build/layout/cmp_sa_folded.spice
 
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r doc/render_layout.py \

@@ -32,10 +32,10 @@ N 200 -100 300 -100 {lab=ptail}
 N 300 -100 400 -100 {lab=ptail}
 N 400 -100 400 -120 {lab=ptail}
 N 300 -100 300 -90 {lab=ptail}
-C {sg13g2_pr/rsil.sym} 0 -250 0 0 {name=RREF[6:0] w=0.5u l=184.6u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -280 2 0 {name=l1 sig_type=std_logic lab=vddd,rref[5:0]}
-C {lab_pin.sym} 0 -220 2 0 {name=l400 sig_type=std_logic lab=rref[5:0],vref}
-T {18 kOhm in seven rows,
+C {sg13g2_pr/rsil.sym} 0 -250 0 0 {name=RREF[7:0] w=0.5u l=161.35u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -280 2 0 {name=l1 sig_type=std_logic lab=vddd,rref[6:0]}
+C {lab_pin.sym} 0 -220 2 0 {name=l400 sig_type=std_logic lab=rref[6:0],vref}
+T {18 kOhm in eight rows,
 35 uA reference} -200 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -200 2 0 {name=l2 sig_type=std_logic lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -150 0 0 {name=MREF l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -51,13 +51,14 @@ T {27 kOhm loads, ten rows each, the rows
 of RLA and RLB interleaved: gain near 5} 430 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -200 2 0 {name=l7 sig_type=std_logic lab=prem}
 C {lab_pin.sym} 400 -200 2 0 {name=l8 sig_type=std_logic lab=prep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -150 0 0 {name=MA1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -150 0 0 {name=MA1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 -150 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 200 -150 2 0 {name=l10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -150 0 0 {name=MA2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -150 0 0 {name=MA2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -150 0 0 {name=l11 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 400 -150 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {pair as the latch's, its offset is stored} 430 -150 0 0 0.2 0.2 {}
+T {four fingers a side, drawn AABBBBAA;
+its offset is stored} 430 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -60 0 0 {name=MTA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -60 0 0 {name=l13 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 300 -30 2 0 {name=l14 sig_type=std_logic lab=vss}
@@ -94,9 +95,9 @@ N 1100 -200 1100 -180 {lab=vcm}
 C {sg13g2_pr/rsil.sym} 1000 -250 0 0 {name=RV1[9:0] w=0.5u l=206.82u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -280 2 0 {name=l25 sig_type=std_logic lab=vddd,rv1[8:0]}
 C {lab_pin.sym} 1000 -220 2 0 {name=l403 sig_type=std_logic lab=rv1[8:0],vcm}
-C {lab_pin.sym} 1000 -180 2 0 {name=l404 sig_type=std_logic lab=vcm,rv2[13:0]}
-C {sg13g2_pr/rsil.sym} 1000 -150 0 0 {name=RV2[14:0] w=0.5u l=192.98u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -120 2 0 {name=l26 sig_type=std_logic lab=rv2[13:0],vss}
+C {lab_pin.sym} 1000 -180 2 0 {name=l404 sig_type=std_logic lab=vcm,rv2[14:0]}
+C {sg13g2_pr/rsil.sym} 1000 -150 0 0 {name=RV2[15:0] w=0.5u l=180.83u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -120 2 0 {name=l26 sig_type=std_logic lab=rv2[14:0],vss}
 T {vcm at 0.58 vddd, 17 uA: the latch pair
 stays on when the outputs drop with the tone} 840 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -150 0 0 {name=CV model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
@@ -149,14 +150,16 @@ T {regenerative pairs, long for
 matching: their offset is not stored} 1660 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -50 2 0 {name=l47 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1620 -50 2 0 {name=l48 sig_type=std_logic lab=x2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M1 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l49 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1420 0 2 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M2 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l51 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1620 0 2 0 {name=l52 sig_type=std_logic lab=vss}
-T {input pair, 8 um2 a side, its offset
-divided by both preamplifier stages} 1660 0 0 0 0.2 0.2 {}
+T {input pair, 8 um2 a side in four fingers,
+drawn AABBBBAA so that x1 and x2 carry
+equal drain area; its offset is divided
+by both preamplifier stages} 1660 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 80 0 0 {name=MT l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 80 0 0 {name=l53 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1520 110 2 0 {name=l54 sig_type=std_logic lab=vss}
@@ -406,21 +409,21 @@ N 200 280 300 280 {lab=ptail2}
 N 300 280 400 280 {lab=ptail2}
 N 400 280 400 260 {lab=ptail2}
 N 300 280 300 290 {lab=ptail2}
-C {sg13g2_pr/rsil.sym} 200 130 0 0 {name=RLC[6:0] w=0.5u l=198.88u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 100 2 0 {name=l410 sig_type=std_logic lab=vddd,rlc[5:0]}
-C {lab_pin.sym} 200 160 2 0 {name=l411 sig_type=std_logic lab=rlc[5:0],prem2}
-C {sg13g2_pr/rsil.sym} 400 130 0 0 {name=RLD[6:0] w=0.5u l=198.88u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 100 2 0 {name=l412 sig_type=std_logic lab=vddd,rld[5:0]}
-C {lab_pin.sym} 400 160 2 0 {name=l413 sig_type=std_logic lab=rld[5:0],prep2}
-T {19.6 kOhm, seven rows each, the rows
+C {sg13g2_pr/rsil.sym} 200 130 0 0 {name=RLC[7:0] w=0.5u l=173.85u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 100 2 0 {name=l410 sig_type=std_logic lab=vddd,rlc[6:0]}
+C {lab_pin.sym} 200 160 2 0 {name=l411 sig_type=std_logic lab=rlc[6:0],prem2}
+C {sg13g2_pr/rsil.sym} 400 130 0 0 {name=RLD[7:0] w=0.5u l=173.85u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 100 2 0 {name=l412 sig_type=std_logic lab=vddd,rld[6:0]}
+C {lab_pin.sym} 400 160 2 0 {name=l413 sig_type=std_logic lab=rld[6:0],prep2}
+T {19.6 kOhm, eight rows each, the rows
 of RLC and RLD interleaved: gain near 4,
 7 ns into the store caps} 430 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 200 2 0 {name=l414 sig_type=std_logic lab=prem2}
 C {lab_pin.sym} 400 200 2 0 {name=l415 sig_type=std_logic lab=prep2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 230 0 0 {name=MB1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 230 0 0 {name=MB1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 230 0 0 {name=l416 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 200 230 2 0 {name=l417 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 230 0 0 {name=MB2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 230 0 0 {name=MB2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 230 0 0 {name=l418 sig_type=std_logic lab=prem}
 C {lab_pin.sym} 400 230 2 0 {name=l419 sig_type=std_logic lab=vss}
 T {as the first stage; its offset
