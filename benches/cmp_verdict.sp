@@ -26,15 +26,15 @@ cmp_verdict: comparator verdicts at 0.15 dB of the RX detector slope
 * ---- timing ----
 * Slots of 200 ns as in the self-test: storing strobe at the start, the
 * detectors' rise from 50 ns, deciding strobe at 75 ns. The first two slots
-* take +d and -d. The next eight search for the input at which the verdict
+* take +d and -d. The next six search for the input at which the verdict
 * flips, each moving the input by half the last step against its verdict.
 .param tedge = 2n
 .param first = 200n
-.param slots = 10
+.param slots = 8
 .param tstop = {first + slots * 200n}
 .csparam tstop_value = {tstop}
 .csparam first_start = {first}
-.param step0 = 2m
+.param step0 = 1m
 
 * ---- supplies ----
 vground vss    0    0
@@ -78,9 +78,7 @@ xslot4  s3 s4 strobe_slot t0={first+600n}
 xslot5  s4 s5 strobe_slot t0={first+800n}
 xslot6  s5 s6 strobe_slot t0={first+1000n}
 xslot7  s6 s7 strobe_slot t0={first+1200n}
-xslot8  s7 s8 strobe_slot t0={first+1400n}
-xslot9  s8 s9 strobe_slot t0={first+1600n}
-xslot10 s9 0  strobe_slot t0={first+1800n}
+xslot8  s7 0  strobe_slot t0={first+1400n}
 rstrobe strobe_s strobe 100
 ccmp    cmp vss 5f
 
@@ -95,9 +93,7 @@ vrise rise 0 pwl(0 0
 + {first+850n} 0 {first+860n} 1 {first+880n} 1 {first+890n} 0
 + {first+1050n} 0 {first+1060n} 1 {first+1080n} 1 {first+1090n} 0
 + {first+1250n} 0 {first+1260n} 1 {first+1280n} 1 {first+1290n} 0
-+ {first+1450n} 0 {first+1460n} 1 {first+1480n} 1 {first+1490n} 0
-+ {first+1650n} 0 {first+1660n} 1 {first+1680n} 1 {first+1690n} 0
-+ {first+1850n} 0 {first+1860n} 1 {first+1880n} 1 {first+1890n} 0)
++ {first+1450n} 0 {first+1460n} 1 {first+1480n} 1 {first+1490n} 0)
 vsign sign 0 pwl(0 1 {first+190n} 1 {first+200n} -1 {first+390n} -1 {first+400n} 0)
 
 * ---- search ----
@@ -110,9 +106,7 @@ vpace pace 0 pwl(0 0
 + {first+950n} 0 {first+951n} 0.25 {first+959n} 0.25 {first+960n} 0
 + {first+1150n} 0 {first+1151n} 0.125 {first+1159n} 0.125 {first+1160n} 0
 + {first+1350n} 0 {first+1351n} 0.0625 {first+1359n} 0.0625 {first+1360n} 0
-+ {first+1550n} 0 {first+1551n} 0.03125 {first+1559n} 0.03125 {first+1560n} 0
-+ {first+1750n} 0 {first+1751n} 0.015625 {first+1759n} 0.015625 {first+1760n} 0
-+ {first+1950n} 0 {first+1951n} 0.0078125 {first+1959n} 0.0078125 {first+1960n} 0)
++ {first+1550n} 0 {first+1551n} 0.03125 {first+1559n} 0.03125 {first+1560n} 0)
 bsearch 0 search i = 1e-12 * {step0} / 9e-9 * v(pace) * (1 - 2 * v(cmp) / {vddd})
 csearch search 0 1p
 rsearch search 0 1e12
@@ -126,8 +120,9 @@ xcmp  peaka peakb strobe cmp vddd vss cmp_sa
 
 .save v(cmp) v(search) v(slope) v(peaka) v(peakb) v(xcmp.gp) v(xcmp.gn)
 
-* Tolerances as in selftest_mc, whose comparator this is.
-.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50
+* Tolerances as in selftest_mc, whose comparator this is. KLU, because the
+* sparse solver spent six times as long factoring the extracted netlist.
+.option klu reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50
 
 .control
 tran 1n $&tstop_value 0 5n
@@ -151,13 +146,13 @@ if q_minus gt 0.6
 end
 
 * ---- offset after the auto-zero ----
-* The input at which the verdict flips, after the eight search steps,
-* within 16 uV. A search that reaches either end of its range (+-4 mV)
+* The input at which the verdict flips, after the six search steps,
+* within 31 uV. A search that reaches either end of its range (+-2 mV)
 * counts as a wrong decision.
-let t_end = first_start + 1990e-9
+let t_end = first_start + 1590e-9
 meas tran search_end find v(search) at=$&t_end
 let offset_mv = 1000 * search_end
-if abs(offset_mv) gt 3.9
+if abs(offset_mv) gt 1.95
   echo "miss: the offset search ended at the edge of its range"
   let wrong = wrong + 1
 end

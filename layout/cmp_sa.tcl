@@ -19,8 +19,8 @@ set out_dir       build/layout
 set resistors {
     rla   10  198.82
     rlb   10  198.82
-    rlc    8  173.85
-    rld    8  173.85
+    rlc   10  198.82
+    rld   10  198.82
     rref   8  161.35
     rv1   10  206.82
     rv2   16  180.83

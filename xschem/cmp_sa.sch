@@ -409,15 +409,15 @@ N 200 280 300 280 {lab=ptail2}
 N 300 280 400 280 {lab=ptail2}
 N 400 280 400 260 {lab=ptail2}
 N 300 280 300 290 {lab=ptail2}
-C {sg13g2_pr/rsil.sym} 200 130 0 0 {name=RLC[7:0] w=0.5u l=173.85u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 100 2 0 {name=l410 sig_type=std_logic lab=vddd,rlc[6:0]}
-C {lab_pin.sym} 200 160 2 0 {name=l411 sig_type=std_logic lab=rlc[6:0],prem2}
-C {sg13g2_pr/rsil.sym} 400 130 0 0 {name=RLD[7:0] w=0.5u l=173.85u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 100 2 0 {name=l412 sig_type=std_logic lab=vddd,rld[6:0]}
-C {lab_pin.sym} 400 160 2 0 {name=l413 sig_type=std_logic lab=rld[6:0],prep2}
-T {19.6 kOhm, eight rows each, the rows
-of RLC and RLD interleaved: gain near 4,
-7 ns into the store caps} 430 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 130 0 0 {name=RLC[9:0] w=0.5u l=198.82u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 100 2 0 {name=l410 sig_type=std_logic lab=vddd,rlc[8:0]}
+C {lab_pin.sym} 200 160 2 0 {name=l411 sig_type=std_logic lab=rlc[8:0],prem2}
+C {sg13g2_pr/rsil.sym} 400 130 0 0 {name=RLD[9:0] w=0.5u l=198.82u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 100 2 0 {name=l412 sig_type=std_logic lab=vddd,rld[8:0]}
+C {lab_pin.sym} 400 160 2 0 {name=l413 sig_type=std_logic lab=rld[8:0],prep2}
+T {27 kOhm as the first stage, the rows
+of RLC and RLD interleaved: gain near 5,
+10 ns into the store caps} 430 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 200 2 0 {name=l414 sig_type=std_logic lab=prem2}
 C {lab_pin.sym} 400 200 2 0 {name=l415 sig_type=std_logic lab=prep2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 230 0 0 {name=MB1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
