@@ -107,9 +107,19 @@ vpace pace 0 pwl(0 0
 + {first+1150n} 0 {first+1151n} 0.125 {first+1159n} 0.125 {first+1160n} 0
 + {first+1350n} 0 {first+1351n} 0.0625 {first+1359n} 0.0625 {first+1360n} 0
 + {first+1550n} 0 {first+1551n} 0.03125 {first+1559n} 0.03125 {first+1560n} 0)
-bsearch 0 search i = 1e-12 * {step0} / 9e-9 * v(pace) * (1 - 2 * v(cmp) / {vddd})
+* A current of step / 9 ns into 1 pF flows into search during each window,
+* and twice that current is steered out of it by switches while the
+* verdict is high. The switches read the verdict, because a B source that
+* read it stopped the operating point at ff_hot, where one Newton iterate
+* put the verdict at infinity.
+bup   0    search i = 1e-12 * {step0} / 9e-9 * v(pace)
+bdown sink 0      i = 2e-12 * {step0} / 9e-9 * v(pace)
+sdown search sink cmp 0 steer
+sdump 0      sink vddd cmp steer
+.model steer sw vt={vddd/2} vh=0 ron=10 roff=1e12
 csearch search 0 1p
 rsearch search 0 1e12
+rsink   sink   0 1e9
 
 * ---- comparator, as in the self-test ----
 bpeaka peaka 0 v = v(cm_store) + v(rise) * (v(cm_decide) - v(cm_store)
