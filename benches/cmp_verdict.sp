@@ -130,9 +130,12 @@ xcmp  peaka peakb strobe cmp vddd vss cmp_sa
 
 .save v(cmp) v(search) v(slope) v(peaka) v(peakb) v(xcmp.gp) v(xcmp.gn)
 
-* Tolerances as in selftest_mc, whose comparator this is. KLU, because the
-* sparse solver spent six times as long factoring the extracted netlist.
-.option klu reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50
+* Tolerances as in selftest_mc, whose comparator this is, but gear, because
+* trap stopped one ss_hot sample on a deciding edge with the search near its
+* flip point ("timestep too small" on vddd), and no tone runs here. KLU,
+* because the sparse solver spent six times as long factoring the
+* extracted netlist.
+.option klu reltol=1e-3 method=gear abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50
 
 .control
 tran 1n $&tstop_value 0 5n
