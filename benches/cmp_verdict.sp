@@ -6,10 +6,9 @@ cmp_verdict: comparator verdicts at 0.15 dB of the RX detector slope
 * ---- RX detector figures by corner ----
 * From benches/rx_slope.sp at each corner on the schematic detectors of
 * commit 50d609d (signoff sim signoff/nitid_throw.toml rx_slope --corner
-* NAME). The slope
-* is taken between the two ANT levels around the RX threshold, and the
-* common mode of peaka and peakb at the end of the storing strobe and at
-* the deciding strobe, with the tone at the threshold.
+* NAME). The slope is taken between the two ANT levels around the RX
+* threshold, and the common mode of peaka and peakb at the end of the
+* storing strobe and at the deciding strobe, with the tone at the threshold.
 *
 *   corner    threshold   slope     common mode    common mode
 *             dB          mV/dB     stored mV      decided mV
