@@ -42,7 +42,7 @@ build/cosim/seq.vvp: rtl/seq.sv
 
 # Each script writes build/layout/CELL.gds; sw_throw.tcl and lna_core.tcl
 # also write spice/CELL_path.spice, the series resistance of the drawn RF path.
-DRAWN := sw_throw lna_core refpads pkdet_pair
+DRAWN := sw_throw lna_core refpads pkdet_pair cmp_sa
 
 layout:
 	@mkdir -p build/layout
@@ -56,7 +56,7 @@ layout:
 
 # Magic gives every finger of the wide throw devices its own instance; the
 # whole-circuit testbenches simulate the merged-finger extraction. The LNA
-# core, tap, pads and detectors keep every finger and segment.
+# core, tap, pads, detectors and comparator keep every finger and segment.
 extract: layout netlists
 	signoff extract signoff/sw_throw.toml sw_throw
 	$(PYTHON) layout/merge_fingers.py build/extracted/sw_throw.spice build/layout/sw_throw_merged.spice
@@ -66,6 +66,8 @@ extract: layout netlists
 	$(PYTHON) layout/merge_fingers.py --fold-only build/extracted/refpads.spice build/layout/refpads_folded.spice
 	signoff extract signoff/pkdet_pair.toml pkdet_pair
 	$(PYTHON) layout/merge_fingers.py --fold-only build/extracted/pkdet_pair.spice build/layout/pkdet_pair_folded.spice
+	signoff extract signoff/cmp_sa.toml cmp_sa
+	$(PYTHON) layout/merge_fingers.py --fold-only build/extracted/cmp_sa.spice build/layout/cmp_sa_folded.spice
 
 layout-png: layout
 	@for cell in $(DRAWN); do \
@@ -132,7 +134,10 @@ seq-png: $(SEQ_GDS)
 
 MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
 
-.PHONY: model-check
+.PHONY: model-check slope
+
+slope: netlists cosim layout extract
+	signoff sim corners/model_check.toml rx_slope --corner $(MODEL_CORNERS) --out build/slope
 
 model-check: netlists cosim layout extract
 	signoff sim corners/model_check.toml model rx_nf --corner $(MODEL_CORNERS) \
