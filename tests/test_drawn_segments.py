@@ -10,8 +10,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("refpads", "pkdet_pair")
+CELLS = ("lna_core", "refpads", "pkdet_pair", "cmp_sa")
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
+GRID_UM = 0.005
 
 
 def length_um(text):
@@ -34,7 +35,7 @@ def test_layout_holds_the_schematic_segments(cell):
     schematic = segments(ROOT / "build" / "xschem" / f"{cell}.spice")
     drawn = segments(ROOT / "build" / "extracted" / f"{cell}.spice")
     assert schematic, f"{cell}: no rsil in the schematic"
-    assert drawn == schematic
+    assert same_segments(drawn, schematic)
 
 
 # Listed miss: the throw's bias resistors are drawn as 168 folded rows
@@ -45,7 +46,14 @@ def test_layout_holds_the_schematic_segments(cell):
 def test_throw_holds_the_schematic_segments():
     schematic = segments(ROOT / "build" / "xschem" / "sw_throw.spice")
     drawn = segments(ROOT / "build" / "extracted" / "sw_throw.spice")
-    assert drawn == schematic
+    assert same_segments(drawn, schematic)
+
+
+def same_segments(drawn, schematic):
+    """Equal counts and sizes, a drawn length within one grid step."""
+    return len(drawn) == len(schematic) and all(
+        width == width_s and abs(length - length_s) <= GRID_UM * 1.01
+        for (width, length), (width_s, length_s) in zip(drawn, schematic))
 
 
 def test_a_joined_segment_is_caught(tmp_path):
@@ -56,4 +64,4 @@ def test_a_joined_segment_is_caught(tmp_path):
                        ".ends\n")
     joined = tmp_path / "joined.spice"
     joined.write_text(".subckt cell a b vss\nX0 a b vss rsil l=80u w=0.5u\n.ends\n")
-    assert segments(netlist) != segments(joined)
+    assert not same_segments(segments(netlist), segments(joined))
