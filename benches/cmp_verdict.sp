@@ -4,22 +4,23 @@ cmp_verdict: comparator verdicts at 0.15 dB of the RX detector slope
 * ----------------------------------------------------------------------------
 
 * ---- RX detector figures by corner ----
-* From benches/rx_slope.sp at each corner on the schematic detectors of
-* commit 50d609d (signoff sim signoff/nitid_throw.toml rx_slope --corner
-* NAME). The slope is taken between the two ANT levels around the RX
-* threshold, and the common mode of peaka and peakb at the end of the
-* storing strobe and at the deciding strobe, with the tone at the threshold.
+* From benches/rx_slope.sp at each corner on the drawn tap, pads and
+* detector pair of commit 5607880 (make slope, run folders
+* build/slope/spec/rx_slope/CORNER). The slope is taken between the two ANT
+* levels around the RX threshold, and the common mode of peaka and peakb at
+* the end of the storing strobe and at the deciding strobe, with the tone
+* at the threshold.
 *
 *   corner    threshold   slope     common mode    common mode
 *             dB          mV/dB     stored mV      decided mV
-*   tt        10.99       9.32      515.9          558.1
-*   ss_cold   11.15       9.32      548.6          595.8
-*   ss_hot    10.95       5.91      512.0          536.7
-*   ff_hot    10.79       8.34      503.4          540.0
-.param slope_tt      = 9.32   store_tt      = 0.5159  decide_tt      = 0.5581
-.param slope_ss_cold = 9.32   store_ss_cold = 0.5486  decide_ss_cold = 0.5958
-.param slope_ss_hot  = 5.91   store_ss_hot  = 0.5120  decide_ss_hot  = 0.5367
-.param slope_ff_hot  = 8.34   store_ff_hot  = 0.5034  decide_ff_hot  = 0.5400
+*   tt        10.99       9.42      525.6          573.4
+*   ss_cold   11.02       11.56     562.4          618.4
+*   ss_hot    11.17       6.11      518.4          547.1
+*   ff_hot    10.89       8.46      511.5          551.9
+.param slope_tt      = 9.42   store_tt      = 0.5256  decide_tt      = 0.5734
+.param slope_ss_cold = 11.56  store_ss_cold = 0.5624  decide_ss_cold = 0.6184
+.param slope_ss_hot  = 6.11   store_ss_hot  = 0.5184  decide_ss_hot  = 0.5471
+.param slope_ff_hot  = 8.46   store_ff_hot  = 0.5115  decide_ff_hot  = 0.5519
 .param share_db = 0.15
 .csparam share_value = {share_db}
 
