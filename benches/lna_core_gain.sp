@@ -21,7 +21,7 @@ lna_core_gain: RX gain through the whole circuit with the LNA core extracted
 .include $ROOT/build/xschem/bias_cgm.spice
 .include $ROOT/build/xschem/decoder.spice
 .include $ROOT/build/xschem/lshift.spice
-.include $ROOT/build/xschem/pkdet.spice
+.include $ROOT/build/xschem/pkdet_pair.spice
 .include $ROOT/build/xschem/refpads.spice
 .include $ROOT/build/xschem/cmp_sa.spice
 

@@ -421,3 +421,27 @@ and their fixes are below.
        the RX pad), and the pads are set again on the extraction.
      - ``pads_ac`` at every corner with the tap's transfer; the ``refpads``
        configuration; ``tests/test_drawn_segments.py``
+   * - R5-5
+     - A comparator row at +-2 mV is 0.15 dB of the RX detector slope at tt
+       but 0.34 dB at ss_hot, where the threshold budget leaves nothing,
+       and the mismatch set ran at tt only. The comparator as first drawn
+       kept an offset of about 1.8 mV (sigma) after its auto-zero, because
+       the store switches opened while the StrongARM was still resetting.
+     - wrong verdict at ss_hot that CI cannot show
+     - The comparator gets a second preamplifier stage, store switches held
+       until the StrongARM has reset, larger latch devices and
+       common-centroid input pairs. Its row applies 0.15 dB of each corner's
+       RX slope at the threshold (0.89 mV to 1.73 mV) on 10 mismatch samples
+       at every corner and prints the offset left after the auto-zero.
+     - the ``cmp_sa`` configuration's row ``comparator_verdicts``; the
+       slopes from ``make slope``
+   * - R5-6
+     - The model's IIP3 read +2.88 dBm at ss_hot and +4.50 dBm at ff_hot,
+       against about +3.5 dBm and +2.9 dBm to +3.3 dBm from a two-tone
+       transient, while the comparison ran at tt alone.
+     - linearity record optimistic at one corner
+     - ``make model-check`` runs the two-tone at every corner at -20 dBm
+       and -26 dBm and checks the IM3 slope. Three attempts to add the
+       missing term are recorded (failure notes 5.6), and the datasheet
+       gives the difference at every corner with its cause.
+     - ``make model-check`` (outside CI), datasheet section 8
