@@ -1537,3 +1537,56 @@ With each detector behind its own schematic tap, ``pkdet_match`` read a
 worst difference of 0.14 dB, because the taps' own mismatch, which belongs
 to the pad budget, was added. One tap now feeds both detectors, and the
 worst sample reads 0.068 dB.
+
+6.10 Comparator offset after the auto-zero
+------------------------------------------
+
+With the comparator as first drawn in the schematic, the offset left after
+the auto-zero had a sigma of about 1.8 mV at tt, clustered at +-0.6 mV to
++-1.2 mV, against 0.89 mV of input at ss_hot (``cmp_verdict``, mismatch
+samples). The done signal fell while the StrongARM was still resetting, so
+the reset edge kicked ``gp`` and ``gn`` after the store switches had
+opened and the stored value followed the storing strobe's own decision,
+and the latch's offset was divided by a preamplifier gain of only 4.3. The
+store switches now stay closed until about 3 ns after the StrongARM has
+reset, a second resistively loaded stage raises the gain to about 30 (20
+at ss_hot), and the latch devices are larger. The offset left is within
++-0.28 mV over 10 samples at every corner.
+
+6.11 Comparator pairs and tracks
+--------------------------------
+
+The first comparator layout left 0.30 mV, then 1.0 mV of offset in its
+extraction. With two fingers a side, ABBA put one device's drain on both
+end diffusions, so ``x1`` had about twice the drain area of ``x2``, and
+neighbouring tracks coupled unequally (``o2`` to ``pre`` 7.5 fF). The pairs
+are now AABBBBAA with four fingers a side, so both drains are inner
+diffusions, and each pair's tracks run one free track apart with equal
+spans. The extracted offset is 0.03 mV to 0.09 mV at every corner. The
+first DRC run also failed on Metal3 minimum area, the latch-up tap distance
+(LU.a) and an NWell notch (NW.b), fixed in the script.
+
+6.12 Comparator testbench failures
+----------------------------------
+
+The verdict testbench took 78 s a run, most of it factoring the extracted
+netlist with the sparse solver; KLU is six times faster. One ff_hot sample
+stopped at its operating point ("inf out of range") in a B source that read
+the verdict, so the offset search is steered by switches. One ss_hot sample
+stopped with "timestep too small" on vddd near the search's flip point, so
+the testbench integrates with gear.
+
+6.13 Operating points lost with the drawn comparator
+----------------------------------------------------
+
+The first clean-clone run with every cell drawn (commit a19475a) lost three
+operating points: ``pads_ac`` at ss_cold ("trouble with node ibias"),
+``selftest`` at ss_hot ("singular matrix" at the pads' rsil inner nodes and
+at ``xcmp.vcm``) and the model's detector deck at ss_hot. The drawn
+comparator adds 74 rsil segments, and during the first Newton steps the
+kit's resistor model takes voltages above its ``vmax`` and loses its
+conductance. A 1 TOhm shunt from every node to ground (``rshunt=1e12``)
+gives the solver a path at each node, and every one of these runs reaches
+its operating point; the pad thresholds are unchanged to 0.0001 dB.
+``fault_model`` then failed as well, because ``model_gain`` could not be
+measured without the fault.
