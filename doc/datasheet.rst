@@ -111,30 +111,32 @@ The corners are typical (tt, 3.3 V, 27 C), slow and cold (ss, 3.0 V,
 passives) and fast and hot (ff, 3.6 V, 85 C, best-case passives), with
 vddd at 1.2 V, 1.08 V, 1.08 V and 1.32 V. The table gives the least value
 over the four corners, the typical value and the greatest, with the
-source of each figure. The frequency is 2.45 GHz and every port sees
-50 Ohm unless a line says otherwise.
+source of each figure, from the clean-clone run of commit ad2d3f8. An
+extracted RX figure takes the LNA core from its extraction and the RX
+throw, bypass and bias from their schematics. The frequency is 2.45 GHz and
+every port sees 50 Ohm unless a line says otherwise.
 
 ==============================  ======  ======  ======  ======  ======  ===========  ==========
 Parameter                       Min     Typ     Max     Unit    Limit   Source       Testbench
 ==============================  ======  ======  ======  ======  ======  ===========  ==========
-TX insertion loss               1.787   1.813   1.913   dB      2.0     extracted    tx_sp
-TX insertion loss, 2.40 GHz     1.771   1.797   1.896   dB              extracted    tx_sp
-TX insertion loss, 2.50 GHz     1.806   1.831   1.933   dB              extracted    tx_sp
-TX input return loss            13.35   13.38   13.54   dB              extracted    tx_sp
+TX insertion loss               1.785   1.811   1.909   dB      2.0     extracted    tx_sp
+TX insertion loss, 2.40 GHz     1.769   1.795   1.892   dB              extracted    tx_sp
+TX insertion loss, 2.50 GHz     1.805   1.829   1.929   dB              extracted    tx_sp
+TX input return loss            13.32   13.35   13.51   dB              extracted    tx_sp
 TX input P1dB                   31      31      31      dBm     19      extracted    tx_p1db
 TX to BT isolation              30.4            31.8    dB      22      extracted    tx_sp
-RX gain, high gain              15.62   17.12   17.31   dB      10      schematic    rx_sp
-RX input return loss            28.52   28.77   29.89   dB              schematic    rx_sp
-RX output return loss           12.91   20.80   21.92   dB              schematic    rx_sp
-RX noise figure                 3.49    4.21    5.01    dB      6.0     schematic    rx_nf
-RX IIP3                         2.88    3.42    4.50    dBm     -8      model        model
-Supply rejection, 10 MHz        45.66   46.01   49.74   dB      20      schematic    rx_psrr
-Supply rejection, 100 MHz       35.62   36.93   38.04   dB      20      schematic    rx_psrr
-Supply power, RX high gain              22.02           mW      28      schematic    rx_power
-Rollett K, 0.1 GHz to 10 GHz    3.95                            1       schematic    rx_sp
+RX gain, high gain              13.88   15.25   15.55   dB      10      extracted    rx_sp
+RX input return loss            24.62   26.63   27.11   dB              extracted    rx_sp
+RX output return loss           13.84   25.94   25.94   dB              extracted    rx_sp
+RX noise figure                 3.58    4.32    5.13    dB      6.0     extracted    rx_nf
+RX IIP3                         5.20    5.67    6.77    dBm     -8      model        model
+Supply rejection, 10 MHz        45.66   46.01   49.74   dB      20      extracted    rx_psrr
+Supply rejection, 100 MHz       35.62   36.92   38.04   dB      20      extracted    rx_psrr
+Supply power, RX high gain              21.72           mW      28      extracted    rx_power
+Rollett K, 0.1 GHz to 10 GHz    6.72                            1       extracted    rx_sp
 Bias start-up after the ramp    0       0       0       us      10      schematic    startup
 Started bias current            7.64    10.52   11.96   uA              schematic    startup
-LNA gate peak in RX bypass      0.056   0.064   0.087   V       0.2     extracted    frontend
+LNA gate peak in RX bypass      0.059   0.067   0.090   V       0.2     extracted    frontend
 ==============================  ======  ======  ======  ======  ======  ===========  ==========
 
 Notes on the table:
@@ -148,12 +150,16 @@ Notes on the table:
   (33.15 dB to 34.30 dB over the corners). Both have no substrate loss,
   so both are optimistic.
 - Rollett K is the least over 0.1 GHz to 10 GHz at -40 C, 27 C and 85 C
-  of every corner, 3.95 at tt and -40 C.
+  of every corner, 6.72 at ff_hot and -40 C.
 - The start-up time is taken to 90 % of the current that the started bias
   holds at the same corner, after vdd crosses 90 % of a 100 us ramp.
 - The supply power is specified at the typical corner only.
 - The LNA gate peak is taken with a 10 dBm tone at ANT in RX bypass, with
   the gate clamped while the LNA is off.
+- The RX gain is 1.9 dB below that of the schematic core (17.12 dB at
+  tt), mostly because the kit's transistor model gives each of the 48
+  single fingers of the input device its own gate overhead (design
+  failures 6.4). The IIP3 rose by about 2.2 dB with it.
 - The RX noise figure comes from ``.noise`` with a 290 K source. The
   comparator and sequencer are clocked only in self-test, so no clocked
   noise enters it, and the noise of clocked circuits is not given here.
@@ -235,7 +241,8 @@ set again on the extracted tap, pads and detectors, so that each threshold
 stays inside its band at every corner. The table gives the threshold of
 each pad (``pads_ac``, extracted) and the nominal loss with the 10 dBm tone
 (``selftest_throws``) at every corner, and the margin between them, which
-a throw's extra loss must exceed to be flagged.
+a throw's extra loss must exceed to be flagged (clean-clone run of commit
+ad2d3f8).
 
 ============================  ========  ========  ========  ========
 Figure (dB)                   tt        ss_cold   ss_hot    ff_hot
@@ -243,16 +250,16 @@ Figure (dB)                   tt        ss_cold   ss_hot    ff_hot
 TX pad threshold              3.308     3.388     3.156     3.297
 BT pad threshold              3.288     3.372     3.130     3.277
 RX pad threshold              11.192    11.210    11.262    11.189
-TX nominal loss               1.861     1.802     2.045     1.857
-BT nominal loss               1.826     1.769     1.988     1.839
-RX nominal loss               9.902     9.877     10.241    9.888
-TX threshold above nominal    1.45      1.59      1.11      1.44
-BT threshold above nominal    1.46      1.60      1.14      1.44
-RX threshold above nominal    1.29      1.33      1.02      1.30
+TX nominal loss               1.852     1.824     1.973     1.805
+BT nominal loss               1.792     1.738     2.007     1.810
+RX nominal loss               9.882     9.886     10.264    9.848
+TX threshold above nominal    1.46      1.56      1.18      1.49
+BT threshold above nominal    1.50      1.63      1.12      1.47
+RX threshold above nominal    1.31      1.32      1.00      1.34
 ============================  ========  ========  ========  ========
 
 At ss_hot the nominal throws lose more while the TX and BT thresholds fall,
-so the margin shrinks to 1.0 dB (RX) and 1.1 dB (TX and BT), and a throw
+so the margin shrinks to 1.0 dB (RX) and 1.1 dB to 1.2 dB (TX and BT), and a throw
 about 1 dB lossier than nominal can already be flagged there. The
 specification still holds at every corner, since every nominal throw
 passes and every throw 3 dB lossier is flagged. Holding the pads' drift
@@ -272,21 +279,22 @@ loss, ``selftest_throws`` the other cases.
 ===================================  ========  ========  ========  ========
 Case (mV)                            tt        ss_cold   ss_hot    ff_hot
 ===================================  ========  ========  ========  ========
-TX nominal (selftest_throws)         45.9      36.3      25.9      45.0
-TX series loss (selftest_throws)     -46.3     -35.8     -35.8     -45.6
-TX shunt leak (selftest)             -45.5     -36.4     -38.7     -46.0
-BT nominal (selftest_throws)         45.8      37.1      25.4      45.1
-BT series loss (selftest)            -47.6     -39.5     -38.1     -47.9
-BT shunt leak (selftest_throws)      -45.2     -32.8     -36.1     -44.8
-RX nominal (selftest_throws)         14.0      16.2      5.8       12.5
-RX series loss (selftest)            -15.4     -15.7     -12.2     -14.1
-RX shunt leak (selftest_throws)      -14.7     -14.6     -12.2     -13.6
-RX nominal, source 5 % off 50 Ohm    11.4      13.4      4.0       9.8
+TX nominal (selftest_throws)         46.2      34.8      25.2      45.7
+TX series loss (selftest_throws)     -45.2     -36.1     -34.4     -43.7
+TX shunt leak (selftest)             -44.6     -37.2     -38.2     -44.0
+BT nominal (selftest_throws)         45.8      33.0      24.7      45.4
+BT series loss (selftest)            -47.2     -40.7     -38.0     -46.4
+BT shunt leak (selftest_throws)      -44.2     -33.3     -35.1     -43.3
+RX nominal (selftest_throws)         13.4      14.6      6.9       12.2
+RX series loss (selftest)            -16.3     -18.0     -11.1     -14.5
+RX shunt leak (selftest_throws)      -15.4     -16.5     -11.0     -13.9
+RX nominal, source 5 % off 50 Ohm    10.8      11.8      5.1       9.6
 ===================================  ========  ========  ========  ========
 
 Every verdict is right at every corner. The RX step has the smallest
-differences, down to 4.0 mV at the detectors at ss_hot, which the
-preamplifier (gain near 4) raises to 13.4 mV at the StrongARM.
+differences, down to 5.1 mV at the detectors at ss_hot, which the
+comparator's two preamplifier stages raise to at least 66 mV at the
+StrongARM.
 
 On the mismatch set (``selftest_mc``, 20 samples at tt, mismatch of the
 tap, pads, detectors, preamplifier and comparator) every verdict is right
@@ -297,14 +305,19 @@ paths. The table gives the spread over the 20 samples.
 ========================  ==================  ==================
 Throw                     Nominal (mV)        3 dB lossier (mV)
 ========================  ==================  ==================
-TX                        44.6 to 50.9        -46.9 to -42.1
-BT                        45.0 to 50.7        -46.5 to -41.9
-RX                        14.5 to 17.6        -14.8 to -12.4
+TX                        45.8 to 49.4        -45.2 to -41.5
+BT                        45.1 to 48.7        -45.6 to -42.4
+RX                        14.2 to 16.1        -15.8 to -14.0
 ========================  ==================  ==================
 
-The stored offsets of the decision path span -14.7 mV to 8.6 mV over the
-samples, and the smallest difference at the StrongARM's inputs is 44.9 mV
-(RX, 3 dB lossier).
+The stored offsets of the decision path span -12.7 mV to 10.9 mV over the
+samples, and the smallest difference at the StrongARM's inputs is
+136.5 mV. The comparator alone, in its own configuration, makes no wrong
+verdict with 0.15 dB of each corner's RX slope between its inputs (1.41 mV
+at tt, 1.73 mV at ss_cold, 0.92 mV at ss_hot and 1.27 mV at ff_hot) on 10
+mismatch samples a corner, and the offset left after its auto-zero lies
+within -0.28 mV to 0.22 mV. The two detectors of the pair differ by at
+most 0.068 dB of the RX slope over 10 samples a corner.
 
 The curve below gives the RX step's difference against its extra loss:
 each line from the model's detector transfer at its corner, the points from
@@ -332,7 +345,7 @@ specification's P1dB is set.
 Largest voltage at 19 dBm (V)            tt        ss_cold   ss_hot    ff_hot
 =======================================  ========  ========  ========  ========
 TX and BT devices, abs(VGS)              3.69      3.39      3.39      3.99
-TX and BT devices, abs(VGD)              3.98      3.64      3.66      4.31
+TX and BT devices, abs(VGD)              3.97      3.64      3.66      4.31
 RX devices, abs(VGS) or abs(VGD)         3.87      3.57      3.57      4.17
 Supply vdd                               3.3       3.0       3.0       3.6
 =======================================  ========  ========  ========  ========
@@ -340,21 +353,73 @@ Supply vdd                               3.3       3.0       3.0       3.6
 Every corner exceeds the 3.3 V rating, by up to 1.0 V at ff_hot, and at
 22 dBm abs(VGD) reaches 4.60 V at ff_hot. The reliability of the switch
 devices at these voltages is not covered by the kit's rating and has not
-been assessed. The detector and pad devices stay at least 0.48 V below
+been assessed. The detector and pad devices stay at least 0.52 V below
 3.6 V, and the comparator inputs at least 1.18 V below vddd + 0.1 V, at
-the 22 dBm step.
+the 22 dBm step (clean-clone run of commit ad2d3f8).
 
-7. Drawn throw
-==============
+7. Drawn blocks
+===============
 
-The TX and BT throw is drawn by a Magic Tcl script in 209 um by 541.5 um,
-and passes the kit's DRC and LVS through its own sign-off configuration in
-the same run. Its drawn RF path adds 0.20 Ohm on the ANT side and 0.24 Ohm
-on the RF side, placed in series outside the cell. The throw alone loses
+The TX and BT throw, the LNA core, the tap and pads, the detector pair and
+the comparator are drawn by Magic Tcl scripts under ``layout/`` with the
+kit's PCells, and each passes the kit's DRC and LVS through a sign-off
+configuration of its own, which holds one row on that block alone. The
+whole-circuit testbenches simulate each drawn block from its
+capacitance-only extraction, with the couplings under 1 fF folded into
+capacitors to vss. The throw is simulated with its fingers merged; every
+other block keeps every finger and every resistor segment as drawn. The
+table gives each block's drawn size, its area from LVS and its own row
+over the four corners (clean-clone run of commit ad2d3f8).
+
+==========  ================  ==========  ==========================================  ==============
+Block       Size (um)         Area (um2)  Own row                                     Worst figure
+==========  ================  ==========  ==========================================  ==============
+sw_throw    209 x 541.5       113310      on-arm loss between 50 Ohm ports, max 2 dB   1.52 dB
+lna_core    257.7 x 80.2      20684       RX gain ANT to RXO, min 10 dB                13.88 dB
+refpads     84.6 x 145.7      12322       distance of each threshold to its band       0.078 dB
+pkdet_pair  140.5 x 75.4      10587       difference of the two detectors, max 0.15    0.068 dB
+                                          dB of the RX slope, 10 samples a corner
+cmp_sa      219.7 x 184.1     40470       wrong verdicts at 0.15 dB of the RX slope,   0
+                                          10 samples a corner
+==========  ================  ==========  ==========================================  ==============
+
+The throw's drawn RF path adds 0.20 Ohm on the ANT side and 0.24 Ohm on
+the RF side, placed in series outside the cell. The throw alone loses
 1.42 dB between 50 Ohm ports at tt (1.37 dB to 1.52 dB over the corners,
 Magic's finger-by-finger extraction).
 
 .. image:: sw_throw_layout.png
+
+The LNA core's input device is one row of 48 fingers with shared sources,
+its gate fed from both ends and its sources taken to the source pin
+through one sheet tapped at its centre, so that both halves of the row see
+the same wiring. The cascode sits above it on the shared drain sheet
+(node ``x``). The drawn gate feed, source and drain paths add 0.62 Ohm,
+0.24 Ohm and 0.27 Ohm, placed in series at ``rx_chain``. The core's
+resistors are drawn as straight rows, and its schematic holds the same
+rows, because the kit's bent resistors do not extract here.
+
+.. image:: lna_core_layout.png
+
+The tap and the three pads are drawn side by side in one orientation,
+each resistor in the segments that the schematic holds, with the select
+switches and the tap's dummy switches in one row at the centre.
+Detectors A and B share one bias mirror, their followers and supply
+switches are interdigitated with dummies at both ends, and their hold
+capacitors sit side by side.
+
+.. image:: refpads_layout.png
+
+.. image:: pkdet_pair_layout.png
+
+The comparator's preamplifier and StrongARM input pairs are
+common-centroid (four fingers a side, AABBBBAA, with dummies), the latch
+pairs are mirrored about one axis, the coupling capacitors sit side by
+side and the preamplifier loads are interdigitated rows of segments. The
+offset left after the auto-zero is within 0.3 mV over the mismatch
+samples at every corner (section 5.4).
+
+.. image:: cmp_sa_layout.png
 
 The sequencer is routed by the kit's stock OpenROAD flow on sg13g2_stdcell
 with no routing violation. OpenSTA times the routed block with one corner
@@ -374,50 +439,73 @@ the tap and the ANT inductor, the RX throw with the bypass as a three-port,
 the input device's and the cascode's Y matrices and the gate and drain node
 admittances at the chain's operating point with the bias in place, the
 input device's drain noise from ``.noise`` and its gm2 and gm3 from a DC
-sweep. The gain is the cascade of the throw, the input network (a real
-input impedance of gm Ls/Cgs plus the inductor losses), the cascode and the
-output network into 50 Ohm. The noise figure takes the throw's and the
-inductors' losses ahead of the input device's channel noise. The IIP3
-follows from gm1 to gm3 with the degeneration's feedback, referred to ANT
-through the input network's voltage gain.
+sweep. It finds both devices in the extracted core by their terminals and
+gathers their fingers (48 and 20) with the wiring on their shared nodes,
+and it takes the core's drawn gate, source and drain path resistors into
+its cascade. The gain is the cascade of the throw, the input network (a
+real input impedance of gm Ls/Cgs plus the inductor and path losses), the
+cascode and the output network into 50 Ohm. The noise figure takes the
+throw's, the inductors' and the paths' losses ahead of the input device's
+channel noise. The IIP3 follows from gm1 to gm3 with the degeneration's
+feedback, referred to ANT through the input network's voltage gain.
 
 The table gives the model's gain against the transistors (ANT to RXO in the
 whole circuit) at every corner, each block's share of the gain, and the
-model's noise figure and IIP3.
+model's noise figure against ``rx_nf`` (clean-clone run of commit
+ad2d3f8).
 
 ================================  ========  ========  ========  ========
 Figure                            tt        ss_cold   ss_hot    ff_hot
 ================================  ========  ========  ========  ========
-Model gain (dB)                   17.40     17.64     15.91     17.17
-Transistor gain (dB)              17.12     17.32     15.62     16.97
-Difference (dB, limit 0.5)        0.27      0.32      0.28      0.21
-Throw and match step-up (dB)      2.78      2.77      2.84      2.75
-Input network (dB)                1.83      1.52      2.25      1.74
-Input device, gm 50 Ohm (dB)      9.66      10.18     7.46      9.93
-Cascode (dB)                      -0.39     -0.52     -0.78     -0.20
-Output network (dB)               3.52      3.68      4.13      2.95
-Model noise figure (dB)           3.98      3.28      4.74      4.51
-Model IIP3 (dBm)                  3.42      3.07      2.88      4.50
+Model gain (dB)                   15.51     15.84     14.13     15.21
+Transistor gain (dB)              15.25     15.55     13.89     14.98
+Difference (dB, limit 0.5)        0.26      0.29      0.25      0.23
+Throw and match step-up (dB)      2.78      2.77      2.85      2.75
+Input network (dB)                0.31      0.03      0.75      0.20
+Input device, gm 50 Ohm (dB)      9.57      10.09     7.39      9.84
+Cascode (dB)                      -0.30     -0.40     -0.62     -0.18
+Output network (dB)               3.16      3.34      3.77      2.60
+Model noise figure (dB)           4.12      3.41      4.87      4.65
+rx_nf noise figure (dB)           4.32      3.58      5.13      4.86
+Noise figure difference (dB)      -0.19     -0.17     -0.25     -0.21
+Model IIP3 (dBm)                  5.67      5.23      5.20      6.77
 ================================  ========  ========  ========  ========
 
-The model was compared once with longer transistor runs, outside CI
-(``make model-check`` on commit a2d8633, run folders
-``build/model_check`` and ``build/model_check_two_tone``). The model's
-noise figure reads 0.20 dB to 0.27 dB below ``rx_nf``, because it leaves
-out the cascode's channel noise and the noise of the loads at RXO. Its
-IIP3 reads 0.12 dB below that of a two-tone transient of the whole circuit
-at tt (tones at 2.40 GHz and 2.50 GHz, -20 dBm each, IM3 at -47.1 dBc).
+The model's noise figure reads 0.17 dB to 0.25 dB below ``rx_nf``, because
+it leaves out the cascode's channel noise and the noise of the loads at
+RXO.
 
-================================  ========  ========  ========  ========
-Figure                            tt        ss_cold   ss_hot    ff_hot
-================================  ========  ========  ========  ========
-Model noise figure (dB)           3.98      3.28      4.74      4.51
-rx_nf noise figure (dB)           4.21      3.49      5.01      4.75
-Difference (dB)                   -0.23     -0.20     -0.27     -0.25
-Model IIP3 (dBm)                  3.42
-Two-tone IIP3 (dBm)               3.53
-Difference (dB)                   -0.12
-================================  ========  ========  ========  ========
+The model's IIP3 was compared with a two-tone transient of the whole
+circuit on transistors at every corner, outside CI (``make model-check``
+on commit 0fd3ab8, and at ss_cold and -20 dBm on commit 5607880, whose RX
+chain is the same), with tones at 2.45 GHz and 2.46 GHz at -20 dBm and at
+-26 dBm each. The table gives both.
+
+=====================================  ========  ========  ========  ========
+Figure                                 tt        ss_cold   ss_hot    ff_hot
+=====================================  ========  ========  ========  ========
+Model IIP3 (dBm)                       5.67      5.23      5.20      6.77
+Two-tone IIP3 at -20 dBm (dBm)         6.69      5.63      6.57      6.64
+Two-tone IIP3 at -26 dBm (dBm)         6.05      5.36      6.08      5.99
+Model less two-tone, -20 dBm (dB)      -1.02     -0.40     -1.37     +0.13
+Model less two-tone, -26 dBm (dB)      -0.38     -0.13     -0.88     +0.78
+IM3 at -20 dBm (dBc)                   -53.4     -51.3     -53.1     -53.3
+IM3 at -26 dBm (dBc)                   -64.1     -62.7     -64.2     -64.0
+IM3 fall for 6 dB (dB)                 10.71     11.46     11.03     10.70
+=====================================  ========  ========  ========  ========
+
+IM3 falls 10.7 dB to 11.5 dB for the 6 dB step, against 12 dB in the
+small-signal range, so the -20 dBm figures are already at its edge and
+the -26 dBm ones are the reference. Against them the model agrees within
+0.9 dB at every corner (-0.88 dB at ss_hot). At -20 dBm it reads 1.0 dB
+low at tt and 1.4 dB low at ss_hot. The model keeps the input device's
+gm2 and gm3 at a fixed drain voltage and feeds the second-order products
+back through the source branch alone. At these levels the cascode node
+swings about 2.6 times the gate-source voltage, so the input device's
+drain-voltage terms and the cascode's own nonlinearity enter at the same
+order, and three attempts to add them (design failures 5.6) did not hold
+the balance between them to 1 dB over the corners. The model's IIP3 is
+therefore an estimate within about 1.4 dB, pessimistic at three corners.
 
 9. Limits of the figures
 ========================
@@ -427,9 +515,15 @@ Difference (dB)                   -0.12
   finger-by-finger netlist, which reads it 2.5 dB to 2.8 dB lower than the
   merged netlist that the whole-circuit testbenches simulate, while the
   merged netlist reads the TX loss about 0.2 dB higher.
-- The RX chain, bias, decoder and self-test blocks are schematics with
-  estimated wire loads. Inductors are lumped with Q of 10, outside the
-  drawn core.
+- The RX throw, bypass, bias, decoder and level shifters are schematics
+  with estimated wire loads. The LNA core, tap, pads, detectors and
+  comparator are simulated from their capacitance-only extractions, and
+  the series resistance of the LNA core's drawn RF paths is computed from
+  its squares and vias. Inductors are lumped with Q of 10, outside the
+  drawn blocks.
+- Every whole-circuit testbench shunts each node to ground with 1 TOhm, so
+  that the operating points converge with the drawn comparator (design
+  failures 6.13).
 - P1dB is a lower bound (section 6).
 - The noise of clocked circuits is not simulated. ngspice has no periodic
   noise analysis and its devices are silent in transient, so any such

@@ -1410,6 +1410,13 @@ the cascode to 1 dB over the corners. The formula of the model is kept,
 and the datasheet gives its difference from the two-tone at every corner
 with this cause.
 
+With the LNA core extracted, the model and the two-tone both moved up by
+about 2 dB, and their balance changed: the model reads +5.67, +5.23,
++5.20 and +6.77 dBm, the two-tone at -26 dBm +6.05, +5.36, +6.08 and
++5.99 dBm (``make model-check``, datasheet section 8). The model now reads
+low at tt and ss_hot and high at ff_hot, within 0.9 dB at -26 dBm and
+1.4 dB at -20 dBm, which the same cause explains.
+
 5.7 Drain admittance counted twice
 ----------------------------------
 

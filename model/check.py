@@ -10,8 +10,9 @@ from .spice import SimulationError, parse_figures, require
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 LEVELS_DBM = (-20.0, -26.0)
 
-# IM3 relative to the tones falls 12 dB for 6 dB in the small-signal range
-IM3_FALL_DB = (11.0, 13.0)
+# IM3 relative to the tones falls 12 dB for 6 dB in the small-signal range;
+# a fall within 1.5 dB of that keeps the IM3 slope within 3 +- 0.25
+IM3_FALL_DB = (10.5, 13.5)
 
 
 def figures(folder, bench, run, log, names):

@@ -311,13 +311,14 @@ do the set-up and the checks.
 
 | Command | What it does |
 |---|---|
-| `make all` | Netlists the leaves, builds the sequencer's cosimulation view, draws the throw and extracts it |
+| `make all` | Netlists the leaves, builds the sequencer's cosimulation view, draws the five drawn blocks and extracts them |
 | `make demo` | Runs the `frontend` testbench at tt after `make all`, printing the gain of every path in every mode |
 | `make check` | Runs the pytest tests, then `signoff run` on every configuration in signoff/, and prints the pending list |
 | `make crossings` | Runs the shortest testbench of each block at the crossings of the ranges (section 4.3), outside CI |
-| `make model-check` | Compares the model's noise figure with `rx_nf` at every corner and its IIP3 with a two-tone transient at tt, outside CI |
+| `make model-check` | Compares the model's noise figure with `rx_nf` and its IIP3 with a two-tone transient at two levels, at every corner, outside CI |
+| `make slope` | Runs the RX detector slope testbench at every corner, outside CI; the comparator's row takes its slopes and common modes from it |
 | `make seq-bench`, `make seq-reset`, `make seq-flow` | Run the sequencer's testbench, its reset test and its flow outside sign-off |
-| `make layout-png`, `make seq-png` | Render the throw and the routed sequencer to doc/ |
+| `make layout-png`, `make seq-png` | Render the drawn blocks and the routed sequencer to doc/ |
 
 The datasheet's curves are drawn from the run folders of one whole sign-off
 run by `python3 doc/plots.py build/signoff/nitid_throw/spec`, which needs
@@ -334,7 +335,7 @@ The tree is laid out as follows.
 |---|---|
 | xschem/ | Leaf cells as xschem schematics |
 | spice/ | Hand-written SPICE above the leaves, up to `nitid_throw`, and the drawn path resistance that the layout script writes |
-| layout/ | The throw's Magic Tcl script and the finger merge of its extraction |
+| layout/ | The Magic Tcl scripts of the throw, LNA core, pads, detector pair and comparator, and the finger merge and capacitor fold of their extractions |
 | benches/ | ngspice testbenches, one a figure group |
 | rf/ | Tone, compression, mode-walk and switching measurement code |
 | model/ | The RX chain and detector model and its command testbench |
