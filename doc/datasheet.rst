@@ -36,10 +36,11 @@ The block diagram shows the signal paths and the control.
    [bias_cgm] ──► LNA gate and cascode bias, detector bias
 
 Every figure below states its source: the schematic with estimated wire
-loads, the extracted layout of the TX and BT throw (simulated from its
-merged-finger extraction in every whole-circuit testbench), or the model.
-Unless a table says otherwise, the figures come from the whole sign-off run
-on a clean clone of commit ba60bc2 (``.ci/run``, run folders
+loads, the extracted layout (the TX and BT throw from its merged-finger
+extraction, the LNA core, tap, pads, detector pair and comparator finger by
+finger, in every whole-circuit testbench), or the model. Unless a table
+says otherwise, the figures come from the whole sign-off run on a clean
+clone of commit ad2d3f8 (``.ci/run``, run folders
 ``build/signoff/nitid_throw/spec/BENCH/CORNER``), whose corners are listed
 in section 4.
 

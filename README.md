@@ -80,11 +80,12 @@ available power at its port to the power in the ANT load, is its typical
 loss plus 1.5 dB. The comparator passes a throw when A is above B.
 
 Every step stores the offset of the decision path before it decides.
-Both detectors feed a differential preamplifier (gain near 4) whose outputs
-reach the StrongARM through 0.25 pF capacitors. On the first strobe of a
-step, with the tone off, the StrongARM decides and its inputs are then tied
-to vcm for the rest of the strobe, so the capacitors hold the offsets of
-the detectors and the preamplifier. The second strobe, with the tone on,
+Both detectors feed a two-stage differential preamplifier (gain about 30,
+20 at ss_hot) whose outputs reach the StrongARM through 0.25 pF
+capacitors. On the first strobe of a step, with the tone off, the
+StrongARM decides and its inputs are then tied to vcm until about 3 ns
+after it has reset, so the capacitors hold the offsets of the detectors
+and the preamplifier. The second strobe, with the tone on,
 sees only the change since the store, times the preamplifier's gain, and
 the StrongARM's own offset counts divided by that gain. A leak of about
 2 MΩ from each latch input to vcm settles both inputs after power-up,
@@ -145,49 +146,54 @@ field where the bench clock does not run.
 ### 4.1 Sign-off figures
 
 The figures below come from one whole sign-off run on a clean clone of
-commit ba60bc2 (`.ci/run`, which runs `signoff run signoff/nitid_throw.toml`
-and `signoff run signoff/sw_throw.toml`), with the kit's corner models. Its
-run folders are build/signoff/nitid_throw/spec/BENCH/CORNER. The TX and BT
-throw is simulated from its merged-finger extraction (section 4.2) in every
-testbench, so every figure that passes a throw is extracted; the RX chain,
-bias, decoder and self-test blocks are schematics with estimated wire loads.
-The table gives the typical corner and the worst of the four corners (tt,
-ss_cold, ss_hot, ff_hot), with the corner that set it. The datasheet
-(doc/datasheet.rst) gives every figure over the corners, with its curves.
+commit ad2d3f8 (`.ci/run`, which runs `signoff run` on every configuration
+in signoff/), with the kit's corner models. Its run folders are
+build/signoff/CONFIG/spec/BENCH/CORNER. Every whole-circuit testbench
+simulates the TX and BT throw from its merged-finger extraction and the LNA
+core, tap, pads, detector pair and comparator from their extractions,
+finger by finger (section 4.2); the RX throw, bypass, bias, decoder and
+level shifters are schematics with estimated wire loads. The table gives
+the typical corner and the worst of the four corners (tt, ss_cold, ss_hot,
+ff_hot), with the corner that set it. The datasheet (doc/datasheet.rst)
+gives every figure over the corners, with its curves.
 
 | Row | Figure | Limit | tt | Worst corner | Source | Met |
 |---|---|---|---|---|---|---|
 | tx_insertion_loss | tx_sp.il_db | ≤ 2.0 dB | 1.81 | 1.91 (ss_hot) | extracted throw | yes |
 | tx_p1db | tx_p1db.p1db_dbm | ≥ 19 dBm | ≥ 31, lower bound | ≥ 31 (all) | extracted throw | yes |
-| rx_gain | rx_sp.gain_db | ≥ 10 dB | 17.12 | 15.62 (ss_hot) | extracted throw | yes |
-| rx_noise_figure | rx_nf.nf_db | ≤ 6.0 dB | 4.21 | 5.01 (ss_hot) | extracted throw | yes |
-| supply_rejection_10mhz | rx_psrr.rej_10mhz_db | ≥ 20 dB | 46.0 | 45.7 (ff_hot) | extracted throw | yes |
-| supply_rejection_100mhz | rx_psrr.rej_100mhz_db | ≥ 20 dB | 36.9 | 35.6 (ss_hot) | extracted throw | yes |
-| rx_supply_power | rx_power.power_mw | ≤ 28 mW at tt | 22.02 | tt only | extracted throw | yes |
-| selftest_verdict | selftest.errors | 0 | 0 | 0 (all) | extracted throw | yes |
-| selftest_verdict_mismatch | selftest_mc.errors, 20 samples | 0 | 0 in all 20 samples | tt only | schematic decision path | yes |
-| tx_bt_isolation (stretch) | tx_sp.iso_bt_db | ≥ 22 dB | 34.3 | 33.2 (ss_hot) | extracted throw, merged, optimistic | yes |
-| rx_iip3 (stretch) | model.iip3_dbm | ≥ -8 dBm | 3.42 | 2.88 (ss_hot) | model | yes |
-| frontend_typical | frontend.errors | 0 | 0 | tt only | extracted throw | yes |
-| frontend_corners | frontend.errors | 0 | 0 | 0 (all) | extracted throw | yes |
-| rx_stability | rx_sp.k_min | > 1 | 3.95 (-40 °C) | 3.95 (tt, -40 °C) | extracted throw | yes |
+| rx_gain | rx_sp.gain_db | ≥ 10 dB | 15.25 | 13.88 (ss_hot) | extracted core | yes |
+| rx_noise_figure | rx_nf.nf_db | ≤ 6.0 dB | 4.32 | 5.13 (ss_hot) | extracted core | yes |
+| supply_rejection_10mhz | rx_psrr.rej_10mhz_db | ≥ 20 dB | 46.0 | 45.7 (ff_hot) | extracted core | yes |
+| supply_rejection_100mhz | rx_psrr.rej_100mhz_db | ≥ 20 dB | 36.9 | 35.6 (ss_hot) | extracted core | yes |
+| rx_supply_power | rx_power.power_mw | ≤ 28 mW at tt | 21.72 | tt only | extracted core | yes |
+| selftest_verdict | selftest.errors | 0 | 0 | 0 (all) | extracted path | yes |
+| selftest_verdict_mismatch | selftest_mc.errors, 20 samples | 0 | 0 in all 20 samples | tt only | extracted decision path | yes |
+| tx_bt_isolation (stretch) | tx_sp.iso_bt_db | ≥ 22 dB | 34.3 | 33.1 (ss_hot) | extracted throw, merged, optimistic | yes |
+| rx_iip3 (stretch) | model.iip3_dbm | ≥ -8 dBm | 5.67 | 5.20 (ss_hot) | model of the extracted core | yes |
+| frontend_typical | frontend.errors | 0 | 0 | tt only | extracted | yes |
+| frontend_corners | frontend.errors | 0 | 0 | 0 (all) | extracted | yes |
+| rx_stability | rx_sp.k_min | > 1 | 6.72 (-40 °C) | 6.72 (ff_hot, -40 °C) | extracted core | yes |
 | bias_startup | startup.t_start_us | ≤ 10 us | 0 | 0 (all) | schematic | yes |
 | mode_truth_table | truth.errors | 0 | 0 | 0 (all) | schematic | yes |
-| model_agreement | model.gain_err_db | ≤ 0.5 dB | 0.27 | 0.32 (ss_cold) | model against extracted throw | yes |
+| model_agreement | model.gain_err_db | ≤ 0.5 dB | 0.26 | 0.29 (ss_cold) | model against the extracted core | yes |
 | sequencer_bench | seq_bench.failures | 0 | 0 | no corners | RTL | yes |
 | sequencer_reset | seq_reset.unknown_outputs | 0 | 0 | no corners | RTL | yes |
 | sequencer_route | seq_flow.route_violations | 0 | 0 | no corners | routed block | yes |
 | sequencer setup and hold | seq_flow slack, slow and fast | ≥ 0 ns | setup 24.63 / 24.74, hold 0.712 / 0.179 | hold 0.179 (fast) | routed block | yes |
-| switching_time (project) | switching.switching_time_us | ≤ 1.0 us | 0.55 | 0.78 (ss_hot) | extracted throw | yes |
-| selftest_shunt_leak (project) | selftest_throws.shunt_leak_errors | 0 | 0 | 0 (all) | extracted throw | yes |
-| selftest_throw_cases (project) | selftest_throws.errors | 0 | 0 | 0 (all) | extracted throw | yes |
-| model_gain (project) | model.gain_db | ≥ 10 dB | 17.40 | 15.91 (ss_hot) | model | yes |
-| pad_threshold_tx, _bt (project) | pads_ac.thr_tx_db | 2.99 to 3.49 dB | 3.25 | 3.10 (ss_hot), 3.37 (ss_cold) | schematic | yes |
-| pad_threshold_rx (project) | pads_ac.thr_rx_db | 11.02 to 11.52 dB | 11.27 | 11.14 (ss_hot), 11.36 (ss_cold) | schematic | yes |
-| lna_gate_clamp (project) | frontend.lna_gate_peak_v | ≤ 0.2 V | 0.064 | 0.087 (ss_hot) | extracted throw | yes |
-| comparator_input_stress (project) | tx_p1db.cmp_in_margin_22dbm_v | ≥ 0 V | 1.30 | 1.18 (ss_cold) | extracted throw | yes |
-| detector_stress (project) | tx_p1db.det_stress_margin_22dbm_v | ≥ 0 V | 0.66 | 0.48 (ss_hot) | extracted throw | yes |
+| switching_time (project) | switching.switching_time_us | ≤ 1.0 us | 0.56 | 0.78 (ss_hot) | extracted | yes |
+| selftest_shunt_leak (project) | selftest_throws.shunt_leak_errors | 0 | 0 | 0 (all) | extracted path | yes |
+| selftest_throw_cases (project) | selftest_throws.errors | 0 | 0 | 0 (all) | extracted path | yes |
+| model_gain (project) | model.gain_db | ≥ 10 dB | 15.51 | 14.13 (ss_hot) | model | yes |
+| pad_threshold_tx, _bt (project) | pads_ac.thr_tx_db | 2.99 to 3.49 dB | 3.31, 3.29 | 3.13 (BT, ss_hot), 3.39 (TX, ss_cold) | extracted pads | yes |
+| pad_threshold_rx (project) | pads_ac.thr_rx_db | 11.02 to 11.52 dB | 11.19 | 11.19 (ff_hot), 11.26 (ss_hot) | extracted pads | yes |
+| lna_gate_clamp (project) | frontend.lna_gate_peak_v | ≤ 0.2 V | 0.067 | 0.090 (ss_hot) | extracted | yes |
+| comparator_input_stress (project) | tx_p1db.cmp_in_margin_22dbm_v | ≥ 0 V | 1.30 | 1.18 (ss_cold) | extracted | yes |
+| detector_stress (project) | tx_p1db.det_stress_margin_22dbm_v | ≥ 0 V | 0.52 | 0.52 (tt) | extracted | yes |
 | throw_loss (sw_throw.toml) | sw_throw_sp.il_db | ≤ 2.0 dB | 1.42 | 1.52 (ss_hot) | extracted, finger by finger | yes |
+| rx_gain_core (lna_core.toml) | lna_core_gain.gain_db | ≥ 10 dB | 15.24 | 13.88 (ss_hot) | extracted core | yes |
+| pad_band_margin (refpads.toml) | refpads_thr.band_margin_db | ≥ 0 dB | 0.214 | 0.078 (ss_hot) | extracted pads | yes |
+| detector_pair_difference (pkdet_pair.toml) | pkdet_match.diff_db, 10 samples a corner | ≤ 0.15 dB | 0.061 | 0.068 (ss_cold) | extracted pair | yes |
+| comparator_verdicts (cmp_sa.toml) | cmp_verdict.wrong_decisions, 10 samples a corner | 0 | 0 | 0 (all) | extracted comparator | yes |
 
 P1dB is a lower bound at every corner: the TX gain stays within 1 dB
 through the top step of 31 dBm, so the testbench reports 31 dBm and says so.
@@ -195,32 +201,55 @@ The TX to BT isolation has no substrate loss in the extraction, so it is
 optimistic, and the row reads it on the merged extraction, which gives
 2.5 dB to 2.8 dB more than Magic's finger-by-finger netlist (31.8 dB at tt
 and 30.4 dB at ss_hot, design failures 4.13). The datasheet states the
-lower figure.
+lower figure. The RX gain is 1.9 dB below that of the schematic core,
+mostly because the kit's transistor model gives each single finger of the
+input device its own gate overhead (design failures 6.4). The model's IIP3
+reads 0.4 dB to 1.0 dB below a two-tone transient at tt and up to 1.4 dB
+below it at ss_hot (datasheet section 8).
 
-The self-test differences at tt are 45.9 mV (TX nominal), 45.8 mV (BT
-nominal), 14.0 mV (RX nominal), -45.5 mV (TX shunt leak), -47.6 mV (BT
-series) and -15.4 mV (RX series), and every verdict is right at every
+The self-test differences at tt are 46.2 mV (TX nominal), 45.8 mV (BT
+nominal), 13.4 mV (RX nominal), -44.6 mV (TX shunt leak), -47.2 mV (BT
+series) and -16.3 mV (RX series), and every verdict is right at every
 corner, in `selftest` and `selftest_throws`. On the mismatch set of
 `selftest_mc` every verdict is right in all 20 samples, with RX
-differences of 14.5 mV to 17.6 mV (nominal) and -14.8 mV to -12.4 mV
+differences of 14.2 mV to 16.1 mV (nominal) and -15.8 mV to -14.0 mV
 (3 dB lossier). `selftest_mc` drives ANT from a source that stands for
 each throw path, both levels taken from an `.ac` of the throw paths in
-the same run (design failures, 3.24).
+the same run (design failures, 3.24). The comparator alone makes no wrong
+verdict with 0.15 dB of each corner's RX slope between its inputs (0.92 mV
+at ss_hot, 1.41 mV at tt) on 10 mismatch samples a corner, with at most
+0.28 mV of offset left after its auto-zero.
 
-### 4.2 Drawn throw
+### 4.2 Drawn blocks
 
-The TX and BT throw is drawn by layout/sw_throw.tcl (doc/sw_throw_layout.png)
-in 209 um by 541.5 um and passes the kit's DRC and LVS through
-`signoff run signoff/sw_throw.toml`, whose row holds the throw alone. The
-drawn RF path adds 0.20 Ω on the ANT side and 0.24 Ω on the RF side, placed
-in series at `sp3t`. Magic extracts each finger as its own device, and that
-netlist finds no operating point at ss_cold in the whole circuit, so the
-whole-circuit testbenches simulate a merged extraction
-(layout/merge_fingers.py) in which each device's fingers and each resistor's
-rows are joined and the couplings under 1 fF are folded to vss. The merged
-netlist with every coupling kept reads 1.83 dB of TX loss at tt and the
-folded one 1.79 dB, so the extracted TX loss figures are about 0.04 dB
-optimistic (design failures, 4.7 and 4.8).
+Five blocks are drawn by Magic Tcl scripts under layout/, each passing the
+kit's DRC and LVS through a sign-off configuration of its own, which holds
+one row on that block alone (table of section 4.1). Magic extracts every
+finger as its own device and the couplings under 1 fF are folded into
+capacitors to vss.
+
+| Block | Script | Size (µm) | Simulated in the whole circuit as |
+|---|---|---|---|
+| TX and BT throw | layout/sw_throw.tcl | 209 × 541.5 | merged fingers and resistor rows, with 0.20 Ω and 0.24 Ω of drawn path in series |
+| LNA core | layout/lna_core.tcl | 257.7 × 80.2 | every finger, with 0.62 Ω, 0.24 Ω and 0.27 Ω of drawn gate, source and drain path in series |
+| Tap and pads | layout/refpads.tcl | 84.6 × 145.7 | every finger and resistor segment |
+| Detector pair | layout/pkdet_pair.tcl | 140.5 × 75.4 | every finger and resistor segment |
+| Comparator | layout/cmp_sa.tcl | 219.7 × 184.1 | every finger and resistor segment |
+
+The throw's finger-by-finger netlist finds no operating point at ss_cold
+in the whole circuit and makes the transients 4.3 times slower, so the
+whole-circuit testbenches simulate its merged extraction
+(layout/merge_fingers.py); the merged netlist with every coupling kept reads
+1.83 dB of TX loss at tt and the folded one 1.79 dB, so the extracted TX
+loss figures are about 0.04 dB optimistic (design failures, 4.7 and 4.8).
+The LNA core's merged form reads 2.7 dB more gain than its fingers, so it
+is not pessimistic and is not used. Every drawn block's schematic holds
+the same resistor segments as its layout (`tests/test_drawn_segments.py`),
+except the throw's bias resistors, which are drawn as rows against single
+resistors in its schematic and carry no RF current; that test case is kept
+as a listed miss. Every whole-circuit testbench shunts each node with
+1 TΩ, so that the operating points converge with the drawn comparator
+(design failures 6.13).
 
 ### 4.3 Crossings of the ranges
 
@@ -256,39 +285,52 @@ at slow transistors with best-case passives, 1.98 dB against the limit of
 
 ### 4.4 Run time
 
-The clean-clone run of section 4.1 took 17 minutes 28 seconds of wall time on 8 cores
-and 112.5 CPU minutes (6748 s) (user and system time of `.ci/run` as a whole), within
-the aims of 25 minutes and 140 CPU minutes. The table gives the CPU time of
-each testbench in that run, summed over its corners and samples from
-ngspice's analysis time (the model and flow from their own logs), against
-the plan's budget.
+The clean-clone run of section 4.1 took 13 minutes 56 seconds of wall time
+on 8 cores and 87.9 CPU minutes (5272 s, user and system time of `.ci/run`
+as a whole), within the aims of 25 minutes and 140 CPU minutes. The table
+gives the CPU time of each testbench in that run, summed over its corners
+and samples from ngspice's analysis time (the model from its own log),
+against the plan's budget.
 
 | Testbench | Runs | CPU (s) | Budget (min) |
 |---|---|---|---|
-| switching | 4 | 1310 | 22 |
-| frontend | 4 | 1280 | 22 |
-| tx_p1db | 4 | 1042 | 26 |
-| selftest | 4 | 743 | 17 |
-| selftest_mc | 20 | 607 | 12 |
-| selftest_throws | 4 | 606 | 12 |
-| truth, startup, rx_power | 9 | 308 | 9, with the AC testbenches |
-| model | 4 | 150 | 10, with its fault's reruns |
-| the rest, by difference | | 703 | 10 |
-| `.ci/run` as a whole | | 6748 | 140 minutes (8400 s) |
+| tx_p1db | 4 | 999 | 26 |
+| switching | 4 | 849 | 22 |
+| frontend | 4 | 804 | 22 |
+| selftest | 4 | 501 | 17 |
+| selftest_mc | 20 | 468 | 12 |
+| cmp_verdict (cmp_sa.toml) | 40 | 418 | |
+| selftest_throws | 4 | 301 | 12 |
+| truth, startup, rx_power | 9 | 141 | 9, with the AC testbenches |
+| model | 4 | 97 | 10, with its fault's reruns |
+| pkdet_match (pkdet_pair.toml) | 40 | 39 | |
+| the rest, by difference | | 655 | 10 |
+| `.ci/run` as a whole | | 5272 | 140 minutes (8400 s) |
 
 The rest is the time that no ngspice analysis reports: the AC,
 S-parameter and noise testbenches (which print no analysis time), the
-sequencer's testbenches and flow, the planted faults' reruns, the
-`sw_throw` configuration, the build and the pytest tests. On a 2-core
-machine of this speed the run would take a little under an hour.
+sequencer's testbenches and flow, the planted faults' reruns, the drawn
+blocks' DRC, LVS and own rows other than those listed, the build and the
+pytest tests. Each drawn block's cost was measured on a whole-circuit run
+before it landed: `frontend` at tt took 217.5 s with the schematic core
+and 254.8 s with the core finger by finger (230.6 s with its fingers
+merged), `selftest` at tt 155.2 s before and 148.9 s after the pads and
+detector pair, and `selftest_mc` 441.5 s before and 502.7 s after the
+comparator (20 samples), each on a shared machine. On a 2-core machine of
+this speed the run would take about 45 minutes.
 
 ## 5. Status
 
-The whole specification is built. Every row of the locked limits and every
-project row is met at every corner in the run of section 4.1, the four
-planted faults (`fault_startup`, `fault_model`, `fault_logic`, and
-`layout_gate_via` in `signoff/sw_throw.toml`) each fail the row or check
-that they plant a slip for, and `signoff/pending` holds nothing.
+The whole specification is built, with the TX and BT throw, the LNA core,
+the tap and pads, the detector pair and the comparator drawn. Every row of
+the locked limits and every project row is met at every corner in the run
+of section 4.1, every configuration in signoff/ ends SIGNOFF PASS, the four
+planted faults (`fault_startup`, `fault_model` on the extracted core,
+`fault_logic`, and `layout_gate_via` in `signoff/sw_throw.toml`) each fail
+the row or check that they plant a slip for, and `signoff/pending` holds
+nothing. The model's IIP3 differs from a two-tone transient on transistors
+by up to 1.4 dB at -20 dBm (0.9 dB at -26 dBm), stated with its cause in
+the datasheet (section 8) after three recorded attempts to close it.
 
 Architecture deviations: the RX throw sits in `rx_chain` rather than in
 `sp3t`, which joins the TX and BT throws at ANT together with a 3.5 nH shunt
