@@ -477,10 +477,12 @@ it leaves out the cascode's channel noise and the noise of the loads at
 RXO.
 
 The model's IIP3 was compared with a two-tone transient of the whole
-circuit on transistors at every corner, outside CI (``make model-check``
-on commit 0fd3ab8, and at ss_cold and -20 dBm on commit 5607880, whose RX
-chain is the same), with tones at 2.45 GHz and 2.46 GHz at -20 dBm and at
--26 dBm each. The table gives both.
+circuit on transistors at every corner, outside CI (the two-tone
+testbench of ``make model-check``, run on commit 0fd3ab8, and at ss_cold
+and -20 dBm on commit 5607880, whose RX chain is the same), with tones at
+2.45 GHz and 2.46 GHz at -20 dBm and at -26 dBm each. The noise figures
+above and the model's IIP3 come from the clean-clone run. The table gives
+both.
 
 =====================================  ========  ========  ========  ========
 Figure                                 tt        ss_cold   ss_hot    ff_hot
