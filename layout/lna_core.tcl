@@ -39,58 +39,13 @@ set cap_y           29.0
 set cap_gap         5.0
 set out_dir         build/layout
 
-# ---- kit resistances, typical (Magic extraction rules of the kit) ----------
-array set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018}
-array set via_ohm {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2}
-# cut size and pitch of the arrays Magic fills in (um)
-array set via_cut {via1 {0.19 0.41} via2 {0.19 0.41} via3 {0.19 0.41}
-                   via4 {0.19 0.41} via5 {0.42 0.84}}
+
+# shared procedures and the kit's sheet and via resistances
+source [file join [file dirname [info script]] draw.tcl]
 
 # ============================================================================
 # Drawing helpers
 # ============================================================================
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Via arrays from metal $lo up to metal $hi, with the metals around them.
-proc stack {lo hi x1 y1 x2 y2} {
-    for {set m $lo} {$m <= $hi} {incr m} {
-        rect m$m [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        if {$m == 5} {
-            rect via5 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
-            rect m6 [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] [expr {$x2 + 0.7}] [expr {$y2 + 0.7}]
-        } else {
-            rect via$m $x1 $y1 $x2 $y2
-        }
-    }
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-proc net_label {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
-proc place {generator name x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$generator $name {*}$args
-}
-
-# Magic's generator stops at 30 um a side; the kit's limit is 5625 um2 a MIM (MIM.g).
-# The bottom plate (Metal5) is size + 1.2 a side, the top plate's TopMetal1 size - 0.4.
-proc mim {name size x y} {
-    place cap_cmim $name $x $y w $size l $size wmax 75 lmax 75
-}
 
 # MOS with its gate contacts joined on top. Returns the stripe centres, the
 # stripes' span, the gate bar and the right edge.
@@ -250,7 +205,7 @@ stripe_vias $cascode [fingers $cascode 1] {*}$cas_drain_band
 set x_sheet [list [expr {[lindex $drain_band 0] - 0.1}] [expr {[lindex $cas_source_band 1] + 0.1}]]
 rect m2 [expr {$in_left + 0.05}] [lindex $x_sheet 0] [expr {$in_right - 0.05}] [expr {[lindex $top_bar 1] + 0.6}]
 rect m2 [expr {$cas_left + 0.05}] [lindex $x_sheet 0] [expr {$cas_right - 0.05}] [lindex $x_sheet 1]
-net_label x m2 $in_centre [expr {[lindex $top_bar 1] + 0.3}]
+node_label x m2 $in_centre [expr {[lindex $top_bar 1] + 0.3}]
 
 # ---- drain sheet, d plate and the stack to TopMetal1 ----
 set cas_bar [dict get $cascode bar_y]
@@ -551,7 +506,7 @@ foreach net $edge_ports {
 }
 foreach net {lna_off boost timer t u} {
     set tx [dict get $track $net]
-    net_label $net m3 $tx [expr {[dict get $track_low $net] + 0.3}]
+    node_label $net m3 $tx [expr {[dict get $track_low $net] + 0.3}]
 }
 
 # ============================================================================
@@ -560,11 +515,6 @@ foreach net {lna_off boost timer t u} {
 # Metal squares and via arrays of the gate feed, the source path and the
 # drain path. Contacts and poly are in the device model, and the MIM's own
 # plates in the kit's cap_cmim.
-
-proc squares {layer length width} {
-    global sheet
-    return [expr {$sheet($layer) * $length / $width}]
-}
 
 proc via_array {type length width} {
     global via_cut via_ohm

@@ -62,28 +62,12 @@ set middle_tracks {peaka bias peakb en supplya vdd supplyb rstga|rstgb
 # each other and from ibias, which both detectors share.
 set lower_tracks {gatea shield0 gateb shield1 ibias}
 
+# shared procedures and the kit's sheet and via resistances
+source [file join [file dirname [info script]] draw.tcl]
+
 # ============================================================================
 # Drawing helpers
 # ============================================================================
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# One cut of via$n across a vertical run. Metal1 needs 0.01 around Via1,
-# the upper metals 0.005.
-proc cut {n x y} {
-    set half [expr {$n == 1 ? 0.11 : 0.1}]
-    rect via$n [expr {$x - $half}] [expr {$y - 0.15}] [expr {$x + $half}] [expr {$y + 0.15}]
-}
-
-# Metal1 up to a Metal3 run, with Metal2 of the least area between
-proc drop13 {x y} {
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    cut 2 $x $y
-}
 
 # Metal3 up to TopMetal1 at one point
 proc rise36 {x y} {
@@ -98,23 +82,6 @@ proc rise15 {x y} {
     foreach n {1 2 3 4} {
         rect via$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
-}
-
-# The pin stays 0.05 inside the metal it names.
-proc port_label {name layer x1 y1 x2 y2} {
-    box [expr {$x1 + 0.05}]um [expr {$y1 + 0.05}]um [expr {$x2 - 0.05}]um [expr {$y2 - 0.05}]um
-    label $name c $layer
-    port make
-}
-
-proc node_label {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
-proc place {generator name x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$generator $name {*}$args
 }
 
 # Moves a placed PCell so that it is centred on (x, y)
@@ -412,7 +379,7 @@ foreach side {a b} {
     stub gate$side $x [expr {$y_head + 0.5}] none
     set y_pin [expr {$y_low + 0.2}]
     rect m1 [expr {$x - 0.23}] [expr {$y_pin - 0.9}] [expr {$x + 0.23}] [expr {$y_pin + 0.1}]
-    port_label in$side m1 [expr {$x - 0.23}] [expr {$y_pin - 0.9}] [expr {$x + 0.23}] [expr {$y_pin - 0.2}]
+    inset_port_label in$side m1 [expr {$x - 0.23}] [expr {$y_pin - 0.9}] [expr {$x + 0.23}] [expr {$y_pin - 0.2}]
 }
 
 # Capacitors hang from the strip. The top plate comes up on a Metal3 run
@@ -464,8 +431,8 @@ drop13 $x_vdd $y_prail
 
 rect m1 [expr {$n_left - 1.0}] -1.0 [expr {$n_right + 1.0}] -0.25
 rect m1 [expr {$x_vdd - 0.5}] [expr {$y_ptop + 0.25}] [expr {$p_right + 1.0}] [expr {$y_ptop + 1.0}]
-port_label vss m1 [expr {$n_left - 1.0}] -1.0 [expr {$n_left - 0.2}] -0.25
-port_label vdd m1 [expr {$x_vdd - 0.5}] [expr {$y_ptop + 0.25}] [expr {$x_vdd + 0.3}] [expr {$y_ptop + 1.0}]
+inset_port_label vss m1 [expr {$n_left - 1.0}] -1.0 [expr {$n_left - 0.2}] -0.25
+inset_port_label vdd m1 [expr {$x_vdd - 0.5}] [expr {$y_ptop + 0.25}] [expr {$x_vdd + 0.3}] [expr {$y_ptop + 1.0}]
 
 set ports {peaka peakb bias en ibias}
 set probes {gatea gateb rstga rstgb enba enbb supplya supplyb levela levelb mirror}
@@ -475,7 +442,7 @@ dict for {net xs} $reach {
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     if {$net in $ports} {
-        port_label $net m2 $x1 [expr {$y - 0.15}] [expr {$x1 + 0.6}] [expr {$y + 0.15}]
+        inset_port_label $net m2 $x1 [expr {$y - 0.15}] [expr {$x1 + 0.6}] [expr {$y + 0.15}]
     } elseif {$net in $probes} {
         node_label $net m2 [expr {$x1 + 0.3}] $y
     }

@@ -31,52 +31,18 @@ set track_top    -4.0
 set track_pitch  0.8
 set out_dir      build/layout
 
+# shared procedures and the kit's sheet and via resistances
+source [file join [file dirname [info script]] draw.tcl]
+
 # ============================================================================
 # Drawing helpers
 # ============================================================================
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# One cut of via$n across a vertical run. Metal1 needs 0.01 around Via1,
-# the upper metals 0.005.
-proc cut {n x y} {
-    set half [expr {$n == 1 ? 0.11 : 0.1}]
-    rect via$n [expr {$x - $half}] [expr {$y - 0.15}] [expr {$x + $half}] [expr {$y + 0.15}]
-}
-
 # Cuts from metal $lo up to metal $hi at one point, pads of the least area
-proc stack {lo hi x y} {
+proc via_column {lo hi x y} {
     for {set m $lo} {$m < $hi} {incr m} {
         rect via$m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
-}
-
-# Metal1 up to a Metal3 run, with Metal2 of the least area between
-proc drop13 {x y} {
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    cut 2 $x $y
-}
-
-# The pin stays 0.05 inside the metal it names.
-proc port_label {name layer x1 y1 x2 y2} {
-    box [expr {$x1 + 0.05}]um [expr {$y1 + 0.05}]um [expr {$x2 - 0.05}]um [expr {$y2 - 0.05}]um
-    label $name c $layer
-    port make
-}
-
-proc node_label {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
-# A PCell with its lower left corner at (x, y)
-proc place {generator name x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$generator $name {*}$args
 }
 
 # A PCell centred on (x, y)
@@ -151,7 +117,7 @@ dict for {arm info} $columns {
     lassign [dict get $info last] xe low high
     set xr [expr {$xe - 1.0}]
     rect m1 [expr {$xr - 0.15}] [expr {$high - 0.1}] [expr {$xe + 0.23}] [expr {$high + 0.1}]
-    stack 1 2 $xr $high
+    via_column 1 2 $xr $high
     rect m2 [expr {$xr - 0.15}] $high [expr {$xr + 0.15}] [expr {$y_bias_top + 0.15}]
     set x_bias_end [expr {max($x_bias_end, $xr + 0.15)}]
 }
@@ -170,7 +136,7 @@ dict for {arm info} $columns {
     set x_cap [expr {$index * $cap_pitch}]
     place cap_cmim cb$arm $x_cap $y_cap w $cap_dc l $cap_dc
     rect m1 [expr {$cx - 0.23}] [expr {$high - 0.1}] [expr {$cx + 0.23}] [expr {$high + 1.0}]
-    stack 1 5 $cx [expr {$high + 0.7}]
+    via_column 1 5 $cx [expr {$high + 0.7}]
     set x_land [expr {max($x_cap + 2.0, min($cx, $x_cap + $cap_size - 2.0))}]
     set y_jog [expr {$y_bias_top + 2.0 + $index * 2.0}]
     rect m5 [expr {$cx - 0.5}] [expr {$high + 0.5}] [expr {$cx + 0.5}] [expr {$y_jog + 0.5}]
@@ -183,11 +149,11 @@ set y_cap_top [expr {$y_cap + $cap_size}]
 
 # ant on the tap's top plate, tref joins the three pads' top plates
 set x_ant [dict get $columns a x_cap]
-port_label ant m6 [expr {$x_ant + 8.6}] [expr {$y_cap + 8.6}] [expr {$x_ant + 10.6}] [expr {$y_cap + 10.6}]
+inset_port_label ant m6 [expr {$x_ant + 8.6}] [expr {$y_cap + 8.6}] [expr {$x_ant + 10.6}] [expr {$y_cap + 10.6}]
 set x_tx [dict get $columns tx x_cap]
 set x_rx [dict get $columns rx x_cap]
 rect m6 [expr {$x_tx + 1.0}] [expr {$y_cap_top - 3.2}] [expr {$x_rx + $cap_size - 1.0}] [expr {$y_cap_top - 1.0}]
-port_label tref m6 [expr {$x_tx + 8.6}] [expr {$y_cap_top - 3.2}] [expr {$x_tx + 10.6}] [expr {$y_cap_top - 1.0}]
+inset_port_label tref m6 [expr {$x_tx + 8.6}] [expr {$y_cap_top - 3.2}] [expr {$x_tx + 10.6}] [expr {$y_cap_top - 1.0}]
 
 # ============================================================================
 # Select switches and the tap's dummies, in one row
@@ -295,7 +261,7 @@ dict lappend track_x bias $x_bias_drop
 set x_row0 [expr {$x0 - 1.5 - $g_off}]
 set x_row1 [expr {$x0 + 5 * $switch_pitch + 1.5}]
 rect m1 $x_row0 [expr {$y_rail - 0.4}] $x_row1 [expr {$ring_low + 0.23}]
-port_label vss m1 $x_row0 [expr {$y_rail - 0.4}] [expr {$x_row0 + 0.6}] [expr {$ring_low + 0.23}]
+inset_port_label vss m1 $x_row0 [expr {$y_rail - 0.4}] [expr {$x_row0 + 0.6}] [expr {$ring_low + 0.23}]
 
 # ---- tracks below the row, on Metal2 ------------------------------------------
 foreach net $tracks {
@@ -304,13 +270,13 @@ foreach net $tracks {
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    port_label $net m2 $x1 [expr {$y - 0.15}] [expr {$x1 + 0.6}] [expr {$y + 0.15}]
+    inset_port_label $net m2 $x1 [expr {$y - 0.15}] [expr {$x1 + 0.6}] [expr {$y + 0.15}]
 }
 
 # vdd is a port of the cell only
 set y_vdd [expr {$track_top - [llength $tracks] * $track_pitch}]
 rect m2 $x_row0 [expr {$y_vdd - 0.15}] [expr {$x_row0 + 0.6}] [expr {$y_vdd + 0.15}]
-port_label vdd m2 $x_row0 [expr {$y_vdd - 0.15}] [expr {$x_row0 + 0.6}] [expr {$y_vdd + 0.15}]
+inset_port_label vdd m2 $x_row0 [expr {$y_vdd - 0.15}] [expr {$x_row0 + 0.6}] [expr {$y_vdd + 0.15}]
 
 # ============================================================================
 # Output

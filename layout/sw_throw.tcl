@@ -35,52 +35,13 @@ set ring            1.6
 set track_pitch     1.2
 set out_dir         build/layout
 
-# ---- kit resistances, typical (Magic extraction rules of the kit) ----------
-array set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018}
-array set via_ohm {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2}
-# cut size and pitch of the arrays Magic fills in (um)
-array set via_cut {via1 {0.19 0.41} via2 {0.19 0.41} via3 {0.19 0.41}
-                   via4 {0.19 0.41} via5 {0.42 0.84}}
+
+# shared procedures and the kit's sheet and via resistances
+source [file join [file dirname [info script]] draw.tcl]
 
 # ============================================================================
 # Drawing helpers
 # ============================================================================
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Via arrays from metal $lo up to metal $hi, with the metals around them.
-proc stack {lo hi x1 y1 x2 y2} {
-    for {set m $lo} {$m <= $hi} {incr m} {
-        rect m$m [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        if {$m == 5} {
-            rect via5 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
-            rect m6 [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] [expr {$x2 + 0.7}] [expr {$y2 + 0.7}]
-        } else {
-            rect via$m $x1 $y1 $x2 $y2
-        }
-    }
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-proc place {generator name x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$generator $name {*}$args
-}
-
-# Magic's generator stops at 30 um a side; the kit's limit is 5625 um2 a MIM (MIM.g).
-proc mim {name size x y} {
-    place cap_cmim $name $x $y w $size l $size wmax 75 lmax 75
-}
 
 # DC block: n by n MIMs in parallel, plates abutting, top plates joined on TopMetal1
 proc mim_array {name size n x y} {
@@ -485,11 +446,6 @@ foreach net [concat $edge_ports $well_ports] {
 # Metal squares and via arrays from each port to the stack. The MIMs' own plates
 # are left out because the kit's cap_cmim model carries them. The stack's inner
 # links are shared evenly between the two sides.
-
-proc squares {layer length width} {
-    global sheet
-    return [expr {$sheet($layer) * $length / $width}]
-}
 
 proc via_array {type length width} {
     global via_ohm via_cut
