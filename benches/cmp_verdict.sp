@@ -122,11 +122,23 @@ csearch search 0 1p
 rsearch search 0 1e12
 rsink   sink   0 1e9
 
-* ---- comparator, as in the self-test ----
-bpeaka peaka 0 v = v(cm_store) + v(rise) * (v(cm_decide) - v(cm_store)
+* ---- detector outputs as the comparator sees them ----
+* Each peak detector's output is its follower's source, about 6.8 kOhm at
+* the 5 uA bleed in weak inversion, with the 0.4 pF hold capacitor and the
+* wire to the comparator on it, so the StrongARM's kickback reaches a node
+* of the self-test's impedance rather than an ideal source.
+bpeaka peaka_emf 0 v = v(cm_store) + v(rise) * (v(cm_decide) - v(cm_store)
 + + 0.5 * (v(sign) * {share_db} * v(slope) * 1e-3 + v(search)))
-bpeakb peakb 0 v = v(cm_store) + v(rise) * (v(cm_decide) - v(cm_store)
+bpeakb peakb_emf 0 v = v(cm_store) + v(rise) * (v(cm_decide) - v(cm_store)
 + - 0.5 * (v(sign) * {share_db} * v(slope) * 1e-3 + v(search)))
+rfollow_a peaka_emf peaka 6.8k
+rfollow_b peakb_emf peakb 6.8k
+chold_a   peaka     vss   0.4p
+chold_b   peakb     vss   0.4p
+cwire_a   peaka     vss   10f
+cwire_b   peakb     vss   10f
+
+* ---- comparator, as in the self-test ----
 xcmp  peaka peakb strobe cmp vddd vss cmp_sa
 
 .save v(cmp) v(search) v(slope) v(peaka) v(peakb) v(xcmp.gp) v(xcmp.gn)

@@ -4,6 +4,7 @@ pkdet_match: rise difference of detectors A and B with one tone into both
 * ----------------------------------------------------------------------------
 
 .include $ROOT/build/xschem/refpads.spice
+.include $ROOT/build/xschem/cmp_sa.spice
 
 * ---- tone -----------------------------------------------------------------
 * At the RX step near its threshold, 10 dBm at the port and 11.3 dB of loss
@@ -27,19 +28,25 @@ Rsupply_digital vddd_source vddd 0.5
 * ---- detector bias, 10 uA into the bias block's diode --------------------------
 Ibias  vdd ibias 10u
 Xmbias ibias ibias 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-Ven    en 0 {vdd}
+Ven    en_source 0 {vdd}
+Ren    en_source en 1k
 
 * ---- one tone into both detectors ----------------------------------------------
 * The pads stay off, their output grounded.
 Venvelope envelope 0 pwl(0 0 2n 0 2.2n {ant} 22n {ant} 22.2n {ant_up} 42n {ant_up})
-Btone ant 0 v = v(envelope) * sin(2 * pi * freq * time)
+* ANT is driven as in the test, the port's 50 ohm source in parallel with
+* the 50 ohm ANT load, so 25 ohm; the tap loads it by under 0.5 %.
+Btone ant_emf 0 v = v(envelope) * sin(2 * pi * freq * time)
+Rant  ant_emf ant 25
 Xtap  ant 0 0 0 0 en bias vdd 0 tap 0 refpads
 
 Xdut tap tap peaka peakb bias en ibias vdd 0 pkdet_pair
 
-* ---- loads: wire to the comparator ----------------------------------------------
+* ---- loads: wire to the comparator, and the comparator idle ---------------------
 Cwire_a peaka 0 10f
 Cwire_b peakb 0 10f
+Xcmp    peaka peakb strobe cmp vddd 0 cmp_sa
+Rstrobe strobe 0 100
 
 * Trap at 12 points a cycle, as in the model's detector deck.
 .option reltol=1e-3 method=trap

@@ -102,7 +102,7 @@ N 700 -480 700 -460 {lab=tx_p2}
 C {sg13g2_pr/rsil.sym} 700 -430 0 0 {name=RPTX3 w=0.5u l=54.28u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -470 0 0 {name=l45 sig_type=std_logic lab=tx_p2}
 C {lab_pin.sym} 700 -400 0 0 {name=l24 sig_type=std_logic lab=bias}
-T {TX: A = B at 3.24 dB of loss,
+T {TX: A = B at 3.31 dB of loss (tt),
 RS 2.0 kOhm and RP 2.25 kOhm,
 three segments each} 720 -865 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -610 0 0 {name=MSTX l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 1300 -570 0 0 {name=l39 sig_type=std_logic lab=rx_s4}
 C {lab_pin.sym} 1300 -480 0 0 {name=l40 sig_type=std_logic lab=rx_mid}
 C {sg13g2_pr/rsil.sym} 1300 -430 0 0 {name=RPRX w=0.5u l=91.82u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -400 0 0 {name=l41 sig_type=std_logic lab=bias}
-T {RX: A = B at 11.27 dB of loss through the bypass,
+T {RX: A = B at 11.19 dB of loss through the bypass,
 RS 4.5 kOhm in five segments, RP 1.25 kOhm} 1320 -865 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -450 0 0 {name=MSRX l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -450 0 0 {name=l42 sig_type=std_logic lab=ps2}
