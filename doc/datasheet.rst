@@ -40,7 +40,7 @@ loads, the extracted layout (the TX and BT throw from its merged-finger
 extraction, the LNA core, tap, pads, detector pair and comparator finger by
 finger, in every whole-circuit testbench), or the model. Unless a table
 says otherwise, the figures come from the whole sign-off run on a clean
-clone of commit ad2d3f8 (``.ci/run``, run folders
+clone of commit dde7099 (``.ci/run``, run folders
 ``build/signoff/nitid_throw/spec/BENCH/CORNER``), whose corners are listed
 in section 4.
 
@@ -112,7 +112,7 @@ The corners are typical (tt, 3.3 V, 27 C), slow and cold (ss, 3.0 V,
 passives) and fast and hot (ff, 3.6 V, 85 C, best-case passives), with
 vddd at 1.2 V, 1.08 V, 1.08 V and 1.32 V. The table gives the least value
 over the four corners, the typical value and the greatest, with the
-source of each figure, from the clean-clone run of commit ad2d3f8. An
+source of each figure, from the clean-clone run of commit dde7099. An
 extracted RX figure takes the LNA core from its extraction and the RX
 throw, bypass and bias from their schematics. The frequency is 2.45 GHz and
 every port sees 50 Ohm unless a line says otherwise.
@@ -243,7 +243,7 @@ stays inside its band at every corner. The table gives the threshold of
 each pad (``pads_ac``, extracted) and the nominal loss with the 10 dBm tone
 (``selftest_throws``) at every corner, and the margin between them, which
 a throw's extra loss must exceed to be flagged (clean-clone run of commit
-ad2d3f8).
+dde7099).
 
 ============================  ========  ========  ========  ========
 Figure (dB)                   tt        ss_cold   ss_hot    ff_hot
@@ -316,9 +316,11 @@ samples, and the smallest difference at the StrongARM's inputs is
 136.5 mV. The comparator alone, in its own configuration, makes no wrong
 verdict with 0.15 dB of each corner's RX slope between its inputs (1.41 mV
 at tt, 1.73 mV at ss_cold, 0.92 mV at ss_hot and 1.27 mV at ff_hot) on 10
-mismatch samples a corner, and the offset left after its auto-zero lies
-within -0.28 mV to 0.22 mV. The two detectors of the pair differ by at
-most 0.068 dB of the RX slope over 10 samples a corner.
+mismatch samples a corner, with its inputs behind the detectors' output
+impedance (6.8 kOhm) and hold capacitors, and the offset left after its
+auto-zero lies within -0.28 mV to 0.28 mV. The two detectors of the pair,
+loaded by the comparator, differ by at most 0.067 dB of the RX slope over
+10 samples a corner.
 
 The curve below gives the RX step's difference against its extra loss:
 each line from the model's detector transfer at its corner, the points from
@@ -356,7 +358,7 @@ Every corner exceeds the 3.3 V rating, by up to 1.0 V at ff_hot, and at
 devices at these voltages is not covered by the kit's rating and has not
 been assessed. The detector and pad devices stay at least 0.52 V below
 3.6 V, and the comparator inputs at least 1.18 V below vddd + 0.1 V, at
-the 22 dBm step (clean-clone run of commit ad2d3f8).
+the 22 dBm step (clean-clone run of commit dde7099).
 
 7. Drawn blocks
 ===============
@@ -370,7 +372,7 @@ capacitance-only extraction, with the couplings under 1 fF folded into
 capacitors to vss. The throw is simulated with its fingers merged; every
 other block keeps every finger and every resistor segment as drawn. The
 table gives each block's drawn size, its area from LVS and its own row
-over the four corners (clean-clone run of commit ad2d3f8).
+over the four corners (clean-clone run of commit dde7099).
 
 ==========  ================  ==========  ==========================================  ==============
 Block       Size (um)         Area (um2)  Own row                                     Worst figure
@@ -378,7 +380,7 @@ Block       Size (um)         Area (um2)  Own row                               
 sw_throw    209 x 541.5       113310      on-arm loss between 50 Ohm ports, max 2 dB   1.52 dB
 lna_core    257.7 x 80.2      20684       RX gain ANT to RXO, min 10 dB                13.88 dB
 refpads     84.6 x 145.7      12322       distance of each threshold to its band       0.078 dB
-pkdet_pair  140.5 x 75.4      10587       difference of the two detectors, max 0.15    0.068 dB
+pkdet_pair  140.5 x 75.4      10587       difference of the two detectors, max 0.15    0.067 dB
                                           dB of the RX slope, 10 samples a corner
 cmp_sa      219.7 x 184.1     40470       wrong verdicts at 0.15 dB of the RX slope,   0
                                           10 samples a corner
@@ -453,7 +455,7 @@ feedback, referred to ANT through the input network's voltage gain.
 The table gives the model's gain against the transistors (ANT to RXO in the
 whole circuit) at every corner, each block's share of the gain, and the
 model's noise figure against ``rx_nf`` (clean-clone run of commit
-ad2d3f8).
+dde7099).
 
 ================================  ========  ========  ========  ========
 Figure                            tt        ss_cold   ss_hot    ff_hot

@@ -146,7 +146,7 @@ field where the bench clock does not run.
 ### 4.1 Sign-off figures
 
 The figures below come from one whole sign-off run on a clean clone of
-commit ad2d3f8 (`.ci/run`, which runs `signoff run` on every configuration
+commit dde7099 (`.ci/run`, which runs `signoff run` on every configuration
 in signoff/), with the kit's corner models. Its run folders are
 build/signoff/CONFIG/spec/BENCH/CORNER. Every whole-circuit testbench
 simulates the TX and BT throw from its merged-finger extraction and the LNA
@@ -192,7 +192,7 @@ gives every figure over the corners, with its curves.
 | throw_loss (sw_throw.toml) | sw_throw_sp.il_db | ≤ 2.0 dB | 1.42 | 1.52 (ss_hot) | extracted, finger by finger | yes |
 | rx_gain_core (lna_core.toml) | lna_core_gain.gain_db | ≥ 10 dB | 15.24 | 13.88 (ss_hot) | extracted core | yes |
 | pad_band_margin (refpads.toml) | refpads_thr.band_margin_db | ≥ 0 dB | 0.214 | 0.078 (ss_hot) | extracted pads | yes |
-| detector_pair_difference (pkdet_pair.toml) | pkdet_match.diff_db, 10 samples a corner | ≤ 0.15 dB | 0.061 | 0.068 (ss_cold) | extracted pair | yes |
+| detector_pair_difference (pkdet_pair.toml) | pkdet_match.diff_db, 10 samples a corner | ≤ 0.15 dB | 0.061 | 0.067 (ss_cold) | extracted pair | yes |
 | comparator_verdicts (cmp_sa.toml) | cmp_verdict.wrong_decisions, 10 samples a corner | 0 | 0 | 0 (all) | extracted comparator | yes |
 
 P1dB is a lower bound at every corner: the TX gain stays within 1 dB
@@ -217,8 +217,9 @@ differences of 14.2 mV to 16.1 mV (nominal) and -15.8 mV to -14.0 mV
 each throw path, both levels taken from an `.ac` of the throw paths in
 the same run (design failures, 3.24). The comparator alone makes no wrong
 verdict with 0.15 dB of each corner's RX slope between its inputs (0.92 mV
-at ss_hot, 1.41 mV at tt) on 10 mismatch samples a corner, with at most
-0.28 mV of offset left after its auto-zero.
+at ss_hot, 1.41 mV at tt) on 10 mismatch samples a corner, with its inputs
+behind the detectors' output impedance and hold capacitors, and with at
+most 0.28 mV of offset left after its auto-zero.
 
 ### 4.2 Drawn blocks
 
@@ -285,8 +286,8 @@ at slow transistors with best-case passives, 1.98 dB against the limit of
 
 ### 4.4 Run time
 
-The clean-clone run of section 4.1 took 13 minutes 56 seconds of wall time
-on 8 cores and 87.9 CPU minutes (5272 s, user and system time of `.ci/run`
+The clean-clone run of section 4.1 took 12 minutes 57 seconds of wall time
+on 8 cores and 80.9 CPU minutes (4854 s, user and system time of `.ci/run`
 as a whole), within the aims of 25 minutes and 140 CPU minutes. The table
 gives the CPU time of each testbench in that run, summed over its corners
 and samples from ngspice's analysis time (the model from its own log),
@@ -294,18 +295,18 @@ against the plan's budget.
 
 | Testbench | Runs | CPU (s) | Budget (min) |
 |---|---|---|---|
-| tx_p1db | 4 | 999 | 26 |
-| switching | 4 | 849 | 22 |
-| frontend | 4 | 804 | 22 |
-| selftest | 4 | 501 | 17 |
-| selftest_mc | 20 | 468 | 12 |
-| cmp_verdict (cmp_sa.toml) | 40 | 418 | |
-| selftest_throws | 4 | 301 | 12 |
-| truth, startup, rx_power | 9 | 141 | 9, with the AC testbenches |
-| model | 4 | 97 | 10, with its fault's reruns |
-| pkdet_match (pkdet_pair.toml) | 40 | 39 | |
-| the rest, by difference | | 655 | 10 |
-| `.ci/run` as a whole | | 5272 | 140 minutes (8400 s) |
+| tx_p1db | 4 | 878 | 26 |
+| switching | 4 | 818 | 22 |
+| frontend | 4 | 740 | 22 |
+| selftest_mc | 20 | 422 | 12 |
+| selftest | 4 | 417 | 17 |
+| selftest_throws | 4 | 327 | 12 |
+| cmp_verdict (cmp_sa.toml) | 40 | 318 | |
+| truth, startup, rx_power | 9 | 131 | 9, with the AC testbenches |
+| pkdet_match (pkdet_pair.toml) | 40 | 118 | |
+| model | 4 | 74 | 10, with its fault's reruns |
+| the rest, by difference | | 611 | 10 |
+| `.ci/run` as a whole | | 4854 | 140 minutes (8400 s) |
 
 The rest is the time that no ngspice analysis reports: the AC,
 S-parameter and noise testbenches (which print no analysis time), the
@@ -317,7 +318,7 @@ and 254.8 s with the core finger by finger (230.6 s with its fingers
 merged), `selftest` at tt 155.2 s before and 148.9 s after the pads and
 detector pair, and `selftest_mc` 441.5 s before and 502.7 s after the
 comparator (20 samples), each on a shared machine. On a 2-core machine of
-this speed the run would take about 45 minutes.
+this speed the run would take about 42 minutes.
 
 ## 5. Status
 
