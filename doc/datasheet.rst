@@ -152,6 +152,9 @@ Notes on the table:
   so both are optimistic.
 - Rollett K is the least over 0.1 GHz to 10 GHz at -40 C, 27 C and 85 C
   of every corner, 6.72 at ff_hot and -40 C.
+  It is taken with vss and vdd ideal at RF. No package is modelled, and
+  inductance in the chip's common vss connection can take K below 1, so an
+  assembly must be checked with its own ground.
 - The start-up time is taken to 90 % of the current that the started bias
   holds at the same corner, after vdd crosses 90 % of a 100 us ramp.
 - The supply power is specified at the typical corner only.
@@ -208,13 +211,17 @@ When                                       Event
 Step k starts at edge 16 k                 ts = 00 (TX), 01 (BT), 10 (RX through its bypass), the throws
                                            switch with the tone off
 High half after edge 13                    First strobe, offset stored with the tone off
-Low half of clock 13                       Tone on at port and tref, at least 35 ns before edge 14
+Low half of clock 13                       Tone on at port and tref, 35 ns to 50 ns before edge 14
 Edge 14                                    Second strobe, the comparator decides; the tone may stop
                                            5 ns later
 Edge 15                                    Verdict bit captured
 After step 2                               tm falls; sdo gives TX, BT, RX on three rising edges, read
                                            on the falling edges, then 0
 =========================================  ==============================================================
+
+A tone that comes on earlier, which a bench clock below 10 MHz allows,
+gives wrong verdicts, because the change that the deciding strobe reads
+leaks to vcm through the comparator's 2 MOhm leaks.
 
 A new sequence needs ``test`` low and then high again while the sequencer
 is idle, and a rise of ``test`` during a sequence is ignored. A pulse that
@@ -530,6 +537,8 @@ therefore an estimate within about 1.4 dB, pessimistic at three corners.
   that the operating points converge with the drawn comparator (design
   failures 6.13).
 - P1dB is a lower bound (section 6).
+- No package or bond-wire inductance is included, and vss and vdd are
+  ideal at RF in every figure.
 - The noise of clocked circuits is not simulated. ngspice has no periodic
   noise analysis and its devices are silent in transient, so any such
   figure would be an estimate from ``.noise``.

@@ -445,3 +445,9 @@ and their fixes are below.
        missing term are recorded (failure notes 5.6), and the datasheet
        gives the difference at every corner with its cause.
      - ``make model-check`` (outside CI), datasheet section 8
+   * - R5-7
+     - A tone on 5 us before edge 14 gave wrong verdicts; Rollett K
+       named no ground.
+     - datasheet overclaims
+     - Tone window 35 ns to 50 ns; K for ideal vss and vdd.
+     - README section 3; datasheet sections 4, 5.1, 9

@@ -19,7 +19,7 @@ module seq (
     // step timing, in clocks from the edge that sets ts
     // The strobe pulses in the high halves of clocks STROBE_AT and STROBE_AT + 1.
     // The first pulse, with the tone still off, auto-zeroes the comparator. The
-    // tester's tone fills the low half between them, and the second decides.
+    // tone comes on late in the low half between them, and the second decides.
     localparam logic [3:0] STROBE_AT  = 4'd13;
     localparam logic [3:0] CAPTURE_AT = 4'd15;
     localparam logic [3:0] LAST_CLOCK = 4'd15;

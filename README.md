@@ -132,10 +132,14 @@ and edge n counts rising clock edges from the start of a step.
 | `test` high for at least 2 clocks | The sequence starts on the third rising edge; tm rises and the detectors turn on |
 | Step k starts at edge 16·k | ts = 00 (TX), 01 (BT), 10 (RX through its bypass); the throws switch with the tone off |
 | High half after edge 13 | First strobe: the offset of the decision path is stored with the tone off |
-| Low half of clock 13 | Tester tone on, at port and tref, at least 35 ns before edge 14 |
+| Low half of clock 13 | Tone on at port and tref, 35 ns to 50 ns before edge 14 |
 | Edge 14 | Second strobe: the comparator decides; the tone may stop 5 ns later |
 | Edge 15 | Verdict bit captured |
 | After step 2 | tm falls; sdo gives TX, BT, RX on three rising edges, sampled on the falling edges, then 0 |
+
+A tone that comes on earlier, which a bench clock below 10 MHz allows,
+gives wrong verdicts, because the change that the deciding strobe reads
+leaks to vcm through the comparator's 2 MOhm leaks.
 
 A verdict bit of 1 means pass. A new sequence needs `test` low and then high
 again, and `rst_n` is asynchronous, so the sequencer is held in reset in the
