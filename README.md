@@ -159,7 +159,8 @@ finger by finger (section 4.2); the RX throw, bypass, bias, decoder and
 level shifters are schematics with estimated wire loads. The table gives
 the typical corner and the worst of the four corners (tt, ss_cold, ss_hot,
 ff_hot), with the corner that set it. The datasheet (doc/datasheet.rst)
-gives every figure over the corners, with its curves.
+gives every figure over the corners, with its curves. The later clean-clone run
+of commit a754df3 (section 4.4) gave the same figure in every row.
 
 | Row | Figure | Limit | tt | Worst corner | Source | Met |
 |---|---|---|---|---|---|---|
@@ -290,27 +291,31 @@ at slow transistors with best-case passives, 1.98 dB against the limit of
 
 ### 4.4 Run time
 
-The clean-clone run of section 4.1 took 12 minutes 57 seconds of wall time
-on 8 cores and 80.9 CPU minutes (4854 s, user and system time of `.ci/run`
-as a whole), within the aims of 25 minutes and 140 CPU minutes. The table
-gives the CPU time of each testbench in that run, summed over its corners
-and samples from ngspice's analysis time (the model from its own log),
-against the plan's budget.
+The clean-clone run of commit a754df3, which changed documents and one
+comment only, took 15 minutes 20 seconds of wall time on 8 cores and 98.1
+CPU minutes (5885 s, user and system time of `.ci/run` as a whole), within
+the aims of 25 minutes and 140 CPU minutes. It gave every figure of the
+table in section 4.1 as the run of dde7099 did, compared row by row. On
+the same decks its testbenches took up to 33 % more CPU time than in that
+run (12 minutes 57 seconds, 80.9 CPU minutes), and pkdet_match 5 % less,
+most likely because the machine was busier. The table gives the CPU time of each testbench in the run of
+a754df3, summed over its corners and samples from ngspice's analysis time
+(the model from its own log), against the plan's budget.
 
 | Testbench | Runs | CPU (s) | Budget (min) |
 |---|---|---|---|
-| tx_p1db | 4 | 878 | 26 |
-| switching | 4 | 818 | 22 |
-| frontend | 4 | 740 | 22 |
-| selftest_mc | 20 | 422 | 12 |
-| selftest | 4 | 417 | 17 |
-| selftest_throws | 4 | 327 | 12 |
-| cmp_verdict (cmp_sa.toml) | 40 | 318 | |
-| truth, startup, rx_power | 9 | 131 | 9, with the AC testbenches |
-| pkdet_match (pkdet_pair.toml) | 40 | 118 | |
-| model | 4 | 74 | 10, with its fault's reruns |
-| the rest, by difference | | 611 | 10 |
-| `.ci/run` as a whole | | 4854 | 140 minutes (8400 s) |
+| tx_p1db | 4 | 1148 | 26 |
+| switching | 4 | 950 | 22 |
+| frontend | 4 | 928 | 22 |
+| selftest | 4 | 555 | 17 |
+| selftest_mc | 20 | 490 | 12 |
+| cmp_verdict (cmp_sa.toml) | 40 | 418 | |
+| selftest_throws | 4 | 366 | 12 |
+| truth, startup, rx_power | 9 | 153 | 9, with the AC testbenches |
+| pkdet_match (pkdet_pair.toml) | 40 | 112 | |
+| model | 4 | 79 | 10, with its fault's reruns |
+| the rest, by difference | | 686 | 10 |
+| `.ci/run` as a whole | | 5885 | 140 minutes (8400 s) |
 
 The rest is the time that no ngspice analysis reports: the AC,
 S-parameter and noise testbenches (which print no analysis time), the
@@ -321,8 +326,14 @@ before it landed: `frontend` at tt took 217.5 s with the schematic core
 and 254.8 s with the core finger by finger (230.6 s with its fingers
 merged), `selftest` at tt 155.2 s before and 148.9 s after the pads and
 detector pair, and `selftest_mc` 441.5 s before and 502.7 s after the
-comparator (20 samples), each on a shared machine. On a 2-core machine of
-this speed the run would take about 42 minutes.
+comparator (20 samples), each on a shared machine. The rest, at 11.4
+minutes, is above the 10 minutes that the plan gives the sequencer, the
+faults and the sw_throw configuration, because it also holds the AC,
+S-parameter and noise testbenches (part of the 9-minute line), the build,
+the pytest tests and the other drawn blocks' checks, which the plan's
+table does not list. On a 2-core machine as
+busy as this one the run would take about 50 minutes, its CPU time over
+two cores.
 
 ## 5. Status
 
