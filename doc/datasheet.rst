@@ -373,7 +373,12 @@ the 22 dBm step (clean-clone run of commit dde7099).
 The TX and BT throw, the LNA core, the tap and pads, the detector pair and
 the comparator are drawn by Magic Tcl scripts under ``layout/`` with the
 kit's PCells, and each passes the kit's DRC and LVS through a sign-off
-configuration of its own, which holds one row on that block alone. The
+configuration of its own, which holds one row on that block alone. In
+each block every part of the N+Activ in PWell lies within 20 um of a
+substrate tie, the kit's latch-up rule LU.b read part by part
+(``tests/test_substrate_ties.py``); the kit's deck flags only an N+Activ
+shape that no tie reaches at all. Each throw device has its p-well tap
+along its lower edge, with its drain-source resistor below the tap. The
 whole-circuit testbenches simulate each drawn block from its
 capacitance-only extraction, with the couplings under 1 fF folded into
 capacitors to vss. The throw is simulated with its fingers merged; every

@@ -173,8 +173,20 @@ proc draw_stack {name x0 y0 w nf l rds_rows} {
         dict set points gate$k [list [expr {$gx - 0.2}] $gy]
         dict set points y_dev$k $y_dev
 
-        # drain-source resistor under the device, in the same well
-        set y_res [expr {$y_dev - 1.7}]
+        # well tap along the device's lower edge, its pSD 0.4 from the gates
+        # (pSD.j1), so that every part of the device lies within 20 um of it (LU.b)
+        set yp [expr {$y_dev - 0.8}]
+        rect hvpsd $x_dev $yp [expr {$x_dev + $span}] [expr {$yp + 0.5}]
+        rect hvpsc [expr {$x_dev + 0.07}] [expr {$yp + 0.07}] [expr {$x_dev + $span - 0.07}] [expr {$yp + 0.43}]
+        rect m1 $x_dev $yp [expr {$x_in_right - 0.2}] [expr {$yp + 0.5}]
+        set wx [expr {$x_in_right - 0.45}]
+        set wy [expr {$yp + 0.25}]
+        rect via1 [expr {$wx - 0.15}] [expr {$wy - 0.15}] [expr {$wx + 0.15}] [expr {$wy + 0.15}]
+        dict set points well$k [list [expr {$wx - 0.2}] $wy]
+
+        # drain-source resistor under the tap, in the same well; its EXTBlock
+        # stays 0.31 from the tap's pSD (EXT.c)
+        set y_res [expr {$y_dev - 2.2}]
         lassign [folded $rds_w $rds_l $rds_rows $x_dev $y_res] ax ay bx by
         set xl [expr {$x_in + 0.35}]
         rect m1 [expr {$xl - 0.2}] [expr {$ay - 0.23}] [expr {$ax + 0.15}] [expr {$ay + 0.23}]
@@ -187,16 +199,6 @@ proc draw_stack {name x0 y0 w nf l rds_rows} {
         rect m2 [expr {$bx - 0.25}] [expr {$by - 0.2}] [expr {$bx + 0.25}] [expr {$by + 0.2}]
         rect via1 [expr {$bx - 0.1}] [expr {$by - 0.15}] [expr {$bx + 0.1}] [expr {$by + 0.15}]
         rect via2 [expr {$bx - 0.1}] [expr {$by - 0.15}] [expr {$bx + 0.1}] [expr {$by + 0.15}]
-
-        # well tap along the bottom of the well
-        set yp [expr {$in_top - $inner_h + 1.0}]
-        rect hvpsd $x_dev $yp [expr {$x_dev + $span}] [expr {$yp + 0.5}]
-        rect hvpsc [expr {$x_dev + 0.07}] [expr {$yp + 0.07}] [expr {$x_dev + $span - 0.07}] [expr {$yp + 0.43}]
-        rect m1 $x_dev $yp [expr {$x_in_right - 0.2}] [expr {$yp + 0.5}]
-        set wx [expr {$x_in_right - 0.45}]
-        set wy [expr {$yp + 0.25}]
-        rect via1 [expr {$wx - 0.15}] [expr {$wy - 0.15}] [expr {$wx + 0.15}] [expr {$wy + 0.15}]
-        dict set points well$k [list [expr {$wx - 0.2}] $wy]
     }
 
     # Metal3 sheets of the four nodes, beyond the ring at both ends

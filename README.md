@@ -230,7 +230,11 @@ most 0.28 mV of offset left after its auto-zero.
 
 Five blocks are drawn by Magic Tcl scripts under layout/, each passing the
 kit's DRC and LVS through a sign-off configuration of its own, which holds
-one row on that block alone (table of section 4.1). Magic extracts every
+one row on that block alone (table of section 4.1). In each of them every part
+of the N+Activ in PWell lies within 20 µm of a substrate tie, the kit's
+latch-up rule LU.b read part by part (`tests/test_substrate_ties.py`); the
+kit's deck flags only an N+Activ shape that no tie reaches at all. Each
+throw device has its p-well tap along its lower edge. Magic extracts every
 finger as its own device and the couplings under 1 fF are folded into
 capacitors to vss.
 
@@ -380,8 +384,8 @@ do the set-up and the checks.
 
 The datasheet's curves are drawn from the run folders of one whole sign-off
 run by `python3 doc/plots.py build/signoff/nitid_throw/spec`, which needs
-matplotlib. `.ci/run` installs what the checks need (pytest and numpy from
-PyPI), builds everything from source and runs `make check`. While
+matplotlib. `.ci/run` installs what the checks need (pytest, numpy and
+klayout from PyPI), builds everything from source and runs `make check`. While
 designing, one testbench runs at one corner with
 `signoff sim signoff/nitid_throw.toml BENCH --corner tt`.
 
