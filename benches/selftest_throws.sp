@@ -162,8 +162,10 @@ xst   ant tref ps0 ps1 ps2 det_en ibias strobe cmp vdd vddd vss         selftest
 * fC on the comparator's logic nodes, or trap crosses strobe edges in long
 * steps and can land the verdict latch in the wrong state. A throw well
 * diode's inner node has no capacitance and can need more than the default
-* 10 Newton iterations in a time step, so itl4 is 50.
-.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50
+* 10 Newton iterations in a time step, so itl4 is 50, and gmin is 1e-11 S
+* (100 GOhm across each junction, against 1e-12 S by default), with which
+* the run at every corner reaches its end.
+.option reltol=1e-3 method=trap abstol=1e-11 chgtol=1e-15 vntol=1e-5 itl4=50 gmin=1e-11
 
 .control
 tran 1n $&tstop_value

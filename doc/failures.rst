@@ -1326,6 +1326,25 @@ checks every drawn block part by part and reproduces the old place. The
 throw alone loses 0.004 dB more at every corner (``signoff run
 signoff/sw_throw.toml``: 1.429 dB at tt, 1.522 dB at ss_hot).
 
+4.15 Throw-level self-test stopped at ff_hot after the taps moved
+-----------------------------------------------------------------
+
+In the clean-clone run of the layout of 4.14 (commit fdaef2f),
+``selftest_throws`` at ff_hot stopped at 26.98 ns with "timestep too
+small" on the inner diode of the TX throw's first well
+(``xsw.xdtx_series1``), before any control moves. A run of the same deck
+to 26.9 ns showed that well at 0.15 uV and its nBuLay at 3.6 V from the
+start on, so the stop is numerical, as in 4.12. With ``itl4=100`` it
+stopped at the same point. Without ``rshunt``, with a 0.5 ns step limit or
+with ``gmin=1e-11`` the run reached its end. Over the four corners,
+gmin of 1e-11 S took 100 s to 119 s a run and the step limit 132 s to
+144 s, both with every verdict right, so the testbench takes
+``gmin=1e-11``, 100 GOhm across each junction. At tt its nominal TX loss
+reads 1.852 dB against 1.829 dB without it, the spread of the Fourier
+measure with the step history, and the extra losses stay at least
+0.095 dB inside the 3.0 dB to 3.3 dB window (``signoff sim`` of the
+testbench, and its decks run alone).
+
 5. Model and sequencer
 ======================
 
