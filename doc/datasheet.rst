@@ -40,7 +40,7 @@ loads, the extracted layout (the TX and BT throw from its merged-finger
 extraction, the LNA core, tap, pads, detector pair and comparator finger by
 finger, in every whole-circuit testbench), or the model. Unless a table
 says otherwise, the figures come from the whole sign-off run on a clean
-clone of commit dde7099 (``.ci/run``, run folders
+clone of commit 4dc5107 (``.ci/run``, run folders
 ``build/signoff/nitid_throw/spec/BENCH/CORNER``), whose corners are listed
 in section 4.
 
@@ -92,11 +92,11 @@ The table gives it for each path at every corner.
 =============  ========  ========  ========  ========  =====
 Path (us)      tt        ss_cold   ss_hot    ff_hot    Limit
 =============  ========  ========  ========  ========  =====
-TX             0.377     0.377     0.635     0.362
-BT             0.368     0.366     0.625     0.351
-RX high gain   0.549     0.738     0.776     0.507
+TX             0.379     0.379     0.637     0.362
+BT             0.367     0.364     0.627     0.348
+RX high gain   0.561     0.770     0.778     0.520
 RX bypass      0.203     0.203     0.313     0.203
-Worst          0.549     0.738     0.776     0.507     1.0
+Worst          0.561     0.770     0.778     0.520     1.0
 =============  ========  ========  ========  ========  =====
 
 The RX high-gain path is the slowest. A switch shorts the LNA's 10 kOhm
@@ -112,7 +112,7 @@ The corners are typical (tt, 3.3 V, 27 C), slow and cold (ss, 3.0 V,
 passives) and fast and hot (ff, 3.6 V, 85 C, best-case passives), with
 vddd at 1.2 V, 1.08 V, 1.08 V and 1.32 V. The table gives the least value
 over the four corners, the typical value and the greatest, with the
-source of each figure, from the clean-clone run of commit dde7099. An
+source of each figure, from the clean-clone run of commit 4dc5107. An
 extracted RX figure takes the LNA core from its extraction and the RX
 throw, bypass and bias from their schematics. The frequency is 2.45 GHz and
 every port sees 50 Ohm unless a line says otherwise.
@@ -120,17 +120,17 @@ every port sees 50 Ohm unless a line says otherwise.
 ==============================  ======  ======  ======  ======  ======  ===========  ==========
 Parameter                       Min     Typ     Max     Unit    Limit   Source       Testbench
 ==============================  ======  ======  ======  ======  ======  ===========  ==========
-TX insertion loss               1.785   1.811   1.909   dB      2.0     extracted    tx_sp
+TX insertion loss               1.785   1.810   1.908   dB      2.0     extracted    tx_sp
 TX insertion loss, 2.40 GHz     1.769   1.795   1.892   dB              extracted    tx_sp
-TX insertion loss, 2.50 GHz     1.805   1.829   1.929   dB              extracted    tx_sp
-TX input return loss            13.32   13.35   13.51   dB              extracted    tx_sp
+TX insertion loss, 2.50 GHz     1.804   1.829   1.928   dB              extracted    tx_sp
+TX input return loss            13.27   13.31   13.46   dB              extracted    tx_sp
 TX input P1dB                   31      31      31      dBm     19      extracted    tx_p1db
 TX to BT isolation              30.4            31.8    dB      22      extracted    tx_sp
 RX gain, high gain              13.88   15.25   15.55   dB      10      extracted    rx_sp
-RX input return loss            24.62   26.63   27.11   dB              extracted    rx_sp
+RX input return loss            24.65   26.65   27.10   dB              extracted    rx_sp
 RX output return loss           13.84   25.94   25.94   dB              extracted    rx_sp
-RX noise figure                 3.58    4.32    5.13    dB      6.0     extracted    rx_nf
-RX IIP3                         5.20    5.67    6.77    dBm     -8      model        model
+RX noise figure                 3.58    4.31    5.12    dB      6.0     extracted    rx_nf
+RX IIP3                         5.20    5.66    6.76    dBm     -8      model        model
 Supply rejection, 10 MHz        45.66   46.01   49.74   dB      20      extracted    rx_psrr
 Supply rejection, 100 MHz       35.62   36.92   38.04   dB      20      extracted    rx_psrr
 Supply power, RX high gain              21.72           mW      28      extracted    rx_power
@@ -148,7 +148,7 @@ Notes on the table:
   the throw at tt (31.8 dB) and ss_hot (30.4 dB), from ``tx_sp`` on that
   netlist (design failures 4.13, not in the sign-off run), because the
   merged netlist that sign-off simulates reads 2.5 dB to 2.8 dB higher
-  (33.15 dB to 34.30 dB over the corners). Both have no substrate loss,
+  (33.11 dB to 34.26 dB over the corners). Both have no substrate loss,
   so both are optimistic.
 - Rollett K is the least over 0.1 GHz to 10 GHz at -40 C, 27 C and 85 C
   of every corner, 6.72 at ff_hot and -40 C.
@@ -250,7 +250,7 @@ stays inside its band at every corner. The table gives the threshold of
 each pad (``pads_ac``, extracted) and the nominal loss with the 10 dBm tone
 (``selftest_throws``) at every corner, and the margin between them, which
 a throw's extra loss must exceed to be flagged (clean-clone run of commit
-dde7099).
+4dc5107).
 
 ============================  ========  ========  ========  ========
 Figure (dB)                   tt        ss_cold   ss_hot    ff_hot
@@ -258,12 +258,12 @@ Figure (dB)                   tt        ss_cold   ss_hot    ff_hot
 TX pad threshold              3.308     3.388     3.156     3.297
 BT pad threshold              3.288     3.372     3.130     3.277
 RX pad threshold              11.192    11.210    11.262    11.189
-TX nominal loss               1.852     1.824     1.973     1.805
-BT nominal loss               1.792     1.738     2.007     1.810
-RX nominal loss               9.882     9.886     10.264    9.848
-TX threshold above nominal    1.46      1.56      1.18      1.49
+TX nominal loss               1.852     1.818     1.974     1.828
+BT nominal loss               1.791     1.739     2.006     1.811
+RX nominal loss               9.895     9.884     10.261    9.885
+TX threshold above nominal    1.46      1.57      1.18      1.47
 BT threshold above nominal    1.50      1.63      1.12      1.47
-RX threshold above nominal    1.31      1.32      1.00      1.34
+RX threshold above nominal    1.30      1.33      1.00      1.30
 ============================  ========  ========  ========  ========
 
 At ss_hot the nominal throws lose more while the TX and BT thresholds fall,
@@ -291,12 +291,12 @@ TX nominal (selftest_throws)         46.2      34.8      25.2      45.7
 TX series loss (selftest_throws)     -45.2     -36.1     -34.4     -43.7
 TX shunt leak (selftest)             -44.6     -37.2     -38.2     -44.0
 BT nominal (selftest_throws)         45.8      33.0      24.7      45.4
-BT series loss (selftest)            -47.2     -40.7     -38.0     -46.4
+BT series loss (selftest)            -47.2     -40.8     -38.0     -46.4
 BT shunt leak (selftest_throws)      -44.2     -33.3     -35.1     -43.3
-RX nominal (selftest_throws)         13.4      14.6      6.9       12.2
-RX series loss (selftest)            -16.3     -18.0     -11.1     -14.5
-RX shunt leak (selftest_throws)      -15.4     -16.5     -11.0     -13.9
-RX nominal, source 5 % off 50 Ohm    10.8      11.8      5.1       9.6
+RX nominal (selftest_throws)         13.3      14.6      6.9       12.2
+RX series loss (selftest)            -16.3     -18.0     -11.1     -14.4
+RX shunt leak (selftest_throws)      -15.4     -16.5     -11.0     -13.8
+RX nominal, source 5 % off 50 Ohm    10.7      11.8      5.1       9.6
 ===================================  ========  ========  ========  ========
 
 Every verdict is right at every corner. The RX step has the smallest
@@ -313,9 +313,9 @@ paths. The table gives the spread over the 20 samples.
 ========================  ==================  ==================
 Throw                     Nominal (mV)        3 dB lossier (mV)
 ========================  ==================  ==================
-TX                        45.8 to 49.4        -45.2 to -41.5
-BT                        45.1 to 48.7        -45.6 to -42.4
-RX                        14.2 to 16.1        -15.8 to -14.0
+TX                        45.9 to 49.5        -45.2 to -41.6
+BT                        45.1 to 48.6        -45.5 to -42.4
+RX                        14.2 to 16.2        -15.7 to -14.0
 ========================  ==================  ==================
 
 The stored offsets of the decision path span -12.7 mV to 10.9 mV over the
@@ -341,7 +341,7 @@ each line from the model's detector transfer at its corner, the points from
 TX compression comes from eight transients of 200 carrier cycles, from
 10 dBm to 31 dBm available at TX, 3 dB apart, with a Fourier sum over the
 last whole cycles (``tx_p1db``). The gain stays within 1 dB of its
-small-signal value (-1.86 dB to -1.99 dB) through 31 dBm at every corner.
+small-signal value (-1.85 dB to -1.99 dB) through 31 dBm at every corner.
 
 The kit's process specification (section 2.4, HV-NMOS) rates VGS at 3.3 V
 at most at 27 C for a gate length of 0.6 um or more. The switch devices
@@ -355,17 +355,17 @@ specification's P1dB is set.
 Largest voltage at 19 dBm (V)            tt        ss_cold   ss_hot    ff_hot
 =======================================  ========  ========  ========  ========
 TX and BT devices, abs(VGS)              3.69      3.39      3.39      3.99
-TX and BT devices, abs(VGD)              3.97      3.64      3.66      4.31
+TX and BT devices, abs(VGD)              3.98      3.64      3.67      4.31
 RX devices, abs(VGS) or abs(VGD)         3.87      3.57      3.57      4.17
 Supply vdd                               3.3       3.0       3.0       3.6
 =======================================  ========  ========  ========  ========
 
 Every corner exceeds the 3.3 V rating, by up to 1.0 V at ff_hot, and at
-22 dBm abs(VGD) reaches 4.60 V at ff_hot. The reliability of the switch
+22 dBm abs(VGD) reaches 4.61 V at ff_hot. The reliability of the switch
 devices at these voltages is not covered by the kit's rating and has not
 been assessed. The detector and pad devices stay at least 0.52 V below
 3.6 V, and the comparator inputs at least 1.18 V below vddd + 0.1 V, at
-the 22 dBm step (clean-clone run of commit dde7099).
+the 22 dBm step (clean-clone run of commit 4dc5107).
 
 7. Drawn blocks
 ===============
@@ -384,7 +384,7 @@ capacitance-only extraction, with the couplings under 1 fF folded into
 capacitors to vss. The throw is simulated with its fingers merged; every
 other block keeps every finger and every resistor segment as drawn. The
 table gives each block's drawn size, its area from LVS and its own row
-over the four corners (clean-clone run of commit dde7099).
+over the four corners (clean-clone run of commit 4dc5107).
 
 ==========  ================  ==========  ==========================================  ==============
 Block       Size (um)         Area (um2)  Own row                                     Worst figure
@@ -400,7 +400,7 @@ cmp_sa      219.7 x 184.1     40470       wrong verdicts at 0.15 dB of the RX sl
 
 The throw's drawn RF path adds 0.20 Ohm on the ANT side and 0.24 Ohm on
 the RF side, placed in series outside the cell. The throw alone loses
-1.42 dB between 50 Ohm ports at tt (1.37 dB to 1.52 dB over the corners,
+1.43 dB between 50 Ohm ports at tt (1.38 dB to 1.52 dB over the corners,
 Magic's finger-by-finger extraction).
 
 .. image:: sw_throw_layout.png
@@ -467,23 +467,23 @@ feedback, referred to ANT through the input network's voltage gain.
 The table gives the model's gain against the transistors (ANT to RXO in the
 whole circuit) at every corner, each block's share of the gain, and the
 model's noise figure against ``rx_nf`` (clean-clone run of commit
-dde7099).
+4dc5107).
 
 ================================  ========  ========  ========  ========
 Figure                            tt        ss_cold   ss_hot    ff_hot
 ================================  ========  ========  ========  ========
-Model gain (dB)                   15.51     15.84     14.13     15.21
-Transistor gain (dB)              15.25     15.55     13.89     14.98
+Model gain (dB)                   15.52     15.84     14.13     15.22
+Transistor gain (dB)              15.25     15.56     13.89     14.98
 Difference (dB, limit 0.5)        0.26      0.29      0.25      0.23
-Throw and match step-up (dB)      2.78      2.77      2.85      2.75
+Throw and match step-up (dB)      2.78      2.78      2.85      2.76
 Input network (dB)                0.31      0.03      0.75      0.20
 Input device, gm 50 Ohm (dB)      9.57      10.09     7.39      9.84
 Cascode (dB)                      -0.30     -0.40     -0.62     -0.18
 Output network (dB)               3.16      3.34      3.77      2.60
 Model noise figure (dB)           4.12      3.41      4.87      4.65
-rx_nf noise figure (dB)           4.32      3.58      5.13      4.86
+rx_nf noise figure (dB)           4.31      3.58      5.12      4.86
 Noise figure difference (dB)      -0.19     -0.17     -0.25     -0.21
-Model IIP3 (dBm)                  5.67      5.23      5.20      6.77
+Model IIP3 (dBm)                  5.66      5.23      5.20      6.76
 ================================  ========  ========  ========  ========
 
 The model's noise figure reads 0.17 dB to 0.25 dB below ``rx_nf``, because
@@ -501,11 +501,11 @@ both.
 =====================================  ========  ========  ========  ========
 Figure                                 tt        ss_cold   ss_hot    ff_hot
 =====================================  ========  ========  ========  ========
-Model IIP3 (dBm)                       5.67      5.23      5.20      6.77
+Model IIP3 (dBm)                       5.66      5.23      5.20      6.76
 Two-tone IIP3 at -20 dBm (dBm)         6.69      5.63      6.57      6.64
 Two-tone IIP3 at -26 dBm (dBm)         6.05      5.36      6.08      5.99
-Model less two-tone, -20 dBm (dB)      -1.02     -0.40     -1.37     +0.13
-Model less two-tone, -26 dBm (dB)      -0.38     -0.13     -0.88     +0.78
+Model less two-tone, -20 dBm (dB)      -1.03     -0.40     -1.37     +0.12
+Model less two-tone, -26 dBm (dB)      -0.39     -0.13     -0.88     +0.77
 IM3 at -20 dBm (dBc)                   -53.4     -51.3     -53.1     -53.3
 IM3 at -26 dBm (dBc)                   -64.1     -62.7     -64.2     -64.0
 IM3 fall for 6 dB (dB)                 10.71     11.46     11.03     10.70

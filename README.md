@@ -112,8 +112,8 @@ the nominal loss at tt with the 10 dBm tone and the threshold at tt
 | Path | RS (µm) | RP (µm) | Source resistance (kΩ) | Nominal loss (dB) | Threshold at tt (dB) |
 |---|---|---|---|---|---|
 | ANT tap A | 93.5 | 5 × 91.25 | 1.060 | | |
-| TX and BT pad | 3 × 48.25 | 3 × 54.28 | 1.059 | 1.86 (`selftest_throws`, nominal case) | 3.31 (TX), 3.29 (BT) |
-| RX pad | 5 × 64.06 | 91.82 | 0.976 | 9.90 (`selftest_throws`, nominal case) | 11.19 |
+| TX and BT pad | 3 × 48.25 | 3 × 54.28 | 1.059 | 1.85 (TX), 1.79 (BT) (`selftest_throws`, nominal case) | 3.31 (TX), 3.29 (BT) |
+| RX pad | 5 × 64.06 | 91.82 | 0.976 | 9.89 (`selftest_throws`, nominal case) | 11.19 |
 
 A pad is retuned by moving length between RS and RP at a constant source
 resistance, and a larger share of RP lowers the threshold.
@@ -150,7 +150,7 @@ field where the bench clock does not run.
 ### 4.1 Sign-off figures
 
 The figures below come from one whole sign-off run on a clean clone of
-commit dde7099 (`.ci/run`, which runs `signoff run` on every configuration
+commit 4dc5107 (`.ci/run`, which runs `signoff run` on every configuration
 in signoff/), with the kit's corner models. Its run folders are
 build/signoff/CONFIG/spec/BENCH/CORNER. Every whole-circuit testbench
 simulates the TX and BT throw from its merged-finger extraction and the LNA
@@ -159,22 +159,21 @@ finger by finger (section 4.2); the RX throw, bypass, bias, decoder and
 level shifters are schematics with estimated wire loads. The table gives
 the typical corner and the worst of the four corners (tt, ss_cold, ss_hot,
 ff_hot), with the corner that set it. The datasheet (doc/datasheet.rst)
-gives every figure over the corners, with its curves. The later clean-clone run
-of commit a754df3 (section 4.4) gave the same figure in every row.
+gives every figure over the corners, with its curves.
 
 | Row | Figure | Limit | tt | Worst corner | Source | Met |
 |---|---|---|---|---|---|---|
 | tx_insertion_loss | tx_sp.il_db | ≤ 2.0 dB | 1.81 | 1.91 (ss_hot) | extracted throw | yes |
 | tx_p1db | tx_p1db.p1db_dbm | ≥ 19 dBm | ≥ 31, lower bound | ≥ 31 (all) | extracted throw | yes |
 | rx_gain | rx_sp.gain_db | ≥ 10 dB | 15.25 | 13.88 (ss_hot) | extracted core | yes |
-| rx_noise_figure | rx_nf.nf_db | ≤ 6.0 dB | 4.32 | 5.13 (ss_hot) | extracted core | yes |
+| rx_noise_figure | rx_nf.nf_db | ≤ 6.0 dB | 4.31 | 5.12 (ss_hot) | extracted core | yes |
 | supply_rejection_10mhz | rx_psrr.rej_10mhz_db | ≥ 20 dB | 46.0 | 45.7 (ff_hot) | extracted core | yes |
 | supply_rejection_100mhz | rx_psrr.rej_100mhz_db | ≥ 20 dB | 36.9 | 35.6 (ss_hot) | extracted core | yes |
 | rx_supply_power | rx_power.power_mw | ≤ 28 mW at tt | 21.72 | tt only | extracted core | yes |
 | selftest_verdict | selftest.errors | 0 | 0 | 0 (all) | extracted path | yes |
 | selftest_verdict_mismatch | selftest_mc.errors, 20 samples | 0 | 0 in all 20 samples | tt only | extracted decision path | yes |
 | tx_bt_isolation (stretch) | tx_sp.iso_bt_db | ≥ 22 dB | 34.3 | 33.1 (ss_hot) | extracted throw, merged, optimistic | yes |
-| rx_iip3 (stretch) | model.iip3_dbm | ≥ -8 dBm | 5.67 | 5.20 (ss_hot) | model of the extracted core | yes |
+| rx_iip3 (stretch) | model.iip3_dbm | ≥ -8 dBm | 5.66 | 5.20 (ss_hot) | model of the extracted core | yes |
 | frontend_typical | frontend.errors | 0 | 0 | tt only | extracted | yes |
 | frontend_corners | frontend.errors | 0 | 0 | 0 (all) | extracted | yes |
 | rx_stability | rx_sp.k_min | > 1 | 6.72 (-40 °C) | 6.72 (ff_hot, -40 °C) | extracted core | yes |
@@ -188,13 +187,13 @@ of commit a754df3 (section 4.4) gave the same figure in every row.
 | switching_time (project) | switching.switching_time_us | ≤ 1.0 us | 0.56 | 0.78 (ss_hot) | extracted | yes |
 | selftest_shunt_leak (project) | selftest_throws.shunt_leak_errors | 0 | 0 | 0 (all) | extracted path | yes |
 | selftest_throw_cases (project) | selftest_throws.errors | 0 | 0 | 0 (all) | extracted path | yes |
-| model_gain (project) | model.gain_db | ≥ 10 dB | 15.51 | 14.13 (ss_hot) | model | yes |
+| model_gain (project) | model.gain_db | ≥ 10 dB | 15.52 | 14.13 (ss_hot) | model | yes |
 | pad_threshold_tx, _bt (project) | pads_ac.thr_tx_db | 2.99 to 3.49 dB | 3.31, 3.29 | 3.13 (BT, ss_hot), 3.39 (TX, ss_cold) | extracted pads | yes |
 | pad_threshold_rx (project) | pads_ac.thr_rx_db | 11.02 to 11.52 dB | 11.19 | 11.19 (ff_hot), 11.26 (ss_hot) | extracted pads | yes |
 | lna_gate_clamp (project) | frontend.lna_gate_peak_v | ≤ 0.2 V | 0.067 | 0.090 (ss_hot) | extracted | yes |
 | comparator_input_stress (project) | tx_p1db.cmp_in_margin_22dbm_v | ≥ 0 V | 1.30 | 1.18 (ss_cold) | extracted | yes |
 | detector_stress (project) | tx_p1db.det_stress_margin_22dbm_v | ≥ 0 V | 0.52 | 0.52 (tt) | extracted | yes |
-| throw_loss (sw_throw.toml) | sw_throw_sp.il_db | ≤ 2.0 dB | 1.42 | 1.52 (ss_hot) | extracted, finger by finger | yes |
+| throw_loss (sw_throw.toml) | sw_throw_sp.il_db | ≤ 2.0 dB | 1.43 | 1.52 (ss_hot) | extracted, finger by finger | yes |
 | rx_gain_core (lna_core.toml) | lna_core_gain.gain_db | ≥ 10 dB | 15.24 | 13.88 (ss_hot) | extracted core | yes |
 | pad_band_margin (refpads.toml) | refpads_thr.band_margin_db | ≥ 0 dB | 0.214 | 0.078 (ss_hot) | extracted pads | yes |
 | detector_pair_difference (pkdet_pair.toml) | pkdet_match.diff_db, 10 samples a corner | ≤ 0.15 dB | 0.061 | 0.067 (ss_cold) | extracted pair | yes |
@@ -213,11 +212,11 @@ reads 0.4 dB to 1.0 dB below a two-tone transient at tt and up to 1.4 dB
 below it at ss_hot (datasheet section 8).
 
 The self-test differences at tt are 46.2 mV (TX nominal), 45.8 mV (BT
-nominal), 13.4 mV (RX nominal), -44.6 mV (TX shunt leak), -47.2 mV (BT
+nominal), 13.3 mV (RX nominal), -44.6 mV (TX shunt leak), -47.2 mV (BT
 series) and -16.3 mV (RX series), and every verdict is right at every
 corner, in `selftest` and `selftest_throws`. On the mismatch set of
 `selftest_mc` every verdict is right in all 20 samples, with RX
-differences of 14.2 mV to 16.1 mV (nominal) and -15.8 mV to -14.0 mV
+differences of 14.2 mV to 16.2 mV (nominal) and -15.7 mV to -14.0 mV
 (3 dB lossier). `selftest_mc` drives ANT from a source that stands for
 each throw path, both levels taken from an `.ac` of the throw paths in
 the same run (design failures, 3.24). The comparator alone makes no wrong
@@ -295,31 +294,29 @@ at slow transistors with best-case passives, 1.98 dB against the limit of
 
 ### 4.4 Run time
 
-The clean-clone run of commit a754df3, which changed documents and one
-comment only, took 15 minutes 20 seconds of wall time on 8 cores and 98.1
-CPU minutes (5885 s, user and system time of `.ci/run` as a whole), within
-the aims of 25 minutes and 140 CPU minutes. It gave every figure of the
-table in section 4.1 as the run of dde7099 did, compared row by row. On
-the same decks its testbenches took up to 33 % more CPU time than in that
-run (12 minutes 57 seconds, 80.9 CPU minutes), and pkdet_match 5 % less,
-most likely because the machine was busier. The table gives the CPU time of each testbench in the run of
-a754df3, summed over its corners and samples from ngspice's analysis time
-(the model from its own log), against the plan's budget.
+The clean-clone run of commit 4dc5107, the run of section 4.1, took 17
+minutes 45 seconds of wall time on 8 cores and 113.0 CPU minutes (6779 s,
+user and system time of `.ci/run` as a whole), within the aims of 25
+minutes and 140 CPU minutes. The table gives the CPU time of each
+testbench in that run, summed over its corners and samples from ngspice's
+analysis time (the model from its own log), against the plan's budget.
+Run to run on this shared machine the same decks have differed by up to a
+third in CPU time.
 
 | Testbench | Runs | CPU (s) | Budget (min) |
 |---|---|---|---|
-| tx_p1db | 4 | 1148 | 26 |
-| switching | 4 | 950 | 22 |
-| frontend | 4 | 928 | 22 |
-| selftest | 4 | 555 | 17 |
-| selftest_mc | 20 | 490 | 12 |
-| cmp_verdict (cmp_sa.toml) | 40 | 418 | |
-| selftest_throws | 4 | 366 | 12 |
-| truth, startup, rx_power | 9 | 153 | 9, with the AC testbenches |
-| pkdet_match (pkdet_pair.toml) | 40 | 112 | |
-| model | 4 | 79 | 10, with its fault's reruns |
-| the rest, by difference | | 686 | 10 |
-| `.ci/run` as a whole | | 5885 | 140 minutes (8400 s) |
+| tx_p1db | 4 | 1358 | 26 |
+| switching | 4 | 1156 | 22 |
+| frontend | 4 | 1021 | 22 |
+| selftest | 4 | 646 | 17 |
+| selftest_mc | 20 | 597 | 12 |
+| selftest_throws | 4 | 426 | 12 |
+| cmp_verdict (cmp_sa.toml) | 40 | 375 | |
+| truth, startup, rx_power | 9 | 185 | 9, with the AC testbenches |
+| pkdet_match (pkdet_pair.toml) | 40 | 119 | |
+| model | 4 | 108 | 10, with its fault's reruns |
+| the rest, by difference | | 788 | 10 |
+| `.ci/run` as a whole | | 6779 | 140 minutes (8400 s) |
 
 The rest is the time that no ngspice analysis reports: the AC,
 S-parameter and noise testbenches (which print no analysis time), the
@@ -330,14 +327,14 @@ before it landed: `frontend` at tt took 217.5 s with the schematic core
 and 254.8 s with the core finger by finger (230.6 s with its fingers
 merged), `selftest` at tt 155.2 s before and 148.9 s after the pads and
 detector pair, and `selftest_mc` 441.5 s before and 502.7 s after the
-comparator (20 samples), each on a shared machine. The rest, at 11.4
+comparator (20 samples), each on a shared machine. The rest, at 13.1
 minutes, is above the 10 minutes that the plan gives the sequencer, the
 faults and the sw_throw configuration, because it also holds the AC,
 S-parameter and noise testbenches (part of the 9-minute line), the build,
 the pytest tests and the other drawn blocks' checks, which the plan's
 table does not list. On a 2-core machine as
-busy as this one the run would take about 50 minutes, its CPU time over
-two cores.
+busy as this one the run would take about 57 minutes, its CPU time over
+two cores, which is over the 25-minute aim.
 
 ## 5. Status
 
