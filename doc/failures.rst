@@ -1312,18 +1312,19 @@ loss.
 4.14 Shunt devices beyond 20 um of their well taps
 --------------------------------------------------
 
-Read part by part, the kit's latch-up rule LU.b fails on the top shunt
+Read part by part, the kit's latch-up rule LU.b failed on the top shunt
 device of each throw: its upper 3.4 um lay 20 um to 23.4 um from the
 nearest substrate tie, centred at (9.33, 146.69). Each well's tap ran
 along the bottom of the well, under the drain-source resistor, and the
 shunt well holds eight resistor rows, so its 10 um fingers ended 23.4 um
 above the tap. The kit's deck did not flag it, because it passes an
 N+Activ shape that any grown tie touches. The tap now runs along each
-device's lower edge, its pSD 0.4 um from the gates (pSD.j1), with the
-resistor rows below it, so no part of a device lies more than 11 um from
-its tap; the wells keep their size. ``tests/test_substrate_ties.py``
-checks every drawn block part by part and reproduces the old place. The
-throw alone loses 0.004 dB more at every corner (``signoff run
+device's lower edge, its pSD 0.45 um from the gates (pSD.j1 asks 0.4 um),
+with the resistor rows below it, so no part of a device lies more than
+11 um from its tap; the wells keep their size.
+``tests/test_substrate_ties.py`` checks every drawn block part by part,
+and on the former layout it reports the same place. The throw alone
+loses 0.004 dB more at every corner (``signoff run
 signoff/sw_throw.toml``: 1.429 dB at tt, 1.522 dB at ss_hot).
 
 4.15 Throw-level self-test stopped at ff_hot after the taps moved

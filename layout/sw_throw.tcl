@@ -173,8 +173,8 @@ proc draw_stack {name x0 y0 w nf l rds_rows} {
         dict set points gate$k [list [expr {$gx - 0.2}] $gy]
         dict set points y_dev$k $y_dev
 
-        # well tap along the device's lower edge, its pSD 0.4 from the gates
-        # (pSD.j1), so that every part of the device lies within 20 um of it (LU.b)
+        # well tap along the device's lower edge, its pSD 0.45 from the gates
+        # (pSD.j1 asks 0.4), so every part of the device lies within 20 um of it (LU.b)
         set yp [expr {$y_dev - 0.8}]
         rect hvpsd $x_dev $yp [expr {$x_dev + $span}] [expr {$yp + 0.5}]
         rect hvpsc [expr {$x_dev + 0.07}] [expr {$yp + 0.07}] [expr {$x_dev + $span - 0.07}] [expr {$yp + 0.43}]
@@ -185,7 +185,7 @@ proc draw_stack {name x0 y0 w nf l rds_rows} {
         dict set points well$k [list [expr {$wx - 0.2}] $wy]
 
         # drain-source resistor under the tap, in the same well; its EXTBlock
-        # stays 0.31 from the tap's pSD (EXT.c)
+        # lies 0.69 from the tap's pSD (EXT.c asks 0.31)
         set y_res [expr {$y_dev - 2.2}]
         lassign [folded $rds_w $rds_l $rds_rows $x_dev $y_res] ax ay bx by
         set xl [expr {$x_in + 0.35}]

@@ -39,6 +39,8 @@ def far_from_ties(gds):
     disc = kdb.Polygon([kdb.Point(round(radius * math.cos(2 * math.pi * i / DISC_SIDES)),
                                   round(radius * math.sin(2 * math.pi * i / DISC_SIDES)))
                         for i in range(DISC_SIDES)])
+    if n_activ.is_empty() or ties.is_empty():
+        raise ValueError(f"{gds}: no N+Activ or no substrate tie in PWell, so nothing can be judged")
     return n_activ - ties.minkowski_sum(disc), layout.dbu
 
 
@@ -70,6 +72,17 @@ def test_a_far_device_end_is_caught(tmp_path):
     assert not residue.is_empty()
     box = residue.bbox()
     assert box.bottom * dbu == pytest.approx(19.0, abs=0.05) and box.top * dbu == pytest.approx(30.0)
+
+
+def test_a_layout_without_ties_fails(tmp_path):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("bare")
+    top.shapes(layout.layer(*ACTIV)).insert(kdb.DBox(0, 0, 5, 30))
+    gds = tmp_path / "bare.gds"
+    layout.write(str(gds))
+    with pytest.raises(ValueError):
+        far_from_ties(gds)
 
 
 def test_a_tie_beside_the_device_passes(tmp_path):
