@@ -159,7 +159,9 @@ finger by finger (section 4.2); the RX throw, bypass, bias, decoder and
 level shifters are schematics with estimated wire loads. The table gives
 the typical corner and the worst of the four corners (tt, ss_cold, ss_hot,
 ff_hot), with the corner that set it. The datasheet (doc/datasheet.rst)
-gives every figure over the corners, with its curves.
+gives every figure over the corners, with its curves. The later clean-clone
+run of commit 600a2a7 (section 4.4), which changed comments and one test,
+gave the same values in every configuration's table of figures.
 
 | Row | Figure | Limit | tt | Worst corner | Source | Met |
 |---|---|---|---|---|---|---|
@@ -294,29 +296,31 @@ at slow transistors with best-case passives, 1.98 dB against the limit of
 
 ### 4.4 Run time
 
-The clean-clone run of commit 4dc5107, the run of section 4.1, took 17
-minutes 45 seconds of wall time on 8 cores and 113.0 CPU minutes (6779 s,
-user and system time of `.ci/run` as a whole), within the aims of 25
-minutes and 140 CPU minutes. The table gives the CPU time of each
-testbench in that run, summed over its corners and samples from ngspice's
-analysis time (the model from its own log), against the plan's budget.
-Run to run on this shared machine the same decks have differed by up to a
-third in CPU time.
+The clean-clone run of commit 600a2a7 took 20 minutes 36 seconds of wall
+time on 8 cores and 132.7 CPU minutes (7963 s, user and system time of
+`.ci/run` as a whole), within the aims of 25 minutes and 140 CPU minutes.
+The run of 4dc5107 (section 4.1) took 17 minutes 45 seconds and 113.0 CPU
+minutes on the same decks; run to run on this shared machine the same
+decks have differed by up to a third in CPU time. The table gives the CPU
+time of each testbench in the run of 600a2a7, summed over its corners and
+samples from ngspice's analysis time (the model from its own log), against
+the plan's budget. In that run tx_p1db, at 28.3 minutes, is over its
+26-minute line (22.6 minutes in the run of 4dc5107).
 
 | Testbench | Runs | CPU (s) | Budget (min) |
 |---|---|---|---|
-| tx_p1db | 4 | 1358 | 26 |
-| switching | 4 | 1156 | 22 |
-| frontend | 4 | 1021 | 22 |
-| selftest | 4 | 646 | 17 |
-| selftest_mc | 20 | 597 | 12 |
-| selftest_throws | 4 | 426 | 12 |
-| cmp_verdict (cmp_sa.toml) | 40 | 375 | |
-| truth, startup, rx_power | 9 | 185 | 9, with the AC testbenches |
-| pkdet_match (pkdet_pair.toml) | 40 | 119 | |
-| model | 4 | 108 | 10, with its fault's reruns |
-| the rest, by difference | | 788 | 10 |
-| `.ci/run` as a whole | | 6779 | 140 minutes (8400 s) |
+| tx_p1db | 4 | 1700 | 26 |
+| switching | 4 | 1267 | 22 |
+| frontend | 4 | 1123 | 22 |
+| selftest | 4 | 939 | 17 |
+| selftest_mc | 20 | 683 | 12 |
+| selftest_throws | 4 | 470 | 12 |
+| cmp_verdict (cmp_sa.toml) | 40 | 452 | |
+| truth, startup, rx_power | 9 | 192 | 9, with the AC testbenches |
+| pkdet_match (pkdet_pair.toml) | 40 | 168 | |
+| model | 4 | 114 | 10, with its fault's reruns |
+| the rest, by difference | | 855 | 10 |
+| `.ci/run` as a whole | | 7963 | 140 minutes (8400 s) |
 
 The rest is the time that no ngspice analysis reports: the AC,
 S-parameter and noise testbenches (which print no analysis time), the
@@ -327,13 +331,13 @@ before it landed: `frontend` at tt took 217.5 s with the schematic core
 and 254.8 s with the core finger by finger (230.6 s with its fingers
 merged), `selftest` at tt 155.2 s before and 148.9 s after the pads and
 detector pair, and `selftest_mc` 441.5 s before and 502.7 s after the
-comparator (20 samples), each on a shared machine. The rest, at 13.1
+comparator (20 samples), each on a shared machine. The rest, at 14.3
 minutes, is above the 10 minutes that the plan gives the sequencer, the
 faults and the sw_throw configuration, because it also holds the AC,
 S-parameter and noise testbenches (part of the 9-minute line), the build,
 the pytest tests and the other drawn blocks' checks, which the plan's
 table does not list. On a 2-core machine as
-busy as this one the run would take about 57 minutes, its CPU time over
+busy as this one the run would take about 66 minutes, its CPU time over
 two cores, which is over the 25-minute aim.
 
 ## 5. Status
